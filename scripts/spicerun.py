@@ -1,0 +1,119 @@
+"""Run a plain ngspice deck in its own folder at one corner."""
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "sparrow.limits.toml"
+COMBINED = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+LEVELS = ["charge_pump", "divider", "sparrow_core"]
+
+
+class SimulationFailed(RuntimeError):
+    pass
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+
+
+def corner_header(name):
+    """The kit's combined models at one corner, in the form the sign-off command writes."""
+    table = corners()
+    if name not in table:
+        raise SimulationFailed(f"unknown corner {name!r}; known: {', '.join(table)}")
+    corner = table[name]
+    process = corner["process"]
+    res = {"high": "high", "low": "low"}.get(corner.get("res"), "nom")
+    cap = {"high": "high", "low": "low"}.get(corner.get("cap"), "nom")
+    rescap = "res_typical__cap_typical" if (res, cap) == ("nom", "nom") else f"res_{res}__cap_{cap}"
+    lines = [f"* {name}"]
+    lines += [f".param {key}={value}" for key, value in
+              (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1), ("mismatch_factor", 1))]
+    parts = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
+             f"continuous/parameters_cap_{cap}.spice"]
+    parts += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    parts += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
+    lines += [f".include {COMBINED / part}" for part in parts]
+    lines += [".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    return "\n".join(lines) + "\n"
+
+
+def cell_text(netlist=None):
+    """Leaf cells (the sign-off netlist, or every netlisted schematic) and the SPICE levels above them."""
+    if netlist:
+        sources = [pathlib.Path(netlist)]
+    else:
+        sources = sorted((ROOT / "build" / "netlist").glob("*.spice"))
+        if not sources:
+            raise SimulationFailed("no netlisted leaf cells in build/netlist; run make netlist")
+    sources += [ROOT / "spice" / f"{level}.spice" for level in LEVELS if (ROOT / "spice" / f"{level}.spice").exists()]
+    return "\n".join(source.read_text() for source in sources)
+
+
+def prepare(folder, corner=None, header=None, netlist=None):
+    """Fill a run folder with header.spice, cells.spice and .spiceinit."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if header:
+        shutil.copyfile(header, folder / "header.spice")
+    else:
+        (folder / "header.spice").write_text(corner_header(corner or "tt"))
+    (folder / "cells.spice").write_text(cell_text(netlist))
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    return folder
+
+
+def run(folder, deck_name, deck_text=None, timeout=3600):
+    """Run one deck in a prepared folder; raise on any ngspice error."""
+    folder = pathlib.Path(folder)
+    if deck_text is not None:
+        (folder / deck_name).write_text(deck_text)
+    log = folder / (pathlib.Path(deck_name).stem + ".log")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationFailed(f"{deck_name} timed out after {timeout} s") from error
+    log.write_text(done.stdout + done.stderr)
+    text = done.stdout + done.stderr
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
+           or "failed" in line.lower() and "meas" in line.lower() or "timestep too small" in line.lower()]
+    if done.returncode != 0 or bad:
+        raise SimulationFailed(f"{deck_name} at {folder}: exit {done.returncode}; " + "; ".join(bad[:5]))
+    return text
+
+
+def main(argv):
+    if len(argv) < 2:
+        print("usage: spicerun.py CORNER DECK [FOLDER]", file=sys.stderr)
+        return 2
+    corner, deck = argv[0], pathlib.Path(argv[1])
+    folder = pathlib.Path(argv[2]) if len(argv) > 2 else ROOT / "build" / "runs" / deck.stem / corner
+    prepare(folder, corner)
+    shutil.copyfile(deck, folder / deck.name)
+    try:
+        text = run(folder, deck.name)
+    except SimulationFailed as error:
+        print(error, file=sys.stderr)
+        return 1
+    for line in text.splitlines():
+        if "=" in line and not line.startswith(("*", "Note", "Warning")):
+            print(line.strip())
+    print(f"run folder: {folder}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
