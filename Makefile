@@ -1,18 +1,42 @@
 CORNER ?= tt
-PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: netlist bench
+.PHONY: all netlist loop bench test clean
 
+all: netlist
+
+# PYTHON ENVIRONMENT
+$(PYTHON): requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+# NETLISTS
 netlist: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $< >/dev/null
-	@test -s $@
+	@grep -qi '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@" >&2; rm -f $@; exit 1; }
 
-# one deck at one corner: make bench DECK=bench/ring_tune.sp CORNER=tt
-bench: netlist
+# CLOSED LOOP ON TRANSISTORS
+loop: netlist $(PYTHON)
+	$(PYTHON) scripts/loop_bench.py --corner $(CORNER)
+
+# ONE DECK AT ONE CORNER (make bench DECK=bench/ring_tune.sp CORNER=tt)
+bench: netlist $(PYTHON)
 	$(PYTHON) scripts/spicerun.py $(CORNER) $(DECK)
+
+# TESTS AND SIGN-OFF
+test: netlist $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/sparrow.toml
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -14,6 +14,7 @@ set ng_nomodcheck
 set norefvalue
 set numdgt=10
 set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath '{root}' )
 """
 LEVELS = ["charge_pump", "divider", "sparrow_core"]
 
@@ -71,7 +72,7 @@ def prepare(folder, corner=None, header=None, netlist=None):
     else:
         (folder / "header.spice").write_text(corner_header(corner or "tt"))
     (folder / "cells.spice").write_text(cell_text(netlist))
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
     return folder
 
 
