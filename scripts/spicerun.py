@@ -8,7 +8,6 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "sparrow.limits.toml"
-COMBINED = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -34,6 +33,9 @@ def corner_header(name):
     if name not in table:
         raise SimulationFailed(f"unknown corner {name!r}; known: {', '.join(table)}")
     corner = table[name]
+    combined = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
+    if not (combined / "continuous" / "models_fet.spice").is_file():
+        raise SimulationFailed(f"no combined device models under {combined}")
     process = corner["process"]
     res = {"high": "high", "low": "low"}.get(corner.get("res"), "nom")
     cap = {"high": "high", "low": "low"}.get(corner.get("cap"), "nom")
@@ -46,7 +48,7 @@ def corner_header(name):
     parts += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
     parts += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
               f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
-    lines += [f".include {COMBINED / part}" for part in parts]
+    lines += [f".include {combined / part}" for part in parts]
     lines += [".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     return "\n".join(lines) + "\n"
 

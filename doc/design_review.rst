@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and reviewed again later by reading the plan against the
+specification. Each row below is a case that breaks the plan as first written, the fix that the design now
+carries, and the test or run that covers it. A run named here exists only where the last column says so.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and whether it exists
+   * - R1
+     - Locked at tt with fb leading by 100 ps. phi2 spanned the reference edge, so early DN charge landed on the
+       reversed Cp2 and was cancelled. The hold shrank from about 5 ns to 0.1 ns and the zero vanished.
+     - serious
+     - ``nonoverlap`` launches phi2 away from the pump event (see S4), and ``ref_d`` places the event inside phi1.
+     - ``bench/r1_margin.sp`` (margin from phi1 restored to the earliest UP or DN) and
+       ``bench/r1_held_step.sp`` (held steps of +-0.5 ns errors). Both exist and run at tt.
+   * - R2
+     - Bandwidth at ff_cold. A resistor-set V-to-I makes Kvco follow the ring's speed per ampere, and the 2:1
+       pump step cannot reach between 3.8 and 7.3 MHz.
+     - serious
+     - The band DAC multiplies the tuning current, so Kvco is a share of the band's frequency. The pump unit comes
+       from a switched-capacitor reference (Cref x vmid x fref). Pump slices 1:2:4.
+     - The ``bandwidth`` and ``phase_margin`` rows need the model bench, which does not exist yet (pending).
+   * - R3
+     - Cold start at ss_hot on band 15. A long UP pulse drives ``vctrl`` high, the ring outruns the divider, a
+       dropped edge widens the next UP pulse and ``vctrl`` runs to the rail.
+     - serious
+     - The V-to-I current is clamped. The first divider stage toggles at 1.1 times the fastest ring. Windows time out
+       in reference cycles.
+     - ``bench/r3_divider_count.sp``: the ring at code 15 with ``vctrl`` at vdd, through a buffer, into the divider.
+       Exists, tt. The closed loop at ss_hot from band 15 is not run yet (pending).
+   * - R4
+     - Code 15 sat at 750 MHz at ss_hot, so its count read 34.1 and the FAIL rule fired inside the band's reach.
+       The binary search never measured code 0.
+     - serious
+     - Code 15 near 1.1 GHz at tt. Four search windows and one on the neighbour. FAIL beyond 3 counts.
+     - Logic bench cases at the ends of the range. The logic is not built yet (pending).
+   * - R5
+     - Code 15 tops out 2.5% below 800 MHz. The loop slips, every window reads 32 or 33 and lock is reported.
+     - serious
+     - ``lock_ok`` from the PFD, 32 good cycles for lock and 4 bad in 8 for loss of lock.
+     - ``bench/pfd.sp`` shows ``lock_ok`` for phase errors of both signs. The logic bench cases are pending.
+   * - R6
+     - The ring held static by its latches, or a bias that does not start, so ``div16`` never toggles and the
+       controller hangs in SEARCH.
+     - serious
+     - Counts saturate, windows time out, BIAS_WAIT needs a ``div16`` edge.
+     - ``bench/ring_startup.sp``: start-up from a supply ramp with p90 lagging p0. Exists, tt. The logic bench case
+       is pending.
+   * - R7
+     - CI at three corners needed 205 CPU minutes with every block sweep repeated in the loop bench.
+     - moderate
+     - The loop bench measures the blocks at the operating point only and runs about 2 us of the loop.
+     - The loop bench prints ``cpu_s`` at each corner.
+   * - R8
+     - Charging 10 pF of ``Cint`` to vmid within 16 cycles needs about 48 uA, which a resistor divider cannot give.
+     - moderate
+     - ``vmid`` is buffered in ``bias``.
+     - ``bench/r8_bias_wait.sp``: ``vctrl`` and ``vint`` against ``vmid`` at the end of the bias wait. Exists, tt.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and whether it exists
+   * - S1
+     - Cold start. The divider shared the reset released by ``loop_en``, so BIAS_WAIT saw no ``div16`` edge and
+       ended in FAIL although the ring was running.
+     - serious
+     - ``sparrow_core`` has its own divider reset (``div_rstb``), released in BIAS_WAIT and SEARCH and pulsed once
+       on entering ACQUIRE. ``loop_en`` only enables the PFD.
+     - The loop bench releases ``div_rstb`` on its own. The sequencer and its bench, and the model's ``div16``
+       obeying the reset, are pending.
+   * - S2
+     - ``lock_ok`` only tested that both pulses ended in time after ``ref_d``. With fb 3 ns early the reset still
+       ends both pulses on time, so a loop slipping a cycle every 50 reports lock.
+     - serious
+     - ``lock_ok`` is also low when a pump pulse started more than about 200 ps (2% of 10 ns) before ``ref_d``.
+     - ``bench/pfd.sp`` runs errors of -2 and -0.5 ns. The logic cases with the ring 2% fast and 2% slow are pending.
+   * - S3
+     - The plan held the open-loop crossover (5.0 MHz) to the closed-loop limit of 4 to 7 MHz. With the plan's
+       values the closed loop is 3 dB down near 7.4 MHz, above the limit before any corner.
+     - serious
+     - The bandwidth figure is the closed-loop -3 dB point of the model, hold included. The crossover is lowered to
+       about 3.7 MHz (60 uA, R_eq 8 kOhm, Cint 12 pF), which gives about 5.1 MHz closed-loop in a continuous-time
+       estimate.
+     - The model bench is pending and carries this definition.
+   * - S4
+     - fb leading ``ref_d`` by 1 ns. DN ran into phi2, and the charge delivered during phi2 was cancelled when Cp2
+       was exchanged back, so early errors lost most of their proportional correction.
+     - serious
+     - phi2 is launched by the reference's falling edge, half a cycle from the pump event. The hold is about
+       Tref/2, and Cp1 + Cp2 is 0.55 pF for the shorter hold.
+     - ``bench/r1_held_step.sp`` with errors of both signs exists. The model's agreement bench with 1 ns steps of
+       both signs is pending.

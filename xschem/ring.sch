@@ -1,0 +1,359 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -600 0 0 0 {name=p1 lab=vctrl}
+C {devices/ipin.sym} -600 60 0 0 {name=p2 lab=band0}
+C {devices/ipin.sym} -600 120 0 0 {name=p3 lab=band1}
+C {devices/ipin.sym} -600 180 0 0 {name=p4 lab=band2}
+C {devices/ipin.sym} -600 240 0 0 {name=p5 lab=band3}
+C {devices/opin.sym} -600 300 0 0 {name=p6 lab=p0}
+C {devices/opin.sym} -600 360 0 0 {name=p7 lab=p90}
+C {devices/opin.sym} -600 420 0 0 {name=p8 lab=p180}
+C {devices/opin.sym} -600 480 0 0 {name=p9 lab=p270}
+C {devices/iopin.sym} -600 540 0 0 {name=p10 lab=ibias}
+C {devices/iopin.sym} -600 600 0 0 {name=p11 lab=vdd}
+C {devices/iopin.sym} -600 660 0 0 {name=p12 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPB L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=ibias}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
+T {terminates the 10 uA from the bias cell} 40 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MPN L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 30 0 0 {name=l5 lab=nbias}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=ibias}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l7 lab=vdd}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l8 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MNB L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l9 lab=nbias}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=nbias}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l11 lab=vss}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l12 lab=vss}
+T {10 uA reference for the sinks} 440 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNT1 L=1 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l13 lab=s1}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=nbias}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l16 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MNT2 L=1 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l17 lab=s2}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l18 lab=nbias}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l20 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MNF L=1 W=16 nf=8 mult=1 ad=4.64 as=4.64 pd=36.64 ps=36.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -30 0 0 {name=l21 lab=vref_p}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l22 lab=nbias}
+C {devices/lab_pin.sym} 1020 30 0 0 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l24 lab=vss}
+T {40 uA fixed share of the DAC reference} 1040 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MI1 L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l25 lab=vref_p}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l26 lab=vctrl}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l27 lab=s1}
+C {devices/lab_pin.sym} 20 200 0 0 {name=l28 lab=vss}
+T {source follower keeps the vctrl load near 15 fF} 40 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 200 0 0 {name=MI2 L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 170 0 0 {name=l29 lab=vdd}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l30 lab=vr}
+C {devices/lab_pin.sym} 220 230 0 0 {name=l31 lab=s2}
+C {devices/lab_pin.sym} 220 200 0 0 {name=l32 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=RDEG W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 170 0 0 {name=l33 lab=s1}
+C {devices/lab_pin.sym} 400 230 0 0 {name=l34 lab=s2}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l35 lab=vss}
+T {sets Kvco, the tail current sets the clamp} 440 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=RTOP W=0.35 L=108 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 170 0 0 {name=l36 lab=vdd}
+C {devices/lab_pin.sym} 600 230 0 0 {name=l37 lab=vr}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l38 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 800 200 0 0 {name=RBOT W=0.35 L=108 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 170 0 0 {name=l39 lab=vr}
+C {devices/lab_pin.sym} 800 230 0 0 {name=l40 lab=vss}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l41 lab=vss}
+T {vr tracks vdd/2, so the tuning is centred on vmid} 840 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=CVR model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 170 0 0 {name=l42 lab=vr}
+C {devices/lab_pin.sym} 1000 230 0 0 {name=l43 lab=vss}
+T {filters divider noise} 1040 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MPD L=1 W=18 nf=2 mult=1 ad=5.22 as=5.22 pd=37.16 ps=37.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l44 lab=vref_p}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l45 lab=vref_p}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l46 lab=vdd}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l47 lab=vdd}
+T {DAC reference, a unit carries 5/9 of it} 40 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 400 0 0 {name=MUoff L=1 W=80 nf=8 mult=1 ad=23.2 as=23.2 pd=164.6 ps=164.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 430 0 0 {name=l48 lab=doff}
+C {devices/lab_pin.sym} 180 400 0 0 {name=l49 lab=vref_p}
+C {devices/lab_pin.sym} 220 370 0 0 {name=l50 lab=vdd}
+C {devices/lab_pin.sym} 220 400 0 0 {name=l51 lab=vdd}
+T {offset of 8 units, switch always on} 240 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MSoff L=0.15 W=16 nf=8 mult=1 ad=4.64 as=4.64 pd=36.64 ps=36.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 430 0 0 {name=l52 lab=vtop}
+C {devices/lab_pin.sym} 380 400 0 0 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 420 370 0 0 {name=l54 lab=doff}
+C {devices/lab_pin.sym} 420 400 0 0 {name=l55 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 400 0 0 {name=MUb0 L=1 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 430 0 0 {name=l56 lab=db0}
+C {devices/lab_pin.sym} 580 400 0 0 {name=l57 lab=vref_p}
+C {devices/lab_pin.sym} 620 370 0 0 {name=l58 lab=vdd}
+C {devices/lab_pin.sym} 620 400 0 0 {name=l59 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MSb0 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 430 0 0 {name=l60 lab=vtop}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l61 lab=band0b}
+C {devices/lab_pin.sym} 820 370 0 0 {name=l62 lab=db0}
+C {devices/lab_pin.sym} 820 400 0 0 {name=l63 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 400 0 0 {name=MUb1 L=1 W=20 nf=2 mult=1 ad=5.8 as=5.8 pd=41.16 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 430 0 0 {name=l64 lab=db1}
+C {devices/lab_pin.sym} 980 400 0 0 {name=l65 lab=vref_p}
+C {devices/lab_pin.sym} 1020 370 0 0 {name=l66 lab=vdd}
+C {devices/lab_pin.sym} 1020 400 0 0 {name=l67 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MSb1 L=0.15 W=4 nf=2 mult=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 430 0 0 {name=l68 lab=vtop}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l69 lab=band1b}
+C {devices/lab_pin.sym} 1220 370 0 0 {name=l70 lab=db1}
+C {devices/lab_pin.sym} 1220 400 0 0 {name=l71 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 400 0 0 {name=MUb2 L=1 W=40 nf=4 mult=1 ad=11.6 as=11.6 pd=82.32 ps=82.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 430 0 0 {name=l72 lab=db2}
+C {devices/lab_pin.sym} 1380 400 0 0 {name=l73 lab=vref_p}
+C {devices/lab_pin.sym} 1420 370 0 0 {name=l74 lab=vdd}
+C {devices/lab_pin.sym} 1420 400 0 0 {name=l75 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=MSb2 L=0.15 W=8 nf=4 mult=1 ad=2.32 as=2.32 pd=18.32 ps=18.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 430 0 0 {name=l76 lab=vtop}
+C {devices/lab_pin.sym} 1580 400 0 0 {name=l77 lab=band2b}
+C {devices/lab_pin.sym} 1620 370 0 0 {name=l78 lab=db2}
+C {devices/lab_pin.sym} 1620 400 0 0 {name=l79 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 400 0 0 {name=MUb3 L=1 W=80 nf=8 mult=1 ad=23.2 as=23.2 pd=164.6 ps=164.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 430 0 0 {name=l80 lab=db3}
+C {devices/lab_pin.sym} 1780 400 0 0 {name=l81 lab=vref_p}
+C {devices/lab_pin.sym} 1820 370 0 0 {name=l82 lab=vdd}
+C {devices/lab_pin.sym} 1820 400 0 0 {name=l83 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=MSb3 L=0.15 W=16 nf=8 mult=1 ad=4.64 as=4.64 pd=36.64 ps=36.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 430 0 0 {name=l84 lab=vtop}
+C {devices/lab_pin.sym} 1980 400 0 0 {name=l85 lab=band3b}
+C {devices/lab_pin.sym} 2020 370 0 0 {name=l86 lab=db3}
+C {devices/lab_pin.sym} 2020 400 0 0 {name=l87 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MBN0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l88 lab=band0b}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l89 lab=band0}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l90 lab=vss}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l91 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MBP0 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 630 0 0 {name=l92 lab=band0b}
+C {devices/lab_pin.sym} 180 600 0 0 {name=l93 lab=band0}
+C {devices/lab_pin.sym} 220 570 0 0 {name=l94 lab=vdd}
+C {devices/lab_pin.sym} 220 600 0 0 {name=l95 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MBN1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 570 0 0 {name=l96 lab=band1b}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l97 lab=band1}
+C {devices/lab_pin.sym} 420 630 0 0 {name=l98 lab=vss}
+C {devices/lab_pin.sym} 420 600 0 0 {name=l99 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MBP1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 630 0 0 {name=l100 lab=band1b}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l101 lab=band1}
+C {devices/lab_pin.sym} 620 570 0 0 {name=l102 lab=vdd}
+C {devices/lab_pin.sym} 620 600 0 0 {name=l103 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MBN2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 570 0 0 {name=l104 lab=band2b}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l105 lab=band2}
+C {devices/lab_pin.sym} 820 630 0 0 {name=l106 lab=vss}
+C {devices/lab_pin.sym} 820 600 0 0 {name=l107 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=MBP2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 630 0 0 {name=l108 lab=band2b}
+C {devices/lab_pin.sym} 980 600 0 0 {name=l109 lab=band2}
+C {devices/lab_pin.sym} 1020 570 0 0 {name=l110 lab=vdd}
+C {devices/lab_pin.sym} 1020 600 0 0 {name=l111 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MBN3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 570 0 0 {name=l112 lab=band3b}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l113 lab=band3}
+C {devices/lab_pin.sym} 1220 630 0 0 {name=l114 lab=vss}
+C {devices/lab_pin.sym} 1220 600 0 0 {name=l115 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 600 0 0 {name=MBP3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 630 0 0 {name=l116 lab=band3b}
+C {devices/lab_pin.sym} 1380 600 0 0 {name=l117 lab=band3}
+C {devices/lab_pin.sym} 1420 570 0 0 {name=l118 lab=vdd}
+C {devices/lab_pin.sym} 1420 600 0 0 {name=l119 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MN1A L=0.3 W=10 nf=2 mult=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 770 0 0 {name=l120 lab=p0}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l121 lab=p90}
+C {devices/lab_pin.sym} 20 830 0 0 {name=l122 lab=vss}
+C {devices/lab_pin.sym} 20 800 0 0 {name=l123 lab=vss}
+T {lvt at twice the minimum length for flicker} 40 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 800 0 0 {name=MP1A L=0.35 W=20 nf=4 mult=1 ad=5.8 as=5.8 pd=42.32 ps=42.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 830 0 0 {name=l124 lab=p0}
+C {devices/lab_pin.sym} 180 800 0 0 {name=l125 lab=p90}
+C {devices/lab_pin.sym} 220 770 0 0 {name=l126 lab=vtop}
+C {devices/lab_pin.sym} 220 800 0 0 {name=l127 lab=vtop}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 800 0 0 {name=MN1B L=0.3 W=10 nf=2 mult=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 770 0 0 {name=l128 lab=p180}
+C {devices/lab_pin.sym} 380 800 0 0 {name=l129 lab=p270}
+C {devices/lab_pin.sym} 420 830 0 0 {name=l130 lab=vss}
+C {devices/lab_pin.sym} 420 800 0 0 {name=l131 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 800 0 0 {name=MP1B L=0.35 W=20 nf=4 mult=1 ad=5.8 as=5.8 pd=42.32 ps=42.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 830 0 0 {name=l132 lab=p180}
+C {devices/lab_pin.sym} 580 800 0 0 {name=l133 lab=p270}
+C {devices/lab_pin.sym} 620 770 0 0 {name=l134 lab=vtop}
+C {devices/lab_pin.sym} 620 800 0 0 {name=l135 lab=vtop}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 800 0 0 {name=MN2A L=0.3 W=10 nf=2 mult=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 770 0 0 {name=l136 lab=p270}
+C {devices/lab_pin.sym} 780 800 0 0 {name=l137 lab=p0}
+C {devices/lab_pin.sym} 820 830 0 0 {name=l138 lab=vss}
+C {devices/lab_pin.sym} 820 800 0 0 {name=l139 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 800 0 0 {name=MP2A L=0.35 W=20 nf=4 mult=1 ad=5.8 as=5.8 pd=42.32 ps=42.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 830 0 0 {name=l140 lab=p270}
+C {devices/lab_pin.sym} 980 800 0 0 {name=l141 lab=p0}
+C {devices/lab_pin.sym} 1020 770 0 0 {name=l142 lab=vtop}
+C {devices/lab_pin.sym} 1020 800 0 0 {name=l143 lab=vtop}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 800 0 0 {name=MN2B L=0.3 W=10 nf=2 mult=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 770 0 0 {name=l144 lab=p90}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l145 lab=p180}
+C {devices/lab_pin.sym} 1220 830 0 0 {name=l146 lab=vss}
+C {devices/lab_pin.sym} 1220 800 0 0 {name=l147 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 800 0 0 {name=MP2B L=0.35 W=20 nf=4 mult=1 ad=5.8 as=5.8 pd=42.32 ps=42.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 830 0 0 {name=l148 lab=p90}
+C {devices/lab_pin.sym} 1380 800 0 0 {name=l149 lab=p180}
+C {devices/lab_pin.sym} 1420 770 0 0 {name=l150 lab=vtop}
+C {devices/lab_pin.sym} 1420 800 0 0 {name=l151 lab=vtop}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=MN1C L=0.3 W=10 nf=2 mult=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 970 0 0 {name=l152 lab=p180}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l153 lab=p0}
+C {devices/lab_pin.sym} 20 1030 0 0 {name=l154 lab=vss}
+C {devices/lab_pin.sym} 20 1000 0 0 {name=l155 lab=vss}
+T {latch nfet stronger than the main pfet, so the common-mode latched state cannot hold} 40 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1000 0 0 {name=MP1C L=0.35 W=6 nf=2 mult=1 ad=1.74 as=1.74 pd=13.16 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 1030 0 0 {name=l156 lab=p180}
+C {devices/lab_pin.sym} 180 1000 0 0 {name=l157 lab=p0}
+C {devices/lab_pin.sym} 220 970 0 0 {name=l158 lab=vtop}
+C {devices/lab_pin.sym} 220 1000 0 0 {name=l159 lab=vtop}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1000 0 0 {name=MN1D L=0.3 W=10 nf=2 mult=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 970 0 0 {name=l160 lab=p0}
+C {devices/lab_pin.sym} 380 1000 0 0 {name=l161 lab=p180}
+C {devices/lab_pin.sym} 420 1030 0 0 {name=l162 lab=vss}
+C {devices/lab_pin.sym} 420 1000 0 0 {name=l163 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1000 0 0 {name=MP1D L=0.35 W=6 nf=2 mult=1 ad=1.74 as=1.74 pd=13.16 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 1030 0 0 {name=l164 lab=p0}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l165 lab=p180}
+C {devices/lab_pin.sym} 620 970 0 0 {name=l166 lab=vtop}
+C {devices/lab_pin.sym} 620 1000 0 0 {name=l167 lab=vtop}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1000 0 0 {name=MN2C L=0.3 W=10 nf=2 mult=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 970 0 0 {name=l168 lab=p270}
+C {devices/lab_pin.sym} 780 1000 0 0 {name=l169 lab=p90}
+C {devices/lab_pin.sym} 820 1030 0 0 {name=l170 lab=vss}
+C {devices/lab_pin.sym} 820 1000 0 0 {name=l171 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1000 0 0 {name=MP2C L=0.35 W=6 nf=2 mult=1 ad=1.74 as=1.74 pd=13.16 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1030 0 0 {name=l172 lab=p270}
+C {devices/lab_pin.sym} 980 1000 0 0 {name=l173 lab=p90}
+C {devices/lab_pin.sym} 1020 970 0 0 {name=l174 lab=vtop}
+C {devices/lab_pin.sym} 1020 1000 0 0 {name=l175 lab=vtop}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1000 0 0 {name=MN2D L=0.3 W=10 nf=2 mult=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 970 0 0 {name=l176 lab=p90}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=l177 lab=p270}
+C {devices/lab_pin.sym} 1220 1030 0 0 {name=l178 lab=vss}
+C {devices/lab_pin.sym} 1220 1000 0 0 {name=l179 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1000 0 0 {name=MP2D L=0.35 W=6 nf=2 mult=1 ad=1.74 as=1.74 pd=13.16 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1030 0 0 {name=l180 lab=p90}
+C {devices/lab_pin.sym} 1380 1000 0 0 {name=l181 lab=p270}
+C {devices/lab_pin.sym} 1420 970 0 0 {name=l182 lab=vtop}
+C {devices/lab_pin.sym} 1420 1000 0 0 {name=l183 lab=vtop}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 0 0 0 {name=CW0 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 -30 0 0 {name=l184 lab=p0}
+C {devices/lab_pin.sym} 3000 30 0 0 {name=l185 lab=vss}
+T {wire load estimate} 3040 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 0 0 0 {name=CW1 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3200 -30 0 0 {name=l186 lab=p90}
+C {devices/lab_pin.sym} 3200 30 0 0 {name=l187 lab=vss}
+T {wire load estimate} 3240 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 0 0 0 {name=CW2 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3400 -30 0 0 {name=l188 lab=p180}
+C {devices/lab_pin.sym} 3400 30 0 0 {name=l189 lab=vss}
+T {wire load estimate} 3440 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 0 0 0 {name=CW3 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3600 -30 0 0 {name=l190 lab=p270}
+C {devices/lab_pin.sym} 3600 30 0 0 {name=l191 lab=vss}
+T {wire load estimate} 3640 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 0 0 0 {name=CW4 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3800 -30 0 0 {name=l192 lab=vtop}
+C {devices/lab_pin.sym} 3800 30 0 0 {name=l193 lab=vss}
+T {wire load estimate} 3840 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 0 0 0 {name=CW5 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4000 -30 0 0 {name=l194 lab=ibias}
+C {devices/lab_pin.sym} 4000 30 0 0 {name=l195 lab=vss}
+T {wire load estimate} 4040 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 200 0 0 {name=CW6 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 170 0 0 {name=l196 lab=vctrl}
+C {devices/lab_pin.sym} 3000 230 0 0 {name=l197 lab=vss}
+T {wire load estimate} 3040 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 200 0 0 {name=CW7 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3200 170 0 0 {name=l198 lab=vref_p}
+C {devices/lab_pin.sym} 3200 230 0 0 {name=l199 lab=vss}
+T {wire load estimate} 3240 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 200 0 0 {name=CW8 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3400 170 0 0 {name=l200 lab=nbias}
+C {devices/lab_pin.sym} 3400 230 0 0 {name=l201 lab=vss}
+T {wire load estimate} 3440 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 200 0 0 {name=CW9 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3600 170 0 0 {name=l202 lab=s1}
+C {devices/lab_pin.sym} 3600 230 0 0 {name=l203 lab=vss}
+T {wire load estimate} 3640 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 200 0 0 {name=CW10 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3800 170 0 0 {name=l204 lab=s2}
+C {devices/lab_pin.sym} 3800 230 0 0 {name=l205 lab=vss}
+T {wire load estimate} 3840 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 200 0 0 {name=CW11 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4000 170 0 0 {name=l206 lab=vr}
+C {devices/lab_pin.sym} 4000 230 0 0 {name=l207 lab=vss}
+T {wire load estimate} 4040 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 400 0 0 {name=CW12 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 370 0 0 {name=l208 lab=band0}
+C {devices/lab_pin.sym} 3000 430 0 0 {name=l209 lab=vss}
+T {wire load estimate} 3040 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 400 0 0 {name=CW13 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3200 370 0 0 {name=l210 lab=band1}
+C {devices/lab_pin.sym} 3200 430 0 0 {name=l211 lab=vss}
+T {wire load estimate} 3240 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 400 0 0 {name=CW14 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3400 370 0 0 {name=l212 lab=band2}
+C {devices/lab_pin.sym} 3400 430 0 0 {name=l213 lab=vss}
+T {wire load estimate} 3440 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 400 0 0 {name=CW15 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3600 370 0 0 {name=l214 lab=band3}
+C {devices/lab_pin.sym} 3600 430 0 0 {name=l215 lab=vss}
+T {wire load estimate} 3640 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 400 0 0 {name=CW16 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3800 370 0 0 {name=l216 lab=band0b}
+C {devices/lab_pin.sym} 3800 430 0 0 {name=l217 lab=vss}
+T {wire load estimate} 3840 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 400 0 0 {name=CW17 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4000 370 0 0 {name=l218 lab=band1b}
+C {devices/lab_pin.sym} 4000 430 0 0 {name=l219 lab=vss}
+T {wire load estimate} 4040 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 600 0 0 {name=CW18 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 570 0 0 {name=l220 lab=band2b}
+C {devices/lab_pin.sym} 3000 630 0 0 {name=l221 lab=vss}
+T {wire load estimate} 3040 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 600 0 0 {name=CW19 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3200 570 0 0 {name=l222 lab=band3b}
+C {devices/lab_pin.sym} 3200 630 0 0 {name=l223 lab=vss}
+T {wire load estimate} 3240 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 600 0 0 {name=CW20 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3400 570 0 0 {name=l224 lab=doff}
+C {devices/lab_pin.sym} 3400 630 0 0 {name=l225 lab=vss}
+T {wire load estimate} 3440 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 600 0 0 {name=CW21 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3600 570 0 0 {name=l226 lab=db0}
+C {devices/lab_pin.sym} 3600 630 0 0 {name=l227 lab=vss}
+T {wire load estimate} 3640 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 600 0 0 {name=CW22 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3800 570 0 0 {name=l228 lab=db1}
+C {devices/lab_pin.sym} 3800 630 0 0 {name=l229 lab=vss}
+T {wire load estimate} 3840 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 600 0 0 {name=CW23 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4000 570 0 0 {name=l230 lab=db2}
+C {devices/lab_pin.sym} 4000 630 0 0 {name=l231 lab=vss}
+T {wire load estimate} 4040 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 800 0 0 {name=CW24 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 770 0 0 {name=l232 lab=db3}
+C {devices/lab_pin.sym} 3000 830 0 0 {name=l233 lab=vss}
+T {wire load estimate} 3040 730 0 0 0.2 0.2 {}
