@@ -55,7 +55,7 @@ def mim(name, node, size_um):
 
 # 50 fF on every clock output, 5 fF of standard-cell input on the slow outputs.
 OUTPUT_LOADS = "".join(mim(f"cload_{phase}", phase, 5) for phase in ("clk0", "clk90", "clk180", "clk270"))
-OUTPUT_LOADS += mim("cload_div16", "div16", 1.6) + mim("cload_lock", "lock_ok", 1.6)
+OUTPUT_LOADS += mim("cload_div16", "div16", 1.6)
 
 
 def ring_deck(band, vctrl):
@@ -109,7 +109,7 @@ def loop_deck(band, vctrl, release_ns):
 rdiv_rstb div_rstb_src div_rstb 500
 xcore ref band0 band1 band2 band3 pump_en0 pump_en1 pump_en2 loop_en div_rstb hold bias_en
 + clk0 clk90 clk180 clk270 fb div16 lock_ok vdd vss sparrow_core
-{OUTPUT_LOADS}.ic v(xcore.vctrl)={vctrl:.4f} v(xcore.vint)={vctrl:.4f} v(xcore.p0)=0 v(xcore.p180)={{vdd}}
+{OUTPUT_LOADS}{mim("cload_lock", "lock_ok", 1.6)}.ic v(xcore.vctrl)={vctrl:.4f} v(xcore.vint)={vctrl:.4f} v(xcore.p0)=0 v(xcore.p180)={{vdd}}
 .option method=trap klu
 .save v(ref) v(xcore.ref_d) v(fb) v(clk0) v(xcore.vctrl) v(xcore.vint) i(vsupply)
 .tran {STEP_PS}p {RUN_NS}n 0 {STEP_PS}p
