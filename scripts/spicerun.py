@@ -1,6 +1,7 @@
 """Run a plain ngspice deck in its own folder at one corner."""
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -16,6 +17,10 @@ set ngbehavior=hsa
 setcs sourcepath = ( $sourcepath '{root}' )
 """
 LEVELS = ["charge_pump", "divider", "sparrow_core"]
+
+
+FAILURE = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|=\s*failed|meas\S*.*failed|"
+                     r"no such vector|could not find a valid modelname", re.I)
 
 
 class SimulationFailed(RuntimeError):
@@ -90,9 +95,7 @@ def run(folder, deck_name, deck_text=None, timeout=3600):
         raise SimulationFailed(f"{deck_name} timed out after {timeout} s") from error
     log.write_text(done.stdout + done.stderr)
     text = done.stdout + done.stderr
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
-           or "failed" in line.lower() and "meas" in line.lower() or "timestep too small" in line.lower()]
+    bad = [line for line in text.splitlines() if FAILURE.search(line)]
     if done.returncode != 0 or bad:
         raise SimulationFailed(f"{deck_name} at {folder}: exit {done.returncode}; " + "; ".join(bad[:5]))
     return text

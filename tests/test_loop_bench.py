@@ -42,3 +42,15 @@ def test_loop_bench_fails_on_a_netlist_that_does_not_simulate(tmp_path):
     assert done.returncode != 0
     assert "loop bench failed" in done.stderr
     assert "could not find a valid modelname" in (tmp_path / "run" / "ring_probe.log").read_text()
+
+
+@pytest.mark.parametrize("line", ["Error: no such vector v(x)", "freq_hz = failed", "t_last  when(WHEN) : out of interval; .meas tran failed!",
+                                  "doAnalyses: TRAN:  Timestep too small", "could not find a valid modelname"])
+def test_failure_lines_are_recognised(line):
+    assert spicerun.FAILURE.search(line)
+
+
+@pytest.mark.parametrize("line", ["freq_hz             =  8.12115e+08", "Note: Starting dynamic gmin stepping",
+                                  "tpd = 1.9e-10 targ= 1.2e-09 trig= 1.0e-09"])
+def test_ordinary_lines_pass(line):
+    assert not spicerun.FAILURE.search(line)
