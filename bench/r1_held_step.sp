@@ -111,11 +111,11 @@ meas tran neg_t_off when vp=$&neg_half rise=1 from=91.5n to=100n
 let r1_hold_neg_ns = 1e9 * (neg_t_off - neg_t_on)
 
 * RATIOS
-* The target hold is Tref/2 less 0.6 ns, 4.4 ns at 100 MHz.
+* The ideal packet starts 0.35 ns after the rising edge and the ideal phi2 at 5.15 ns, so the target hold is 4.8 ns.
 let r1_step_ratio = -r1_step_neg_mv / r1_step_pos_mv
 let r1_hold_ratio = r1_hold_neg_ns / r1_hold_pos_ns
-let r1_hold_pos_to_target = r1_hold_pos_ns / 4.4
-let r1_hold_neg_to_target = r1_hold_neg_ns / 4.4
+let r1_hold_pos_to_target = r1_hold_pos_ns / 4.8
+let r1_hold_neg_to_target = r1_hold_neg_ns / 4.8
 print r1_step_pos_mv r1_step_neg_mv r1_step_ratio
 print r1_hold_pos_ns r1_hold_neg_ns r1_hold_ratio r1_hold_pos_to_target r1_hold_neg_to_target
 * CELL-DRIVEN CHAIN
@@ -136,8 +136,10 @@ meas tran cneg_t_off when vpc=$&cneg_half rise=1 from=92n to=100n
 let r1c_hold_neg_ns = 1e9 * (cneg_t_off - cneg_t_on)
 let r1c_step_ratio = -r1c_step_neg_mv / r1c_step_pos_mv
 let r1c_hold_ratio = r1c_hold_neg_ns / r1c_hold_pos_ns
-let r1c_hold_pos_to_target = r1c_hold_pos_ns / 4.4
-let r1c_hold_neg_to_target = r1c_hold_neg_ns / 4.4
+* With the cells, the event lands at ref_d (0.2 ns after the rising edge) and phi2 starts 0.8 ns after the
+* falling edge, so the target hold is 5.6 ns.
+let r1c_hold_pos_to_target = r1c_hold_pos_ns / 5.6
+let r1c_hold_neg_to_target = r1c_hold_neg_ns / 5.6
 print r1c_step_pos_mv r1c_step_neg_mv r1c_step_ratio
 print r1c_hold_pos_ns r1c_hold_neg_ns r1c_hold_ratio r1c_hold_pos_to_target r1c_hold_neg_to_target
 wrdata r1_waves v(vctrl) v(vint) v(quiet_vctrl) v(quiet_vint) v(cells_vctrl) v(cells_vint) v(cells_quiet_vctrl) v(cells_quiet_vint)

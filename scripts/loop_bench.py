@@ -20,6 +20,7 @@ BAND = 9
 PUMP_CODE = 5
 RUN_NS = 2000
 STEP_PS = 20
+PUMP_SWAP_NS = 1500  # the pump reference settles within about 1 us at every corner
 LOCK_TOLERANCE = 0.02 / FREF
 
 SUPPLY = """vsupply vdd 0 {vdd}
@@ -58,6 +59,13 @@ OUTPUT_LOADS = "".join(mim(f"cload_{phase}", phase, 5) for phase in ("clk0", "cl
 OUTPUT_LOADS += mim("cload_div16", "div16", 1.6)
 
 
+# The loads that sparrow_core puts on the ring and buffers, so that the open ring runs as it does in the loop.
+CORE_RING_LOADS = "".join(mim(f"wire_{phase}", phase, 1.5) for phase in ("p0", "p90", "p180", "p270"))
+CORE_RING_LOADS += "".join(mim(f"wire_{phase}", phase, 2) for phase in ("clk0", "clk90", "clk180", "clk270", "fb"))
+CORE_RING_LOADS += "".join(f"xdummy{phase} clk{phase} dummy{phase}_q dummy{phase}_qb vss vdd vss tspc_div2\n"
+                           for phase in (90, 180, 270))
+
+
 def ring_deck(band, vctrl):
     """Bias, ring, buffers and divider with vctrl from a source: the oscillator's frequency at one point."""
     return f"""ring at the operating point
@@ -72,7 +80,7 @@ xbuf90 p90 clk90 vdd vss buffer
 xbuf180 p180 clk180 vdd vss buffer
 xbuf270 p270 clk270 vdd vss buffer
 xdiv clk0 fb div16 vdd vdd vss divider
-{OUTPUT_LOADS}.ic v(p0)=0 v(p180)={{vdd}}
+{CORE_RING_LOADS}{OUTPUT_LOADS}.ic v(p0)=0 v(p180)={{vdd}}
 .option method=trap
 .tran {STEP_PS}p 60n 0 {STEP_PS}p
 .meas tran t_first when v(clk0)={{vdd/2}} rise=10
@@ -82,25 +90,66 @@ xdiv clk0 fb div16 vdd vdd vss divider
 """
 
 
-def pump_deck(vctrl, up, run_ns):
-    """Bias and pump with vctrl from a source: the pump current with UP or DN held."""
-    levels = {"up": up, "upb": not up, "dn": not up, "dnb": up}
-    drives = "".join(logic(name, value) for name, value in levels.items())
+def pump_deck(vctrl, bias_nodes):
+    """Bias and pump with vctrl from a source: UP held while the bias settles, then DN; and the bias's settled state."""
+    drives = ""
+    for name, first in (("up", 1), ("upb", 0), ("dn", 0), ("dnb", 1)):
+        start, end = ("{vdd}", "0") if first else ("0", "{vdd}")
+        drives += (f"v{name}_src {name}_src 0 pwl(0 {start} {PUMP_SWAP_NS}n {start} {PUMP_SWAP_NS + 0.1}n {end})\n"
+                   f"r{name} {name}_src {name} 500\n")
+    saved = " ".join(f"v({node})" for node in bias_nodes)
+    stop = PUMP_SWAP_NS + 300
     return f"""pump current at the operating point
 .include header.spice
 .include cells.spice
 {SUPPLY}{reference(10.0)}{drives}{pump_inputs(PUMP_CODE)}vctrl vctrl 0 {vctrl}
 vbias_en bias_en 0 {{vdd}}
 xbias bias_en ref vbp_cp vbn_cp vbn ibias vmid vdd vss bias
+xring_diode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcp up upb dn dnb pump_en0 pump_en1 pump_en2 vctrl vbp_cp vbn_cp vbn vdd vss charge_pump
 .option method=trap
-.tran 100p {run_ns}n 0 100p
-.meas tran current_a avg i(vctrl) from={run_ns - 200}n to={run_ns}n
+.save i(vctrl) {saved}
+.tran 100p {stop}n 0 100p
+.meas tran up_a avg i(vctrl) from={PUMP_SWAP_NS - 200}n to={PUMP_SWAP_NS}n
+.meas tran down_a avg i(vctrl) from={stop - 200}n to={stop}n
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata bias_state.txt {saved}
+.endc
 .end
 """
 
 
-def loop_deck(band, vctrl, release_ns):
+def bias_nodes(cells):
+    """Nets of the bias cell as the pump deck names them: its ports, then its inner nets."""
+    ports, inner, inside = [], [], False
+    for line in cells.replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and words[1].lower() == "bias":
+            inside, ports = True, [word for word in words[2:] if "=" not in word]
+        elif inside and words[0].lower().startswith(".ends"):
+            break
+        elif inside and words[0][0] in "xX":
+            nets = [word for word in words[1:] if "=" not in word][:-1]
+            inner += [net for net in nets if net not in ports and net not in inner]
+    if not ports:
+        raise spicerun.SimulationFailed("no .subckt bias in the cells")
+    # ibias is left out: the ring's own diode sets that node in the loop.
+    outer = [port for port in ports if port in ("vbp_cp", "vbn_cp", "vbn", "vmid")]
+    return outer + [f"xbias.{net}" for net in inner]
+
+
+def bias_preset(folder):
+    """.ic values that start the loop's bias where the pump deck left it, named as in sparrow_core."""
+    state = measure.read_wrdata(pathlib.Path(folder) / "bias_state.txt")
+    return " ".join(f"v(xcore.{name[2:-1]})={values[-1]:.5f}" for name, values in state.items() if name != "time")
+
+
+def loop_deck(band, vctrl, release_ns, preset):
     """The whole loop from a preset band and control voltage; the divider starts on release."""
     return f"""closed loop from a preset band
 .include header.spice
@@ -110,6 +159,7 @@ rdiv_rstb div_rstb_src div_rstb 500
 xcore ref band0 band1 band2 band3 pump_en0 pump_en1 pump_en2 loop_en div_rstb hold bias_en
 + clk0 clk90 clk180 clk270 fb div16 lock_ok vdd vss sparrow_core
 {OUTPUT_LOADS}{mim("cload_lock", "lock_ok", 1.6)}.ic v(xcore.vctrl)={vctrl:.4f} v(xcore.vint)={vctrl:.4f} v(xcore.p0)=0 v(xcore.p180)={{vdd}}
+.ic {preset}
 .option method=trap klu
 .save v(ref) v(xcore.ref_d) v(fb) v(clk0) v(xcore.vctrl) v(xcore.vint) i(vsupply)
 .tran {STEP_PS}p {RUN_NS}n 0 {STEP_PS}p
@@ -163,13 +213,14 @@ def main(argv=None):
     kvco = (frequencies[2] - frequencies[0]) / (points[2] - points[0])
     vctrl0 = float(np.interp(TARGET, frequencies, points)) if frequencies[0] <= TARGET <= frequencies[-1] \
         else (TARGET - offset) / slope
-    up = measured(spicerun.run(folder, "pump_up.sp", pump_deck(vctrl0, True, 1500)), "current_a")
-    down = measured(spicerun.run(folder, "pump_dn.sp", pump_deck(vctrl0, False, 1500)), "current_a")
+    nodes = bias_nodes((folder / "cells.spice").read_text())
+    text = spicerun.run(folder, "pump.sp", pump_deck(vctrl0, nodes))
+    up, down = measured(text, "up_a"), measured(text, "down_a")
 
     # CLOSED LOOP
     period_ns = 1e9 / FREF
     release = 5.0 + 2 * period_ns - 4e9 / frequencies[1] + 0.5
-    spicerun.run(folder, "loop.sp", loop_deck(band, vctrl0, release), timeout=3 * 3600)
+    spicerun.run(folder, "loop.sp", loop_deck(band, vctrl0, release, bias_preset(folder)), timeout=3 * 3600)
     figures = analyse(measure.read_wrdata(folder / "loop.txt"), vdd, release, folder)
     cpu = time.process_time() - started + _children_cpu()
 

@@ -75,7 +75,8 @@ def prepare(folder, corner=None, header=None, netlist=None):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if header:
-        shutil.copyfile(header, folder / "header.spice")
+        if pathlib.Path(header).resolve() != (folder / "header.spice").resolve():
+            shutil.copyfile(header, folder / "header.spice")
     else:
         (folder / "header.spice").write_text(corner_header(corner or "tt"))
     (folder / "cells.spice").write_text(cell_text(netlist))

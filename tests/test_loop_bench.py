@@ -54,3 +54,30 @@ def test_failure_lines_are_recognised(line):
                                   "tpd = 1.9e-10 targ= 1.2e-09 trig= 1.0e-09"])
 def test_ordinary_lines_pass(line):
     assert not spicerun.FAILURE.search(line)
+
+
+def test_bias_nodes_take_ports_and_inner_nets_but_not_ibias():
+    import loop_bench
+    cells = """.subckt bias en ref vbp_cp vbn_cp vbn ibias vmid vdd vss
+XM1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2
+XM2 ibias vbn
++ vss vss sky130_fd_pr__nfet_01v8 L=1 W=2
+XC1 filter vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+.ends
+.subckt ring vctrl p0 vdd vss
+XM1 p0 vctrl vss vss sky130_fd_pr__nfet_01v8 L=1 W=2
+.ends
+"""
+    assert loop_bench.bias_nodes(cells) == ["vbp_cp", "vbn_cp", "vbn", "vmid", "xbias.filter"]
+
+
+def test_bias_nodes_need_the_bias_cell():
+    import loop_bench
+    with pytest.raises(spicerun.SimulationFailed):
+        loop_bench.bias_nodes(".subckt ring vctrl p0 vdd vss\n.ends\n")
+
+
+def test_bias_preset_names_nodes_inside_the_core(tmp_path):
+    import loop_bench
+    (tmp_path / "bias_state.txt").write_text(" time v(vbn) v(xbias.filter)\n 0 0.7 1.0\n 1e-9 0.78 1.2\n")
+    assert loop_bench.bias_preset(tmp_path) == "v(xcore.vbn)=0.78000 v(xcore.xbias.filter)=1.20000"
