@@ -16,7 +16,7 @@ its own ring runs (band 9 with the behavioural ring, band 7 with the transistor 
 | 4 | + `buffer`, `tspc_div2` | 161 | -52.5 | -51.4 | loop bench, tt, working tree before commit 6162bf8 |
 | 5 | + `bias` | 114 | -52.5 | -57.0 | loop bench, tt, working tree before commit 6162bf8 |
 | 6 | all, `ring` included | 132 | -60.3 | -65.4 | loop bench, tt, commit 48efa71 |
-| 7 | all, bias preset | 164 | -57.0 | -45.4 | loop bench, tt, commit COMMIT7 |
+| 7 | all, bias preset | 164 | -57.0 | -45.4 | loop bench, tt, commit 5f0e0b0 |
 
 Steps 3 to 5 ran on versions of `pfd` and `bias` that were edited once more before they were committed, so
 their figures cannot be reproduced from a commit. Step 6 is the first run of the whole transistor loop.
