@@ -1,4 +1,5 @@
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

@@ -24,7 +24,22 @@ ratios and the reference rather than a poly resistor.
 Every figure below is from a schematic simulation in ngspice (no layout exists yet). The run that made each
 figure is named by its bench, corner and the commit it ran on.
 
-RESULTS_TABLE
+| Row | Figure | Limit | Run |
+|---|---|---|---|
+| lock, typical corner | 164 reference cycles held in lock | at least 32 | loop bench, tt, commit 4af9dd5 |
+| lock, every corner | 157 (ss_hot) to 167 (ff_cold) cycles | at least 32 | loop bench, tt, ss_hot and ff_cold, commit 4af9dd5 |
+| reference spur | -52.8 dBc worst (ff_cold), -57.0 at tt, -66.7 at ss_hot | at most -35 (stretch -45) | loop bench, three corners, commit 4af9dd5 |
+| power at 800 MHz | 3.07 mW | at most 10 | loop bench, tt, commit 4af9dd5 |
+
+The loop bench measures the ring, its gain and the pump current at the corner, picks the band nearest 800 MHz
+and the `vctrl` that gives it, then runs 2 us of the whole transistor loop from that preset with the divider
+released about 3 ns out of phase. At tt it runs on band 8 at 0.791 V, with a Kvco of 363 MHz/V and 59 and 57 uA
+of pump current up and down, and settles to within 2% of the reference period in about 0.4 us. Its CPU time was
+756 s at tt, 750 s at ss_hot and 836 s at ff_cold on one core each, and the sign-off run took 14.5 minutes of
+wall time with the three corners side by side.
+
+The runs for the findings of the design review are in `doc/review_runs.md`, the bring-up of the loop one
+block at a time in `doc/loop_bringup.md`, and the review table in `doc/design_review.rst`.
 
 The rows of the specification that are not met or not built yet are listed, with their reasons, in
 `signoff/pending`.
