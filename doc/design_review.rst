@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and reviewed again later by reading the plan against the
+The plan was read by reviewers before any design work, and read again later against the
 specification. Each row below is a case that breaks the plan as first written, the fix that the design now
 carries, and the test or run that covers it. A run named here exists only where the last column says so.
 
