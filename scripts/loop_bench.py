@@ -36,7 +36,8 @@ def logic(name, level, rise_ns=None):
     return f"{source}\nr{name} {name}_src {name} 500\n"
 
 
-def reference(period_ns, start_ns=5.0):
+def reference(start_ns=5.0):
+    period_ns = 1e9 / FREF
     high = period_ns / 2 - 0.1
     return (f"vref_src ref_src 0 pulse(0 {{vdd}} {start_ns}n 100p 100p {high}n {period_ns}n)\n"
             "rref ref_src ref 200\n")
@@ -71,7 +72,7 @@ def ring_deck(band, vctrl):
     return f"""ring at the operating point
 .include header.spice
 .include cells.spice
-{SUPPLY}{reference(10.0)}{band_inputs(band)}vctrl vctrl 0 {vctrl}
+{SUPPLY}{reference()}{band_inputs(band)}vctrl vctrl 0 {vctrl}
 vbias_en bias_en 0 {{vdd}}
 xbias bias_en ref vbp_cp vbn_cp vbn ibias vmid vdd vss bias
 xring vctrl band0 band1 band2 band3 p0 p90 p180 p270 ibias vdd vss ring
@@ -102,7 +103,7 @@ def pump_deck(vctrl, bias_nodes):
     return f"""pump current at the operating point
 .include header.spice
 .include cells.spice
-{SUPPLY}{reference(10.0)}{drives}{pump_inputs(PUMP_CODE)}vctrl vctrl 0 {vctrl}
+{SUPPLY}{reference()}{drives}{pump_inputs(PUMP_CODE)}vctrl vctrl 0 {vctrl}
 vbias_en bias_en 0 {{vdd}}
 xbias bias_en ref vbp_cp vbn_cp vbn ibias vmid vdd vss bias
 xring_diode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -154,9 +155,7 @@ def loop_deck(band, vctrl, release_ns, preset):
     return f"""closed loop from a preset band
 .include header.spice
 .include cells.spice
-{SUPPLY}{reference(1e9 / FREF / 1.0)}{band_inputs(band)}{pump_inputs(PUMP_CODE)}{logic("loop_en", 1)}{logic("hold", 0)}{logic("bias_en", 1)}vrst_src div_rstb_src 0 pwl(0 0 {release_ns}n 0 {release_ns + 0.1}n {{vdd}})
-rdiv_rstb div_rstb_src div_rstb 500
-xcore ref band0 band1 band2 band3 pump_en0 pump_en1 pump_en2 loop_en div_rstb hold bias_en
+{SUPPLY}{reference()}{band_inputs(band)}{pump_inputs(PUMP_CODE)}{logic("loop_en", 1)}{logic("hold", 0)}{logic("bias_en", 1)}{logic("div_rstb", 1, release_ns)}xcore ref band0 band1 band2 band3 pump_en0 pump_en1 pump_en2 loop_en div_rstb hold bias_en
 + clk0 clk90 clk180 clk270 fb div16 lock_ok vdd vss sparrow_core
 {OUTPUT_LOADS}{mim("cload_lock", "lock_ok", 1.6)}.ic v(xcore.vctrl)={vctrl:.4f} v(xcore.vint)={vctrl:.4f} v(xcore.p0)=0 v(xcore.p180)={{vdd}}
 .ic {preset}
