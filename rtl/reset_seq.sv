@@ -48,6 +48,7 @@ module reset_seq (
   logic [2:0] windows;
   logic [1:0] attempts;
   logic       ever_locked;
+  logic       loop_en_rise;     // loop_en as decided on the rising edge
 
   assign pump_ready = pump_count >= pump_wait;
 
@@ -202,12 +203,12 @@ module reset_seq (
     if (!rst_n) begin
       bias_en  <= 1'b0;
       hold     <= 1'b0;
-      loop_en  <= 1'b0;
+      loop_en_rise <= 1'b0;
       div_rstb <= 1'b0;
     end else begin
       bias_en  <= 1'b0;
       hold     <= 1'b0;
-      loop_en  <= 1'b0;
+      loop_en_rise <= 1'b0;
       div_rstb <= 1'b0;
       case (state)
         BIAS_WAIT, SEARCH, FAIL: begin
@@ -217,7 +218,7 @@ module reset_seq (
         end
         ACQUIRE, LOCKED: begin
           bias_en  <= 1'b1;
-          loop_en  <= !arming;
+          loop_en_rise <= !arming;
           div_rstb <= !arming;
         end
         RELOCK: begin
@@ -227,6 +228,20 @@ module reset_seq (
       endcase
     end
   end
+
+  // The divider gives its first fb edge within a ring period or two of its release, and ref_d follows
+  // the reference edge by about 0.25 ns. loop_en therefore rises on the falling edge, clear of both, so
+  // neither can start a pulse that lasts a whole period. It falls on the rising edge with the decision.
+  logic loop_en_late;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      loop_en_late <= 1'b0;
+    else
+      loop_en_late <= loop_en_rise;
+  end
+
+  assign loop_en = loop_en_rise && loop_en_late;
 
   assign fail          = state == FAIL;
   assign detect_enable = (state == ACQUIRE && !arming) || state == LOCKED;

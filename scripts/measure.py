@@ -42,33 +42,64 @@ def crossings(time, signal, level, rising=True):
     return time[index] + (level - signal[index]) / span * (time[index + 1] - time[index])
 
 
-def phase_errors(reference_edges, feedback_edges, period):
-    """Feedback edge less reference edge for each reference edge that has a feedback edge within half a period."""
+def phase_errors(reference_edges, feedback_edges):
+    """Feedback edge less reference edge, pairing the edges in order as a tri-state PFD does.
+
+    Both lists must start where the detector was enabled. The error is unwrapped: a slipped cycle shows as a
+    whole period, never as a jump to the nearest edge."""
     reference_edges, feedback_edges = np.asarray(reference_edges, float), np.asarray(feedback_edges, float)
     if reference_edges.size == 0 or feedback_edges.size == 0:
         raise MeasurementError("no reference or feedback edges")
-    times, errors = [], []
-    for edge in reference_edges:
-        nearest = feedback_edges[np.argmin(np.abs(feedback_edges - edge))]
-        if abs(nearest - edge) <= period / 2:
-            times.append(edge)
-            errors.append(nearest - edge)
-    return np.array(times), np.array(errors)
+    count = min(reference_edges.size, feedback_edges.size)
+    return reference_edges[:count], feedback_edges[:count] - reference_edges[:count]
+
+
+def slips(errors, period):
+    """Whole periods gained or lost: changes of the error's period count, taken toward zero."""
+    whole = np.trunc(np.asarray(errors, float) / period)
+    return int(np.count_nonzero(np.diff(whole)))
 
 
 def locked_cycles(reference_edges, feedback_edges, period, tolerance):
-    """Reference cycles at the end of the run, in a row, whose feedback edge lies within the tolerance.
+    """Reference cycles at the end of the run, in a row, within the tolerance of the final lock point.
 
-    A reference edge with no feedback edge near it (a slip or a stopped divider) ends the run of good cycles."""
+    The final lock point is the last error's whole number of periods, so a slip ends the run of good cycles.
+    Only the last reference edge may lack its feedback edge (it can fall after the run ends); more unpaired
+    edges mean that the divider stopped or the loop is slipping."""
     reference_edges = np.asarray(reference_edges, float)
-    times, errors = phase_errors(reference_edges, feedback_edges, period)
-    good = {time for time, error in zip(times, errors) if abs(error) <= tolerance}
-    count = 0
-    for edge in reference_edges[::-1]:
-        if edge not in good:
-            break
-        count += 1
-    return count
+    _, errors = phase_errors(reference_edges, feedback_edges)
+    if reference_edges.size - errors.size > 1:
+        return 0
+    offset = np.round(errors[-1] / period) * period
+    good = np.abs(errors - offset) <= tolerance
+    bad = np.nonzero(~good)[0]
+    return int(good.size - (bad[-1] + 1 if bad.size else 0))
+
+
+def step_response(errors, period, settle_fraction=0.1):
+    """Peak excursion and settling time of the phase error after a step, one error a reference cycle.
+
+    The first error is the step. The output's phase moves by the step less the error, so its peak
+    excursion is 1 plus the error's overshoot through its final value, as a share of the step. The
+    settling time runs from the step to where the error last leaves the band of settle_fraction of the
+    step about its final value, interpolated between cycles. The final value is the mean of the last
+    quarter of the record, which must have settled."""
+    errors = np.asarray(errors, float)
+    if errors.size < 8 or not np.all(np.isfinite(errors)):
+        raise MeasurementError("a step response needs eight or more finite errors")
+    final = float(np.mean(errors[-max(errors.size // 4, 2):]))
+    step = errors[0] - final
+    if abs(step) < 1e-15:
+        raise MeasurementError("the record holds no step")
+    response = (errors - final) / step
+    peak = 1.0 + max(0.0, float(-response.min()))
+    outside = np.nonzero(np.abs(response) > settle_fraction)[0]
+    last = int(outside[-1])
+    if last >= response.size - 1:
+        raise MeasurementError("the error has not settled by the end of the record")
+    before, after = abs(response[last]), abs(response[last + 1])
+    crossing = last + (before - settle_fraction) / (before - after) if before != after else last + 1
+    return peak, crossing * period
 
 
 def spur_dbc(edges, reference_hz):

@@ -34,9 +34,34 @@ def test_edges_need_equal_arrays():
 # PHASE ERROR AND LOCK
 def test_phase_error_sign_is_feedback_less_reference():
     ref = np.arange(10) * 10e-9
-    _, late = measure.phase_errors(ref, ref + 0.3e-9, 10e-9)
-    _, early = measure.phase_errors(ref, ref - 0.3e-9, 10e-9)
+    _, late = measure.phase_errors(ref, ref + 0.3e-9)
+    _, early = measure.phase_errors(ref, ref - 0.3e-9)
     assert np.allclose(late, 0.3e-9) and np.allclose(early, -0.3e-9)
+
+
+def test_error_past_half_a_period_stays_unwrapped():
+    # The error ramps to 0.6 of a period and back; nearest-edge pairing would read -0.4 at the top.
+    ref = np.arange(40) * 10e-9
+    ramp = np.concatenate([np.linspace(0, 6e-9, 20), np.linspace(6e-9, 0, 20)])
+    _, errors = measure.phase_errors(ref, ref + ramp)
+    assert errors.max() == pytest.approx(6e-9)
+    assert errors.min() == pytest.approx(0.0)
+    assert measure.slips(errors, 10e-9) == 0
+
+
+def test_slips_are_counted_each_way():
+    ref = np.arange(60) * 10e-9
+    ahead = np.concatenate([np.linspace(0, 13e-9, 30), np.full(30, 13e-9)])
+    behind = np.concatenate([np.linspace(0, -25e-9, 30), np.full(30, -25e-9)])
+    assert measure.slips(measure.phase_errors(ref, ref + ahead)[1], 10e-9) == 1
+    assert measure.slips(measure.phase_errors(ref, ref + behind)[1], 10e-9) == 2
+
+
+def test_a_missing_feedback_edge_reads_as_a_whole_period():
+    ref = np.arange(20) * 10e-9
+    fb = np.delete(ref + 0.1e-9, 10)
+    _, errors = measure.phase_errors(ref, fb)
+    assert errors[9] == pytest.approx(0.1e-9) and errors[10] == pytest.approx(10.1e-9)
 
 
 def test_locked_cycles_counts_only_the_good_tail():
@@ -51,9 +76,55 @@ def test_a_slip_ends_the_locked_run():
     assert measure.locked_cycles(ref, fb, 10e-9, 200e-12) == 9
 
 
+def test_a_stopped_divider_holds_no_lock():
+    ref = np.arange(100) * 10e-9
+    assert measure.locked_cycles(ref, ref[:50] + 20e-12, 10e-9, 200e-12) == 0
+
+
 def test_locked_cycles_needs_feedback_edges():
     with pytest.raises(measure.MeasurementError):
         measure.locked_cycles(np.arange(10) * 10e-9, [], 10e-9, 200e-12)
+
+
+# STEP RESPONSE
+def _second_order(step, zeta=0.5, cycles=200, omega=0.12):
+    k = np.arange(cycles)
+    wd = omega * math.sqrt(1 - zeta ** 2)
+    return step * np.exp(-zeta * omega * k) * (np.cos(wd * k) - zeta * omega / wd * np.sin(wd * k))
+
+
+def test_step_response_of_a_known_loop():
+    # The error of a second-order loop crosses zero and overshoots by exp(-pi zeta / sqrt(1 - zeta^2)).
+    errors = _second_order(1e-9)
+    peak, settle = measure.step_response(errors, 10e-9)
+    dense = np.linspace(0, 199, 200001)
+    wd = 0.12 * math.sqrt(0.75)
+    continuous = np.exp(-0.06 * dense) * (np.cos(wd * dense) - 0.06 / wd * np.sin(wd * dense))
+    assert peak == pytest.approx(1 - continuous.min(), rel=2e-3)
+    envelope_cycles = math.log(10) / (0.5 * 0.12)
+    assert settle == pytest.approx(envelope_cycles * 10e-9, rel=0.25)
+
+
+def test_step_response_is_the_same_for_either_sign_and_offset():
+    up = measure.step_response(_second_order(1e-9) + 40e-12, 10e-9)
+    down = measure.step_response(_second_order(-1e-9) - 70e-12, 10e-9)
+    assert up == pytest.approx(down, rel=1e-6)
+
+
+def test_slower_loop_settles_later():
+    fast = measure.step_response(_second_order(1e-9, omega=0.2), 10e-9)[1]
+    slow = measure.step_response(_second_order(1e-9, omega=0.1), 10e-9)[1]
+    assert slow == pytest.approx(2 * fast, rel=0.2)
+
+
+def test_an_unsettled_record_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.step_response(np.linspace(1e-9, 0.5e-9, 40), 10e-9)
+
+
+def test_a_record_without_a_step_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.step_response(np.zeros(40), 10e-9)
 
 
 # SPUR

@@ -54,10 +54,13 @@ def check_sequence(bench, pump_wait):
         if before["state"] in (BIAS_WAIT, SEARCH):
             assert now["hold"] and now["div_rstb"] and not now["loop_en"], f"cycle {index}: hold or divider wrong"
 
+        # loop_en is launched on the falling edge of the cycle that releases the divider, so the
+        # record after the release is the first to show it.
         if now["loop_en"] and not before["loop_en"]:
-            assert now["div_rstb"] and not before["div_rstb"], f"cycle {index}: loop_en rose without a divider release"
+            assert before["div_rstb"] and index >= 2 and not records[index - 2]["div_rstb"], \
+                f"cycle {index}: loop_en rose without a divider release in the cycle before"
             low = 1
-            while index - 1 - low >= 0 and not records[index - 1 - low]["div_rstb"]:
+            while index - 2 - low >= 0 and not records[index - 2 - low]["div_rstb"]:
                 low += 1
             assert low <= 2, f"cycle {index}: divider held {low} cycles"
             assert bias_on is not None and index - bias_on >= pump_wait, \
