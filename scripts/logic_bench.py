@@ -39,7 +39,7 @@ def reset_test(folder):
 
 def main():
     parser = argparse.ArgumentParser(description="logic bench: cocotb cases around the event model, and the reset test")
-    parser.add_argument("--folder", default=str(ROOT / "build" / "runs" / "logic"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "runs" / "logic"))
     parser.add_argument("--blocks", default=str(ROOT / "tests" / "cases" / "blocks_synthetic.json"))
     parser.add_argument("--case", action="append", help="run only these cases")
     args = parser.parse_args()
