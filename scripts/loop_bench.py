@@ -14,33 +14,52 @@ import spicerun  # noqa: E402
 ROOT = spicerun.ROOT
 BEHAVIOURAL = ROOT / "bench" / "behavioural"
 FREF = 100e6
+PERIOD_NS = 1e9 / FREF
 N = 8
 TARGET = N * FREF
 BAND = 9
 PUMP_CODE = 5
-RUN_NS = 2000
-STEP_PS = 20
-PUMP_SWAP_NS = 1500  # the pump reference settles within about 1 us at every corner
+STEP_PS = 25               # 50 steps a ring period at 800 MHz
 LOCK_TOLERANCE = 0.02 / FREF
+BIAS_NS = 1500             # the pump reference settles within about 1 us at every corner
+CLOCK_TO_Q_NS = 0.35       # reference edge to a controller output
+ACQUIRE_CYCLE = 1          # reference cycle in which ACQUIRE starts
+STEP_CYCLE = 28            # reference cycle whose edge and all later ones are delayed by STEP_NS
+STEP_NS = 1.0
+RUN_CYCLES = 76
+SPUR_CYCLES = 30           # the last cycles, for the spur and the power
+FIRST_ERROR_NS = 1.0
+REF_D_NS = 0.27           # ref to ref_d in nonoverlap at tt
 
 SUPPLY = """vsupply vdd 0 {vdd}
 vground vss 0 0
 """
 
-# A logic input from a standard cell: a level through the driver's resistance with a real edge.
-def logic(name, level, rise_ns=None):
-    if rise_ns is None:
-        source = f"v{name}_src {name}_src 0 {'{vdd}' if level else 0}"
-    else:
-        source = f"v{name}_src {name}_src 0 pwl(0 0 {rise_ns}n 0 {rise_ns + 0.1}n {{vdd}})"
-    return f"{source}\nr{name} {name}_src {name} 500\n"
+
+def pwl(name, points):
+    """A logic input from a standard cell: levels at given times through the driver's resistance with real edges."""
+    text = " ".join(f"{time_ns:.4f}n {level}" for time_ns, level in points)
+    return f"v{name}_src {name}_src 0 pwl({text})\nr{name} {name}_src {name} 500\n"
 
 
-def reference(start_ns=5.0):
-    period_ns = 1e9 / FREF
-    high = period_ns / 2 - 0.1
-    return (f"vref_src ref_src 0 pulse(0 {{vdd}} {start_ns}n 100p 100p {high}n {period_ns}n)\n"
-            "rref ref_src ref 200\n")
+def logic(name, level):
+    return pwl(name, [(0, "{vdd}" if level else 0)])
+
+
+def edge_ns(cycle, step_cycle=None):
+    """Rising edge of a reference cycle; from step_cycle on, every edge comes STEP_NS later."""
+    late = STEP_NS if step_cycle is not None and cycle >= step_cycle else 0.0
+    return 5.0 + cycle * PERIOD_NS + late
+
+
+def reference(cycles, step_cycle=None):
+    """The reference through its source resistance, with 100 ps edges and a phase step."""
+    points = [(0.0, 0)]
+    for cycle in range(cycles):
+        rise = edge_ns(cycle, step_cycle)
+        points += [(rise, 0), (rise + 0.1, "{vdd}"), (rise + PERIOD_NS / 2, "{vdd}"), (rise + PERIOD_NS / 2 + 0.1, 0)]
+    text = " ".join(f"{time_ns:.4f}n {level}" for time_ns, level in points)
+    return f"vref_src ref_src 0 pwl({text})\nrref ref_src ref 200\n"
 
 
 def band_inputs(code):
@@ -66,53 +85,91 @@ CORE_RING_LOADS += "".join(mim(f"wire_{phase}", phase, 2) for phase in ("clk0", 
 CORE_RING_LOADS += "".join(f"xdummy{phase} clk{phase} dummy{phase}_q dummy{phase}_qb vss vdd vss tspc_div2\n"
                            for phase in (90, 180, 270))
 
-
-def ring_deck(band, vctrl):
-    """Bias, ring, buffers and divider with vctrl from a source: the oscillator's frequency at one point."""
-    return f"""ring at the operating point
-.include header.spice
-.include cells.spice
-{SUPPLY}{reference()}{band_inputs(band)}vctrl vctrl 0 {vctrl}
-vbias_en bias_en 0 {{vdd}}
-xbias bias_en ref vbp_cp vbn_cp vbn ibias vmid vdd vss bias
+RING_CELLS = """xbias bias_en ref vbp_cp vbn_cp vbn ibias vmid vdd vss bias
 xring vctrl band0 band1 band2 band3 p0 p90 p180 p270 ibias vdd vss ring
 xbuf0 p0 clk0 vdd vss buffer
 xbuf90 p90 clk90 vdd vss buffer
 xbuf180 p180 clk180 vdd vss buffer
 xbuf270 p270 clk270 vdd vss buffer
-xdiv clk0 fb div16 vdd vdd vss divider
-{CORE_RING_LOADS}{OUTPUT_LOADS}.ic v(p0)=0 v(p180)={{vdd}}
+xdiv clk0 fb div16 div_rstb vdd vss divider
+"""
+
+
+def ring_probe_deck(band, vctrl):
+    """Bias, ring, buffers and divider with vctrl from a source: the oscillator's frequency at one point."""
+    return f"""ring at one band and vctrl
+.include header.spice
+.include cells.spice
+{SUPPLY}{reference(5)}{band_inputs(band)}vctrl vctrl 0 {vctrl}
+{logic("bias_en", 1)}{logic("div_rstb", 1)}{RING_CELLS}{CORE_RING_LOADS}{OUTPUT_LOADS}.ic v(p0)=0 v(p180)={{vdd}}
 .option method=trap
-.tran {STEP_PS}p 60n 0 {STEP_PS}p
-.meas tran t_first when v(clk0)={{vdd/2}} rise=10
-.meas tran t_last when v(clk0)={{vdd/2}} rise=40
-.meas tran freq_hz param='30/(t_last-t_first)'
+.tran {STEP_PS}p 32n 0 {STEP_PS}p
+.meas tran t_first when v(clk0)={{vdd/2}} rise=8
+.meas tran t_last when v(clk0)={{vdd/2}} rise=24
+.meas tran freq_hz param='16/(t_last-t_first)'
 .end
 """
 
 
-def pump_deck(vctrl, bias_nodes):
-    """Bias and pump with vctrl from a source: UP held while the bias settles, then DN; and the bias's settled state."""
-    drives = ""
-    for name, first in (("up", 1), ("upb", 0), ("dn", 0), ("dnb", 1)):
-        start, end = ("{vdd}", "0") if first else ("0", "{vdd}")
-        drives += (f"v{name}_src {name}_src 0 pwl(0 {start} {PUMP_SWAP_NS}n {start} {PUMP_SWAP_NS + 0.1}n {end})\n"
-                   f"r{name} {name}_src {name} 500\n")
-    saved = " ".join(f"v({node})" for node in bias_nodes)
-    stop = PUMP_SWAP_NS + 300
-    return f"""pump current at the operating point
+PLATEAU_NS = 20
+SETTLE_NS = 6
+RELEASE_NS = 10.0
+
+
+def ring_plateau_deck(band, points):
+    """The operating band at a few vctrl plateaus, and the divider's first fb edge after its reset is released."""
+    steps = [(0.0, points[0])]
+    for index, vctrl in enumerate(points[1:], 1):
+        steps += [(index * PLATEAU_NS, points[index - 1]), (index * PLATEAU_NS + 0.2, vctrl)]
+    source = " ".join(f"{time_ns:.2f}n {vctrl:.4f}" for time_ns, vctrl in steps)
+    stop = len(points) * PLATEAU_NS
+    return f"""ring at the operating band over a few vctrl plateaus
 .include header.spice
 .include cells.spice
-{SUPPLY}{reference()}{drives}{pump_inputs(PUMP_CODE)}vctrl vctrl 0 {vctrl}
-vbias_en bias_en 0 {{vdd}}
-xbias bias_en ref vbp_cp vbn_cp vbn ibias vmid vdd vss bias
-xring_diode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcp up upb dn dnb pump_en0 pump_en1 pump_en2 vctrl vbp_cp vbn_cp vbn vdd vss charge_pump
+{SUPPLY}{reference(stop // 10 + 2)}{band_inputs(band)}vctrl vctrl 0 pwl({source})
+{logic("bias_en", 1)}{pwl("div_rstb", [(0, 0), (RELEASE_NS, 0), (RELEASE_NS + 0.1, "{vdd}")])}{RING_CELLS}{CORE_RING_LOADS}{OUTPUT_LOADS}.ic v(p0)=0 v(p180)={{vdd}}
 .option method=trap
-.save i(vctrl) {saved}
-.tran 100p {stop}n 0 100p
-.meas tran up_a avg i(vctrl) from={PUMP_SWAP_NS - 200}n to={PUMP_SWAP_NS}n
-.meas tran down_a avg i(vctrl) from={stop - 200}n to={stop}n
+.save v(clk0) v(fb) v(div_rstb) v(vctrl)
+.tran {STEP_PS}p {stop}n 0 {STEP_PS}p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata plateaus.txt v(clk0) v(fb) v(div_rstb)
+.endc
+.end
+"""
+
+
+def plateau_figures(data, points, vdd):
+    """Ring frequency on each plateau, and the time from the divider's release to its first fb edge."""
+    t = data["time"]
+    edges = measure.crossings(t, data["v(clk0)"], vdd / 2)
+    frequencies = []
+    for index in range(len(points)):
+        start, stop = (index * PLATEAU_NS + SETTLE_NS) * 1e-9, (index + 1) * PLATEAU_NS * 1e-9
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if inside.size < 8:
+            raise spicerun.SimulationFailed(f"ring has {inside.size} edges on plateau {index}")
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    release = measure.crossings(t, data["v(div_rstb)"], vdd / 2)
+    fb = measure.crossings(t, data["v(fb)"], vdd / 2)
+    if release.size != 1 or not np.any(fb > release[0]):
+        raise spicerun.SimulationFailed("the divider gave no fb edge after its release")
+    return frequencies, float(fb[fb > release[0]][0] - release[0])
+
+
+def bias_deck(bias_nodes):
+    """The bias cell alone with the ring's diode on ibias, run until the pump reference has settled."""
+    saved = " ".join(f"v({node})" for node in bias_nodes)
+    return f"""bias settled for the loop's preset
+.include header.spice
+.include cells.spice
+{SUPPLY}{reference(BIAS_NS // 10 + 2)}{logic("bias_en", 1)}xbias bias_en ref vbp_cp vbn_cp vbn ibias vmid vdd vss bias
+xring_diode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.option method=trap
+.save {saved}
+.tran 100p {BIAS_NS}n {BIAS_NS - 5}n 100p
 .control
 set wr_singlescale
 set wr_vecnames
@@ -123,8 +180,30 @@ wrdata bias_state.txt {saved}
 """
 
 
+def pump_deck(vctrl, code, preset):
+    """Bias preset and pump with vctrl from a source: UP held, then DN held, at the operating point."""
+    drives = ""
+    for name, first in (("up", 1), ("upb", 0), ("dn", 0), ("dnb", 1)):
+        start, end = ("{vdd}", 0) if first else (0, "{vdd}")
+        drives += pwl(name, [(0, start), (100, start), (100.1, end)])
+    return f"""pump current at the operating point
+.include header.spice
+.include cells.spice
+{SUPPLY}{reference(22)}{drives}{pump_inputs(code)}vctrl vctrl 0 {vctrl}
+{logic("bias_en", 1)}xbias bias_en ref vbp_cp vbn_cp vbn ibias vmid vdd vss bias
+xring_diode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp up upb dn dnb pump_en0 pump_en1 pump_en2 vctrl vbp_cp vbn_cp vbn vdd vss charge_pump
+.ic {preset.replace("xcore.", "")}
+.option method=trap
+.tran 100p 200n 0 100p
+.meas tran up_a avg i(vctrl) from=60n to=100n
+.meas tran down_a avg i(vctrl) from=160n to=200n
+.end
+"""
+
+
 def bias_nodes(cells):
-    """Nets of the bias cell as the pump deck names them: its ports, then its inner nets."""
+    """Nets of the bias cell as the bias deck names them: its ports, then its inner nets."""
     ports, inner, inside = [], [], False
     for line in cells.replace("\n+", " ").splitlines():
         words = line.split()
@@ -145,28 +224,41 @@ def bias_nodes(cells):
 
 
 def bias_preset(folder):
-    """.ic values that start the loop's bias where the pump deck left it, named as in sparrow_core."""
+    """.ic values that start the loop's bias where the bias deck left it, named as in sparrow_core."""
     state = measure.read_wrdata(pathlib.Path(folder) / "bias_state.txt")
     return " ".join(f"v(xcore.{name[2:-1]})={values[-1]:.5f}" for name, values in state.items() if name != "time")
 
 
-def loop_deck(band, vctrl, release_ns, preset):
-    """The whole loop from a preset band and control voltage; the divider starts on release."""
-    return f"""closed loop from a preset band
+def controller_inputs(release_ns):
+    """ACQUIRE as the controller enters it: a divider-reset pulse ending on a reference edge, and loop_en
+    launched on the falling edge of the same cycle, after the divider's first fb edge."""
+    cycle_start = edge_ns(ACQUIRE_CYCLE)
+    pulse = pwl("div_rstb", [(0, "{vdd}"), (cycle_start - PERIOD_NS + CLOCK_TO_Q_NS, "{vdd}"),
+                             (cycle_start - PERIOD_NS + CLOCK_TO_Q_NS + 0.1, 0), (release_ns, 0),
+                             (release_ns + 0.1, "{vdd}")])
+    enable = cycle_start + PERIOD_NS / 2 + CLOCK_TO_Q_NS
+    return pulse + pwl("loop_en", [(0, 0), (enable, 0), (enable + 0.1, "{vdd}")]), enable
+
+
+def loop_deck(band, code, vctrl, release_ns, preset):
+    """The whole loop from a preset band and control voltage, with a phase step part way."""
+    stop = edge_ns(RUN_CYCLES, STEP_CYCLE)
+    inputs, _ = controller_inputs(release_ns)
+    return f"""closed loop from a preset band with a phase step
 .include header.spice
 .include cells.spice
-{SUPPLY}{reference()}{band_inputs(band)}{pump_inputs(PUMP_CODE)}{logic("loop_en", 1)}{logic("hold", 0)}{logic("bias_en", 1)}{logic("div_rstb", 1, release_ns)}xcore ref band0 band1 band2 band3 pump_en0 pump_en1 pump_en2 loop_en div_rstb hold bias_en
+{SUPPLY}{reference(RUN_CYCLES + 1, STEP_CYCLE)}{band_inputs(band)}{pump_inputs(code)}{inputs}{logic("hold", 0)}{logic("bias_en", 1)}xcore ref band0 band1 band2 band3 pump_en0 pump_en1 pump_en2 loop_en div_rstb hold bias_en
 + clk0 clk90 clk180 clk270 fb div16 lock_ok vdd vss sparrow_core
 {OUTPUT_LOADS}{mim("cload_lock", "lock_ok", 1.6)}.ic v(xcore.vctrl)={vctrl:.4f} v(xcore.vint)={vctrl:.4f} v(xcore.p0)=0 v(xcore.p180)={{vdd}}
 .ic {preset}
 .option method=trap klu
-.save v(ref) v(xcore.ref_d) v(fb) v(clk0) v(xcore.vctrl) v(xcore.vint) i(vsupply)
-.tran {STEP_PS}p {RUN_NS}n 0 {STEP_PS}p
+.save v(loop_en) v(xcore.ref_d) v(fb) v(clk0) v(xcore.vctrl) v(xcore.vint) i(vsupply)
+.tran {STEP_PS}p {stop:.3f}n 0 {STEP_PS}p
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop.txt v(xcore.ref_d) v(fb) v(clk0) v(xcore.vctrl) v(xcore.vint) i(vsupply)
+wrdata loop.txt v(loop_en) v(xcore.ref_d) v(fb) v(clk0) v(xcore.vctrl) v(xcore.vint) i(vsupply)
 .endc
 .end
 """
@@ -201,33 +293,40 @@ def main(argv=None):
 
     # OPERATING POINT
     # The band whose frequency at vmid lies nearest the target, from the ring's (8 + code) scaling.
-    first = measured(spicerun.run(folder, "ring_probe.sp", ring_deck(BAND, vdd / 2)), "freq_hz")
+    first = measured(spicerun.run(folder, "ring_probe.sp", ring_probe_deck(BAND, vdd / 2)), "freq_hz")
     band = int(np.clip(round((8 + BAND) * TARGET / first - 8), 0, 15))
-    points = [vdd / 2 - 0.15, vdd / 2, vdd / 2 + 0.15]
-    frequencies = []
-    for vctrl in points:
-        text = spicerun.run(folder, f"ring_{int(vctrl * 1000)}.sp", ring_deck(band, vctrl))
-        frequencies.append(measured(text, "freq_hz"))
+    points = [vdd / 2, vdd / 2 - 0.15, vdd / 2 + 0.15]
+    spicerun.run(folder, "ring_plateaus.sp", ring_plateau_deck(band, points))
+    frequencies, latency = plateau_figures(measure.read_wrdata(folder / "plateaus.txt"), points, vdd)
+    order = np.argsort(points)
+    points, frequencies = list(np.array(points)[order]), list(np.array(frequencies)[order])
     slope, offset = np.polyfit(points, frequencies, 1)
     kvco = (frequencies[2] - frequencies[0]) / (points[2] - points[0])
     vctrl0 = float(np.interp(TARGET, frequencies, points)) if frequencies[0] <= TARGET <= frequencies[-1] \
         else (TARGET - offset) / slope
-    nodes = bias_nodes((folder / "cells.spice").read_text())
-    text = spicerun.run(folder, "pump.sp", pump_deck(vctrl0, nodes))
+
+    # BIAS AND PUMP
+    spicerun.run(folder, "bias.sp", bias_deck(bias_nodes((folder / "cells.spice").read_text())))
+    preset = bias_preset(folder)
+    text = spicerun.run(folder, "pump.sp", pump_deck(vctrl0, PUMP_CODE, preset))
     up, down = measured(text, "up_a"), measured(text, "down_a")
 
     # CLOSED LOOP
-    period_ns = 1e9 / FREF
-    release = 5.0 + 2 * period_ns - 4e9 / frequencies[1] + 0.5
-    spicerun.run(folder, "loop.sp", loop_deck(band, vctrl0, release, bias_preset(folder)), timeout=3 * 3600)
-    figures = analyse(measure.read_wrdata(folder / "loop.txt"), vdd, release, folder)
+    # The release is placed so that the first comparison sees fb about FIRST_ERROR_NS late, the size of the
+    # later step; the controller itself releases on the reference edge. The divider's first edge waits for the
+    # next clk0 edge, so the error lands within about half a ring period of the aim.
+    release = edge_ns(ACQUIRE_CYCLE + 1) + REF_D_NS + FIRST_ERROR_NS - latency * 1e9 - N * 1e9 / TARGET
+    spicerun.run(folder, "loop.sp", loop_deck(band, PUMP_CODE, vctrl0, release, preset), timeout=3 * 3600)
+    figures = analyse(measure.read_wrdata(folder / "loop.txt"), vdd, folder)
     cpu = time.process_time() - started + _children_cpu()
 
     # FIGURES
     print(f"band = {band}")
+    print(f"pump_code = {PUMP_CODE}")
     print(f"ring_mhz = {frequencies[1] / 1e6:.2f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"vctrl_preset_v = {vctrl0:.4f}")
+    print(f"divider_latency_ns = {latency * 1e9:.3f}")
     print(f"icp_up_ua = {up * 1e6:.2f}")
     print(f"icp_dn_ua = {-down * 1e6:.2f}")
     for name, value in figures.items():
@@ -236,20 +335,35 @@ def main(argv=None):
     return 0
 
 
-def analyse(data, vdd, release_ns, folder=None):
-    """Lock, spur and power of a closed-loop run; the last microsecond is taken as the locked window."""
+def analyse(data, vdd, folder=None):
+    """Lock, slips, phase-step responses, spur and power of a closed-loop run."""
     t = data["time"]
+    period = PERIOD_NS * 1e-9
+    enabled = measure.crossings(t, data["v(loop_en)"], vdd / 2)
+    if enabled.size != 1:
+        raise measure.MeasurementError(f"loop_en rose {enabled.size} times")
     ref_edges = measure.crossings(t, data["v(xcore.ref_d)"], vdd / 2)
     fb_edges = measure.crossings(t, data["v(fb)"], vdd / 2)
     clk_edges = measure.crossings(t, data["v(clk0)"], vdd / 2)
-    ref_edges = ref_edges[ref_edges > release_ns * 1e-9]
-    times, errors = measure.phase_errors(ref_edges, fb_edges, 1 / FREF)
-    window = t[-1] - 1e-6
+    ref_edges, fb_edges = ref_edges[ref_edges > enabled[0]], fb_edges[fb_edges > enabled[0]]
+    times, errors = measure.phase_errors(ref_edges, fb_edges)
+    step = int(np.searchsorted(times, edge_ns(STEP_CYCLE, STEP_CYCLE) * 1e-9))
+    if not 8 <= step <= errors.size - 8:
+        raise measure.MeasurementError("the phase step does not fall inside the record")
+    first_peak, first_settle = measure.step_response(errors[:step], period)
+    second_peak, second_settle = measure.step_response(errors[step:], period)
+    window = t[-1] - SPUR_CYCLES * period
     figures = {
         "initial_error_ns": errors[0] * 1e9,
+        "step_error_ns": errors[step] * 1e9,
+        "slips": measure.slips(errors, period),
         "final_error_ps": float(np.mean(errors[-20:])) * 1e12,
         "vctrl_final_v": float(data["v(xcore.vctrl)"][-1]),
-        "locked_cycles": measure.locked_cycles(ref_edges, fb_edges, 1 / FREF, LOCK_TOLERANCE),
+        "late_peak": first_peak,
+        "late_settle_ns": first_settle * 1e9,
+        "early_peak": second_peak,
+        "early_settle_ns": second_settle * 1e9,
+        "locked_cycles": measure.locked_cycles(ref_edges, fb_edges, period, LOCK_TOLERANCE),
         "spur_dbc": measure.spur_dbc(clk_edges[clk_edges > window], FREF),
         "power_mw": 1e3 * measure.mean_power(t, np.full_like(t, vdd), -data["i(vsupply)"], window, t[-1]),
     }
