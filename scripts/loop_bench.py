@@ -24,11 +24,12 @@ LOCK_TOLERANCE = 0.02 / FREF
 BIAS_NS = 1500             # the pump reference settles within about 1 us at every corner
 CLOCK_TO_Q_NS = 0.35       # reference edge to a controller output
 ACQUIRE_CYCLE = 1          # reference cycle in which ACQUIRE starts
-STEP_CYCLE = 28            # reference cycle whose edge and all later ones are delayed by STEP_NS
+STEP_CYCLE = 16            # reference cycle whose edge and all later ones are delayed by STEP_NS
 STEP_NS = 1.0
-RUN_CYCLES = 76
+RUN_CYCLES = 60
 SPUR_CYCLES = 30           # the last cycles, for the spur and the power
 FIRST_ERROR_NS = 1.0
+SETTLE_BAND = LOCK_TOLERANCE / (STEP_NS * 1e-9)   # settled within 2% of Tref, a share of the step
 REF_D_NS = 0.27           # ref to ref_d in nonoverlap at tt
 
 SUPPLY = """vsupply vdd 0 {vdd}
@@ -350,14 +351,16 @@ def analyse(data, vdd, folder=None):
     step = int(np.searchsorted(times, edge_ns(STEP_CYCLE, STEP_CYCLE) * 1e-9))
     if not 8 <= step <= errors.size - 8:
         raise measure.MeasurementError("the phase step does not fall inside the record")
-    first_peak, first_settle = measure.step_response(errors[:step], period)
-    second_peak, second_settle = measure.step_response(errors[step:], period)
+    # Both responses settle to the same static offset, which the end of the run gives.
+    final = float(np.mean(errors[-20:]))
+    first_peak, first_settle = measure.step_response(errors[:step], period, SETTLE_BAND, final)
+    second_peak, second_settle = measure.step_response(errors[step:], period, SETTLE_BAND, final)
     window = t[-1] - SPUR_CYCLES * period
     figures = {
         "initial_error_ns": errors[0] * 1e9,
         "step_error_ns": errors[step] * 1e9,
         "slips": measure.slips(errors, period),
-        "final_error_ps": float(np.mean(errors[-20:])) * 1e12,
+        "final_error_ps": final * 1e12,
         "vctrl_final_v": float(data["v(xcore.vctrl)"][-1]),
         "late_peak": first_peak,
         "late_settle_ns": first_settle * 1e9,

@@ -76,18 +76,19 @@ def locked_cycles(reference_edges, feedback_edges, period, tolerance):
     return int(good.size - (bad[-1] + 1 if bad.size else 0))
 
 
-def step_response(errors, period, settle_fraction=0.1):
+def step_response(errors, period, settle_fraction=0.1, final=None):
     """Peak excursion and settling time of the phase error after a step, one error a reference cycle.
 
     The first error is the step. The output's phase moves by the step less the error, so its peak
     excursion is 1 plus the error's overshoot through its final value, as a share of the step. The
     settling time runs from the step to where the error last leaves the band of settle_fraction of the
-    step about its final value, interpolated between cycles. The final value is the mean of the last
-    quarter of the record, which must have settled."""
+    step about its final value, interpolated between cycles. The final value, unless given, is the mean
+    of the last quarter of the record, which must have settled."""
     errors = np.asarray(errors, float)
     if errors.size < 8 or not np.all(np.isfinite(errors)):
         raise MeasurementError("a step response needs eight or more finite errors")
-    final = float(np.mean(errors[-max(errors.size // 4, 2):]))
+    if final is None:
+        final = float(np.mean(errors[-max(errors.size // 4, 2):]))
     step = errors[0] - final
     if abs(step) < 1e-15:
         raise MeasurementError("the record holds no step")

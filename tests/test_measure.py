@@ -111,6 +111,13 @@ def test_step_response_is_the_same_for_either_sign_and_offset():
     assert up == pytest.approx(down, rel=1e-6)
 
 
+def test_a_given_final_value_serves_a_short_record():
+    errors = _second_order(1e-9) + 40e-12
+    whole = measure.step_response(errors, 10e-9, 0.2)
+    short = measure.step_response(errors[:30], 10e-9, 0.2, final=40e-12)
+    assert short == pytest.approx(whole, rel=1e-3)
+
+
 def test_slower_loop_settles_later():
     fast = measure.step_response(_second_order(1e-9, omega=0.2), 10e-9)[1]
     slow = measure.step_response(_second_order(1e-9, omega=0.1), 10e-9)[1]
