@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist loop bench test clean
+.PHONY: all netlist loop model logic bench test clean
 
 all: netlist
 
@@ -27,6 +27,14 @@ build/netlist/%.spice: xschem/%.sch
 # CLOSED LOOP ON TRANSISTORS
 loop: netlist $(PYTHON)
 	$(PYTHON) scripts/loop_bench.py --corner $(CORNER)
+
+# BLOCK BENCHES AND THE MODEL (make model CORNER=ss)
+model: netlist $(PYTHON)
+	$(PYTHON) scripts/model_bench.py --corner $(CORNER)
+
+# CONTROLLER BENCH
+logic: $(PYTHON)
+	$(PYTHON) scripts/logic_bench.py
 
 # ONE DECK AT ONE CORNER (make bench DECK=bench/ring_tune.sp CORNER=tt)
 bench: netlist $(PYTHON)

@@ -1,0 +1,161 @@
+import argparse
+import os
+import pathlib
+import re
+import sys
+import traceback
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+import blockmeas  # noqa: E402
+import spicerun  # noqa: E402
+from model import blocks as model_blocks  # noqa: E402
+
+ROOT = spicerun.ROOT
+CORNERS = {"tt": "tt", "ss": "ss_hot", "ff": "ff_cold", "ss_hot": "ss_hot", "ff_cold": "ff_cold"}
+FREF = 100e6
+TARGET_HZ = 800e6
+
+
+class Rows:
+    """Figures in the order they are made; a part that fails is named and the bench exits non-zero at the end."""
+
+    def __init__(self):
+        self.failed = []
+
+    def put(self, name, value, digits=4):
+        if value is None or not isinstance(value, (int, float)) or value != value or abs(value) == float("inf"):
+            self.fail(name, f"no number for {name}")
+            return
+        print(f"{name} = {value:.{digits}g}", flush=True)
+
+    def fail(self, part, message):
+        self.failed.append(part)
+        print(f"model bench: {part} failed: {message}", file=sys.stderr, flush=True)
+
+
+def trim_codes(path=ROOT / "rtl" / "trim_table.svh"):
+    """Reset pump code of each band from the controller's trim table, band 0 in the lowest bits."""
+    codes = [int(value) for value in re.findall(r"3'd([0-7])\b", pathlib.Path(path).read_text())]
+    if len(codes) != 16:
+        raise ValueError(f"{path}: expected 16 pump codes, found {len(codes)}")
+    return codes[::-1]
+
+
+def serving_bands(blocks, target_hz=TARGET_HZ):
+    """Bands that reach the target inside the control window."""
+    low, high = blocks.window_v
+    bands = []
+    for band in blocks.bands:
+        vctrl = blockmeas.operating_vctrl(band.vctrl_v, band.freq_hz, target_hz)
+        if vctrl is not None and low <= vctrl <= high:
+            bands.append(band.code)
+    return bands
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    if args.corner not in CORNERS:
+        raise SystemExit(f"unknown corner {args.corner!r}; use one of {', '.join(CORNERS)}")
+    corner = CORNERS[args.corner]
+    folder = pathlib.Path(args.folder or ROOT / "build" / "runs" / "model" / corner)
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if bool(header) != bool(netlist):
+        raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST come together")
+    settings = spicerun.corners()[corner]
+    rows, timer = Rows(), blockmeas.Timer()
+
+    # BLOCKS
+    spicerun.prepare(folder, corner, header, netlist)
+    try:
+        blocks, details = blockmeas.measure_blocks(folder, corner, float(settings["vdd"]), float(settings["temp"]))
+    except (spicerun.SimulationFailed, blockmeas.MeasurementFailed, model_blocks.BlocksError) as error:
+        rows.fail("blocks", error)
+        return 1
+    model_blocks.save(blocks, folder / "blocks.json")
+    timer.mark("blocks")
+
+    # RANGE
+    curves = {band.code: (band.vctrl_v, band.freq_hz) for band in blocks.bands}
+    low, high, overlap = blockmeas.ring_range(curves, blocks.window_v)
+    rows.put("ring_low_mhz", low / 1e6)
+    rows.put("ring_high_mhz", high / 1e6)
+    rows.put("ring_overlap_pct", overlap, 3)
+    rows.put("window_low_v", blocks.window_v[0], 3)
+    rows.put("window_high_v", blocks.window_v[1], 3)
+    rows.put("max_ring_mhz", blocks.divider.max_ring_hz / 1e6)
+    rows.put("divider_count_ok", int(blocks.divider.count_ok), 1)
+    if not blocks.divider.count_ok:
+        rows.fail("divider", f"wrong count at the fastest ring: {details['divider_counts']}")
+
+    # LOCK AND RELOCK
+    chosen = None
+    try:
+        from model import cosim
+        for fref, name in ((75e6, "lock_75_us"), (FREF, "lock_100_us")):
+            result = cosim.cold_start(blocks, fref, folder / f"cold_{round(fref / 1e6)}")
+            rows.put(name, result.get("lock_us"))
+            if fref == FREF and result.get("lock_us") is not None:
+                chosen = (result["band"], result["pump_code"])
+        result = cosim.relock(blocks, FREF, folder / "relock")
+        rows.put("relock_us", result.get("relock_us"))
+    except Exception as error:  # a missing module or a failed co-simulation fails these rows only
+        rows.fail("cosim", f"{type(error).__name__}: {error}")
+    timer.mark("cosim")
+
+    # LOOP DYNAMICS
+    try:
+        from model import linear
+        if chosen is None:
+            raise ValueError("no band and pump code from a 100 MHz cold start")
+        band, code = chosen
+        figures = linear.figures(blocks, band, code, FREF)
+        rows.put("band", band, 2)
+        rows.put("pump_code", code, 1)
+        rows.put("bandwidth_mhz", figures["bandwidth_hz"] / 1e6)
+        rows.put("phase_margin_deg", figures["phase_margin_deg"])
+        trims = trim_codes()
+        for other in serving_bands(blocks):
+            rows.put(f"band_{other}_trim", trims[other], 1)
+            bandwidth = linear.figures(blocks, other, trims[other], FREF)["bandwidth_hz"]
+            rows.put(f"band_{other}_bandwidth_mhz", bandwidth / 1e6)
+    except Exception as error:
+        rows.fail("linear", f"{type(error).__name__}: {error}")
+    timer.mark("linear")
+
+    # JITTER
+    try:
+        from model import linear, noise
+        if chosen is None:
+            raise ValueError("no band and pump code from a 100 MHz cold start")
+        band, code = chosen
+        vctrl = linear.lock_vctrl(blocks, band, FREF)
+        blocks.noise = noise.measure(folder, band, vctrl, code, blocks=blocks, corner=corner)
+        model_blocks.save(blocks, folder / "blocks.json")
+        result = noise.jitter(blocks, band, code, FREF)
+        rows.put("jitter_ps", result["jitter_s"] * 1e12)
+        for source in ("ring", "pump", "filter"):
+            rows.put(f"jitter_{source}_ps", result[f"{source}_s"] * 1e12)
+    except Exception as error:
+        rows.fail("noise", f"{type(error).__name__}: {error}")
+    timer.mark("noise")
+
+    for part, seconds in {**details["cpu_s"], **{k: v for k, v in timer.parts.items() if k != "blocks"}}.items():
+        rows.put(f"cpu_{part}_s", seconds, 4)
+    rows.put("cpu_s", timer.total(), 4)
+    if rows.failed:
+        print(f"model bench failed: {', '.join(rows.failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception:
+        traceback.print_exc()
+        print("model bench failed", file=sys.stderr)
+        sys.exit(1)
