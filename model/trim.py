@@ -4,6 +4,8 @@ import math
 import pathlib
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -15,10 +17,23 @@ REFERENCES = (100e6, 75e6)
 CODES = range(1, 8)
 
 
+def candidate_bands(blocks, target_hz):
+    """The two bands that bracket the target at vmid: the search ends on one of them, keeping the one whose
+    count is nearer the target, and count resolution can make it either."""
+    vmid = blocks.filter.vmid_v
+    at_vmid = [blocks_module._interp(vmid, band.vctrl_v, band.freq_hz) for band in blocks.bands]
+    below = [band for band in range(16) if at_vmid[band] <= target_hz]
+    if not below:
+        return [0]
+    return [band for band in (below[-1], below[-1] + 1) if band <= 15]
+
+
 def band_figures(corner_blocks, band, fref_hz):
-    """Bandwidth of each pump code at every corner where the band reaches N x fref; empty where none does."""
+    """Bandwidth of each pump code at every corner whose search can end on the band; empty where none can."""
     found = {}
     for blocks in corner_blocks:
+        if band not in candidate_bands(blocks, blocks.n_div * fref_hz):
+            continue
         try:
             found[blocks.corner] = {code: linear.figures(blocks, band, code, fref_hz) for code in CODES}
         except linear.LinearError:
@@ -54,13 +69,16 @@ def table(corner_blocks):
                 break
         rows.append(row)
 
-    # A band that no corner uses at either reference takes its nearest used neighbour's code.
+    # A band that no corner uses lies between corners or beyond them: it takes the code interpolated
+    # between the used bands on either side, or the nearest one's code beyond the last.
     used = [row for row in rows if row["code"] is not None]
     if not used:
         raise linear.LinearError("no band reaches its target at any corner")
+    bands = [row["band"] for row in used]
+    codes = [row["code"] for row in used]
     for row in rows:
         if row["code"] is None:
-            row["code"] = min(used, key=lambda other: abs(other["band"] - row["band"]))["code"]
+            row["code"] = int(round(float(np.interp(row["band"], bands, codes))))
     return rows
 
 
@@ -85,7 +103,7 @@ def main(argv=None):
     for row in rows:
         used = " ".join(f"{corner} {value / 1e6:.2f} MHz {row['phase_margin_deg'][corner]:.1f} deg"
                         for corner, value in row["bandwidth_hz"].items()) if row["bandwidth_hz"] else "not used"
-        reference = f"at {row['fref_hz'] / 1e6:.0f} MHz" if row["fref_hz"] else "from its neighbour"
+        reference = f"at {row['fref_hz'] / 1e6:.0f} MHz" if row["fref_hz"] else "from its neighbours"
         print(f"band {row['band']:2d} code {row['code']} {reference}: {used}")
     if args.write:
         names = [pathlib.Path(path).name for path in args.blocks]

@@ -10,6 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import blockmeas  # noqa: E402
 import spicerun  # noqa: E402
 from model import blocks as model_blocks  # noqa: E402
+from model import trim  # noqa: E402
 
 ROOT = spicerun.ROOT
 CORNERS = {"tt": "tt", "ss": "ss_hot", "ff": "ff_cold", "ss_hot": "ss_hot", "ff_cold": "ff_cold"}
@@ -40,17 +41,6 @@ def trim_codes(path=ROOT / "rtl" / "trim_table.svh"):
     if len(codes) != 16:
         raise ValueError(f"{path}: expected 16 pump codes, found {len(codes)}")
     return codes[::-1]
-
-
-def serving_bands(blocks, target_hz=TARGET_HZ):
-    """Bands that reach the target inside the control window."""
-    low, high = blocks.window_v
-    bands = []
-    for band in blocks.bands:
-        vctrl = blockmeas.operating_vctrl(band.vctrl_v, band.freq_hz, target_hz)
-        if vctrl is not None and low <= vctrl <= high:
-            bands.append(band.code)
-    return bands
 
 
 def main(argv=None):
@@ -118,7 +108,7 @@ def main(argv=None):
         rows.put("bandwidth_mhz", figures["bandwidth_hz"] / 1e6)
         rows.put("phase_margin_deg", figures["phase_margin_deg"])
         trims = trim_codes()
-        for other in serving_bands(blocks):
+        for other in trim.candidate_bands(blocks, TARGET_HZ):
             rows.put(f"band_{other}_trim", trims[other], 1)
             bandwidth = linear.figures(blocks, other, trims[other], FREF)["bandwidth_hz"]
             rows.put(f"band_{other}_bandwidth_mhz", bandwidth / 1e6)
