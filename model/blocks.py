@@ -74,7 +74,10 @@ class Blocks:
     source: str = ""       # the run that measured these figures
 
     def band(self, code):
-        return self.bands[code]
+        for band in self.bands:
+            if band.code == code:
+                return band
+        raise BlocksError(f"band {code} was not measured")
 
     def pump_current(self, code, vctrl, fref_hz, up=True):
         """Pump current of a 3-bit code at one vctrl, scaled to a reference by the measured unit ratio."""

@@ -8,8 +8,12 @@ import time
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+import blockmeas  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
+from model import blocks as model_blocks  # noqa: E402
+from model import event  # noqa: E402
 
 ROOT = spicerun.ROOT
 BEHAVIOURAL = ROOT / "bench" / "behavioural"
@@ -31,6 +35,8 @@ SPUR_CYCLES = 30           # the last cycles, for the spur and the power
 FIRST_ERROR_NS = 1.0
 SETTLE_BAND = LOCK_TOLERANCE / (STEP_NS * 1e-9)   # settled within 2% of Tref, a share of the step
 REF_D_NS = 0.27           # ref to ref_d in nonoverlap at tt
+PUMP_SPAN_V = 0.05         # pump points either side of the operating vctrl
+RESET_S = 0.15e-9          # PFD reset delay; UP and DN overlap for it at every comparison, so it barely moves the response
 
 SUPPLY = """vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -160,74 +166,19 @@ def plateau_figures(data, points, vdd):
     return frequencies, float(fb[fb > release[0]][0] - release[0])
 
 
-def bias_deck(bias_nodes):
-    """The bias cell alone with the ring's diode on ibias, run until the pump reference has settled."""
-    saved = " ".join(f"v({node})" for node in bias_nodes)
-    return f"""bias settled for the loop's preset
-.include header.spice
-.include cells.spice
-{SUPPLY}{reference(BIAS_NS // 10 + 2)}{logic("bias_en", 1)}xbias bias_en ref vbp_cp vbn_cp vbn ibias vmid vdd vss bias
-xring_diode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.option method=trap
-.save {saved}
-.tran 100p {BIAS_NS}n {BIAS_NS - 5}n 100p
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata bias_state.txt {saved}
-.endc
-.end
-"""
+def settled_bias(folder, cells):
+    """The bias cell run from bias_en until its pump reference has settled: its nets' final voltages."""
+    stop_ns = 5.0 + blockmeas.SETTLE_CYCLES[round(FREF / 1e6)] * PERIOD_NS
+    deck, nodes = blockmeas.settle_deck(cells, FREF, stop_ns, stop_ns - 1.0, "settle.txt")
+    text = spicerun.run(folder, "settle.sp", deck)
+    return {node: blockmeas.logged(text, f"state_{index}") for index, node in enumerate(nodes)}
 
 
-def pump_deck(vctrl, code, preset):
-    """Bias preset and pump with vctrl from a source: UP held, then DN held, at the operating point."""
-    drives = ""
-    for name, first in (("up", 1), ("upb", 0), ("dn", 0), ("dnb", 1)):
-        start, end = ("{vdd}", 0) if first else (0, "{vdd}")
-        drives += pwl(name, [(0, start), (100, start), (100.1, end)])
-    return f"""pump current at the operating point
-.include header.spice
-.include cells.spice
-{SUPPLY}{reference(22)}{drives}{pump_inputs(code)}vctrl vctrl 0 {vctrl}
-{logic("bias_en", 1)}xbias bias_en ref vbp_cp vbn_cp vbn ibias vmid vdd vss bias
-xring_diode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcp up upb dn dnb pump_en0 pump_en1 pump_en2 vctrl vbp_cp vbn_cp vbn vdd vss charge_pump
-.ic {preset.replace("xcore.", "")}
-.option method=trap
-.tran 100p 200n 0 100p
-.meas tran up_a avg i(vctrl) from=60n to=100n
-.meas tran down_a avg i(vctrl) from=160n to=200n
-.end
-"""
-
-
-def bias_nodes(cells):
-    """Nets of the bias cell as the bias deck names them: its ports, then its inner nets."""
-    ports, inner, inside = [], [], False
-    for line in cells.replace("\n+", " ").splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt" and words[1].lower() == "bias":
-            inside, ports = True, [word for word in words[2:] if "=" not in word]
-        elif inside and words[0].lower().startswith(".ends"):
-            break
-        elif inside and words[0][0] in "xX":
-            nets = [word for word in words[1:] if "=" not in word][:-1]
-            inner += [net for net in nets if net not in ports and net not in inner]
-    if not ports:
-        raise spicerun.SimulationFailed("no .subckt bias in the cells")
-    # ibias is left out: the ring's own diode sets that node in the loop.
-    outer = [port for port in ports if port in ("vbp_cp", "vbn_cp", "vbn", "vmid")]
-    return outer + [f"xbias.{net}" for net in inner]
-
-
-def bias_preset(folder):
-    """.ic values that start the loop's bias where the bias deck left it, named as in sparrow_core."""
-    state = measure.read_wrdata(pathlib.Path(folder) / "bias_state.txt")
-    return " ".join(f"v(xcore.{name[2:-1]})={values[-1]:.5f}" for name, values in state.items() if name != "time")
+def bias_preset(state, ports):
+    """.ic values that start the loop's bias where the settling run left it, named as in sparrow_core.
+    ibias is left out, since the ring's own diode sets it in the loop."""
+    names = [f"xcore.{node}" if node in ports else f"xcore.xbias.{node}" for node in state if node != "ibias"]
+    return " ".join(f"v({name})={state[name.split('.')[-1]]:.5f}" for name in names)
 
 
 def controller_inputs(release_ns):
@@ -306,11 +257,13 @@ def main(argv=None):
     vctrl0 = float(np.interp(TARGET, frequencies, points)) if frequencies[0] <= TARGET <= frequencies[-1] \
         else (TARGET - offset) / slope
 
-    # BIAS AND PUMP
-    spicerun.run(folder, "bias.sp", bias_deck(bias_nodes((folder / "cells.spice").read_text())))
-    preset = bias_preset(folder)
-    text = spicerun.run(folder, "pump.sp", pump_deck(vctrl0, PUMP_CODE, preset))
-    up, down = measured(text, "up_a"), measured(text, "down_a")
+    # BIAS, PUMP AND FILTER
+    cells = (folder / "cells.spice").read_text()
+    state = settled_bias(folder, cells)
+    preset = bias_preset(state, blockmeas.cell_ports(cells, "bias"))
+    pump_v = [round(vctrl0 + offset, 4) for offset in (-PUMP_SPAN_V, 0.0, PUMP_SPAN_V)]
+    up, down, capacitance = blockmeas.pump_currents(folder, cells, state, pump_v)
+    events = blockmeas.pump_events(folder, cells, state, vdd, PUMP_CODE, vctrl0)
 
     # CLOSED LOOP
     # The release is placed so that the first comparison sees fb about FIRST_ERROR_NS late, the size of the
@@ -318,7 +271,14 @@ def main(argv=None):
     # next clk0 edge, so the error lands within about half a ring period of the aim.
     release = edge_ns(ACQUIRE_CYCLE + 1) + REF_D_NS + FIRST_ERROR_NS - latency * 1e9 - N * 1e9 / TARGET
     spicerun.run(folder, "loop.sp", loop_deck(band, PUMP_CODE, vctrl0, release, preset), timeout=3 * 3600)
-    figures = analyse(measure.read_wrdata(folder / "loop.txt"), vdd, folder)
+    figures, errors, step = analyse(measure.read_wrdata(folder / "loop.txt"), vdd, folder)
+
+    # COMPARISON WITH THE MODEL
+    blocks = operating_blocks(args.corner, vdd, band, points, frequencies, pump_v, up, down, capacitance, events,
+                              state["vmid"])
+    model_errors = model_response(blocks, band, PUMP_CODE, vctrl0, errors[0], errors.size, step)
+    figures.update(agreement(errors, model_errors, step))
+    np.savetxt(folder / "model_error.txt", model_errors, header="error_s, one a reference cycle")
     cpu = time.process_time() - started + _children_cpu()
 
     # FIGURES
@@ -328,8 +288,8 @@ def main(argv=None):
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"vctrl_preset_v = {vctrl0:.4f}")
     print(f"divider_latency_ns = {latency * 1e9:.3f}")
-    print(f"icp_up_ua = {up * 1e6:.2f}")
-    print(f"icp_dn_ua = {-down * 1e6:.2f}")
+    print(f"icp_up_ua = {blocks.pump_current(PUMP_CODE, vctrl0, FREF, up=True) * 1e6:.2f}")
+    print(f"icp_dn_ua = {blocks.pump_current(PUMP_CODE, vctrl0, FREF, up=False) * 1e6:.2f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     print(f"cpu_s = {cpu:.0f}")
@@ -372,7 +332,61 @@ def analyse(data, vdd, folder=None):
     }
     if folder:
         np.savetxt(pathlib.Path(folder) / "phase_error.txt", np.column_stack([times, errors]), header="time_s error_s")
-    return figures
+    return figures, errors, step
+
+
+def operating_blocks(corner, vdd, band, points, frequencies, pump_v, up, down, capacitance, events, vmid):
+    """The model's block figures at the operating point alone: the band held, the pump and filter as measured
+    here, and the bias settled before the run starts."""
+    cp = capacitance["cp"]
+    return model_blocks.Blocks(
+        corner=corner, vdd=vdd, temp=0.0, n_div=N, window_v=[points[0], points[-1]],
+        bands=[model_blocks.Band(band, [float(v) for v in points], [float(f) for f in frequencies])],
+        pump=model_blocks.Pump(FREF, pump_v, up, down, 1.0),
+        settling=[model_blocks.Settling(FREF, [0.0, 1e-6], [1.0, 1.0])],
+        filter=model_blocks.Filter(events.prop_v_per_c, events.int_v_per_c, events.hold_s, capacitance["cint"], cp,
+                                   1 / events.prop_v_per_c - cp, vmid),
+        timing=model_blocks.Timing(events.ref_d_s, RESET_S, [-LOCK_TOLERANCE, LOCK_TOLERANCE], events.offset_charge_c),
+        divider=model_blocks.Divider(max(frequencies), True),
+        source="loop bench operating point")
+
+
+def model_response(blocks, band, code, vctrl, first_error, count, step):
+    """Phase error of the event model, one a reference cycle, from the transistor run's start and with its step."""
+    loop = event.Loop(blocks, FREF, vctrl_v=vctrl, vint_v=vctrl, error_s=first_error)
+    controls = {"bias_en": 1, "band": band, "pump_code": code, "hold": 0, "loop_en": 1, "div_rstb": 1}
+    errors = []
+    for cycle in range(count):
+        # The period that ends at the step's reference edge is the one made longer.
+        period = (PERIOD_NS + (STEP_NS if cycle == step - 1 else 0.0)) * 1e-9
+        result = loop.step(controls, period)
+        if result.error_s is None:
+            raise measure.MeasurementError(f"the model made no comparison in cycle {cycle}")
+        errors.append(result.error_s)
+    return np.array(errors)
+
+
+def agreement(errors, model_errors, step):
+    """Model against transistors on both steps: peak excursion and settling time, the worse sign of each."""
+    period = PERIOD_NS * 1e-9
+    final, model_final = float(np.mean(errors[-20:])), float(np.mean(model_errors[-20:]))
+    peak, settle = [], []
+    settled = 1
+    for part in (slice(0, step), slice(step, None)):
+        ours = measure.step_response(errors[part], period, SETTLE_BAND, final)
+        try:
+            theirs = measure.step_response(model_errors[part], period, SETTLE_BAND, model_final)
+        except measure.MeasurementError:
+            # A model still outside the band at the end of its record settles later than that, so the
+            # record's length gives a lower bound of the disagreement.
+            response = model_errors[part]
+            theirs = (1.0 + max(0.0, float(-np.min((response - model_final) / (response[0] - model_final)))),
+                      response.size * period)
+            settled = 0
+        peak.append(100 * abs(theirs[0] - ours[0]) / ours[0])
+        settle.append(100 * abs(theirs[1] - ours[1]) / ours[1])
+    return {"model_final_error_ps": model_final * 1e12, "model_settled": settled,
+            "agree_peak_pct": max(peak), "agree_settle_pct": max(settle)}
 
 
 def _without(cells, names):
@@ -397,6 +411,6 @@ def _children_cpu():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spicerun.SimulationFailed, measure.MeasurementError) as error:
+    except (spicerun.SimulationFailed, measure.MeasurementError, blockmeas.MeasurementFailed) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

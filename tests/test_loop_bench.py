@@ -4,6 +4,7 @@ import re
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -56,28 +57,55 @@ def test_ordinary_lines_pass(line):
     assert not spicerun.FAILURE.search(line)
 
 
-def test_bias_nodes_take_ports_and_inner_nets_but_not_ibias():
+def test_bias_preset_names_nodes_inside_the_core():
     import loop_bench
-    cells = """.subckt bias en ref vbp_cp vbn_cp vbn ibias vmid vdd vss
-XM1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2
-XM2 ibias vbn
-+ vss vss sky130_fd_pr__nfet_01v8 L=1 W=2
-XC1 filter vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-.ends
-.subckt ring vctrl p0 vdd vss
-XM1 p0 vctrl vss vss sky130_fd_pr__nfet_01v8 L=1 W=2
-.ends
-"""
-    assert loop_bench.bias_nodes(cells) == ["vbp_cp", "vbn_cp", "vbn", "vmid", "xbias.filter"]
+    state = {"vbn": 0.78, "ibias": 1.1, "filter": 1.2}
+    assert loop_bench.bias_preset(state, ["en", "vbn", "ibias"]) == "v(xcore.vbn)=0.78000 v(xcore.xbias.filter)=1.20000"
 
 
-def test_bias_nodes_need_the_bias_cell():
+def _response(step_at, count=60, scale=1.0, late=1e-9):
+    """Two second-order responses, +1 ns from cycle 0 and -1 ns from step_at, about a -40 ps offset."""
+    cycles = np.arange(count, dtype=float)
+    def decay(k):
+        return np.exp(-0.15 * k / scale) * (np.cos(0.2 * k / scale) - 0.75 * np.sin(0.2 * k / scale))
+    errors = np.where(cycles < step_at, late * decay(cycles), -late * decay(cycles - step_at))
+    return errors - 40e-12
+
+
+def test_identical_responses_agree_exactly():
     import loop_bench
-    with pytest.raises(spicerun.SimulationFailed):
-        loop_bench.bias_nodes(".subckt ring vctrl p0 vdd vss\n.ends\n")
+    errors = _response(20)
+    figures = loop_bench.agreement(errors, errors.copy(), 20)
+    assert figures["agree_peak_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["agree_settle_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_bias_preset_names_nodes_inside_the_core(tmp_path):
+def test_a_slower_model_shows_in_the_settling_figure():
     import loop_bench
-    (tmp_path / "bias_state.txt").write_text(" time v(vbn) v(xbias.filter)\n 0 0.7 1.0\n 1e-9 0.78 1.2\n")
-    assert loop_bench.bias_preset(tmp_path) == "v(xcore.vbn)=0.78000 v(xcore.xbias.filter)=1.20000"
+    errors = _response(30, count=90)
+    slow = np.concatenate([errors[:30], _response(0, count=60, scale=2.0)])
+    figures = loop_bench.agreement(errors, slow, 30)
+    assert figures["agree_settle_pct"] == pytest.approx(100, rel=0.25)
+    swapped = loop_bench.agreement(slow, errors, 30)
+    assert swapped["agree_settle_pct"] == pytest.approx(50, rel=0.25)
+
+
+def test_model_response_follows_the_step():
+    import loop_bench
+    from model import blocks as model_blocks
+    blocks = model_blocks.load(ROOT / "tests" / "cases" / "blocks_synthetic.json")
+    vctrl = 0.9 + (800 / 840 - 1) / 0.43
+    errors = loop_bench.model_response(blocks, 8, 5, vctrl, 1e-9, 60, 30)
+    assert errors[0] == pytest.approx(1e-9, rel=0.05)
+    assert abs(errors[29]) < 0.1e-9
+    assert errors[30] == pytest.approx(-1e-9, abs=0.1e-9)
+    assert abs(errors[-1]) < 0.05e-9
+
+
+def test_a_model_that_never_settles_gives_a_lower_bound():
+    import loop_bench
+    errors = _response(30, count=90)
+    stuck = errors.copy()
+    stuck[30:] = np.linspace(-1e-9, -0.6e-9, 60)
+    figures = loop_bench.agreement(errors, stuck, 30)
+    assert figures["model_settled"] == 0 and figures["agree_settle_pct"] > 100
