@@ -66,7 +66,7 @@ ren0 vdd pump_en0 1k
 ren1 0 pump_en1 1k
 ren2 vdd pump_en2 1k
 xnoc ref phi1 phi1b phi2 phi2b ref_d vdd 0 nonoverlap
-xpfd ref_d fb en up upb dn dnb lock_ok vdd 0 pfd
+xpfd ref_d fb en up upb dn dnb lock_ok vbn_cp vdd 0 pfd
 xcp up upb dn dnb pump_en0 pump_en1 pump_en2 vctrl vbp_cp vbn_cp vbn vdd 0 charge_pump
 xf vctrl vint vmid hold phi1 phi1b phi2 phi2b vdd 0 sc_filter
 * ring input on vctrl, nets between the blocks
@@ -142,6 +142,18 @@ let r1c_hold_pos_to_target = r1c_hold_pos_ns / 5.6
 let r1c_hold_neg_to_target = r1c_hold_neg_ns / 5.6
 print r1c_step_pos_mv r1c_step_neg_mv r1c_step_ratio
 print r1c_hold_pos_ns r1c_hold_neg_ns r1c_hold_ratio r1c_hold_pos_to_target r1c_hold_neg_to_target
+
+* RESIDUAL AFTER THE EXCHANGE
+* Read after phi1 has returned and before the next reference edge, at every corner.
+meas tran pos_after find vp at=69.5n
+meas tran neg_after find vp at=99.5n
+let r1_residual_pos_mv = 1e3 * (pos_after - pos_base)
+let r1_residual_neg_mv = 1e3 * (neg_after - neg_base)
+meas tran cpos_after find vpc at=69.5n
+meas tran cneg_after find vpc at=99.5n
+let r1c_residual_pos_mv = 1e3 * (cpos_after - cpos_base)
+let r1c_residual_neg_mv = 1e3 * (cneg_after - cneg_base)
+print r1_residual_pos_mv r1_residual_neg_mv r1c_residual_pos_mv r1c_residual_neg_mv
 wrdata r1_waves v(vctrl) v(vint) v(quiet_vctrl) v(quiet_vint) v(cells_vctrl) v(cells_vint) v(cells_quiet_vctrl) v(cells_quiet_vint)
 .endc
 .end

@@ -27,9 +27,15 @@ vfb fbsrc 0 pwl(0 0
 + )
 rfb fbsrc fb 500
 
+* PUMP REFERENCE
+* one pump unit at 100 MHz into a diode like the bias cell's
+iunit vdd vbn_cp 12u
+xunit vbn_cp vbn_cp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc_unit vbn_cp 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
+
 * DEVICES UNDER TEST
 xnoc ref phi1 phi1b phi2 phi2b ref_d vdd 0 nonoverlap
-xpfd ref_d fb en up upb dn dnb lock_ok vdd 0 pfd
+xpfd ref_d fb en up upb dn dnb lock_ok vbn_cp vdd 0 pfd
 
 * LOADS
 .subckt load node w=1

@@ -4,7 +4,7 @@
 
 * REFERENCE PATH
 xnoc ref phi1 phi1b phi2 phi2b ref_d vdd vss nonoverlap
-xpfd ref_d fb loop_en up upb dn dnb lock_ok vdd vss pfd
+xpfd ref_d fb loop_en up upb dn dnb lock_ok vbn_cp vdd vss pfd
 
 * PUMP AND FILTER
 xcp up upb dn dnb pump_en0 pump_en1 pump_en2 vctrl vbp_cp vbn_cp vbn vdd vss charge_pump
@@ -40,6 +40,7 @@ xw_phi1b phi1b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xw_phi2 phi2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xw_phi2b phi2b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xw_vctrl vctrl vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xw_vbn_cp vbn_cp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xw_p0 p0 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xw_p90 p90 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xw_p180 p180 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5

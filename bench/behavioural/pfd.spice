@@ -1,5 +1,5 @@
 * Behavioural PFD: two reset flip-flops, 200 ps reset path
-.subckt pfd ref_d fb en up upb dn dnb lock_ok vdd vss
+.subckt pfd ref_d fb en up upb dn dnb lock_ok vbn_cp vdd vss
 abr [ref_d fb en] [dref dfb den] bridge_in
 aone one_d pull_high
 azero zero_d pull_low
