@@ -47,7 +47,7 @@ class Filter:
 class Timing:
     ref_d_s: float         # ref rising to ref_d rising
     reset_s: float         # PFD reset delay: width of the overlapping UP and DN pulses at zero error
-    lock_window_s: list    # [early, late] phase error (fb minus ref_d) where lock_ok still reads high
+    lock_window_s: list    # [early, late] phase error (fb minus ref_d) where lock_ok still reads high, at pump.fref_hz
     offset_charge_c: float # net charge onto vctrl a cycle at zero phase error (switch injection, mismatch)
 
 

@@ -267,7 +267,9 @@ class Loop:
         self.time = end
 
         # LOCK_OK AND ERROR OF THIS PERIOD'S COMPARISON
-        low, high = self.blocks.timing.lock_window_s
+        # The window is a ramp charged by pump units, so it scales with the reference period.
+        scale = self.blocks.pump.fref_hz / self.fref_hz
+        low, high = (edge * scale for edge in self.blocks.timing.lock_window_s)
         own = [wrapped for ref, wrapped in comparisons if ref == self.ref_count]
         lock_ok = bool(self.pfd_on and own and low <= own[0] <= high)
         error = self._unwrapped_error(band) if self.pfd_on and self.ref_count else None
