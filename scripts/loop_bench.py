@@ -33,7 +33,6 @@ STEP_NS = 1.0
 RUN_CYCLES = 60
 SPUR_CYCLES = 30           # the last cycles, for the spur and the power
 FIRST_ERROR_NS = 1.0
-SETTLE_BAND = LOCK_TOLERANCE / (STEP_NS * 1e-9)   # settled within 2% of Tref, a share of the step
 REF_D_NS = 0.27           # ref to ref_d in nonoverlap at tt
 PUMP_SPAN_V = 0.05         # pump points either side of the operating vctrl
 RESET_S = 0.15e-9          # PFD reset delay; UP and DN overlap for it at every comparison, so it barely moves the response
@@ -313,8 +312,8 @@ def analyse(data, vdd, folder=None):
         raise measure.MeasurementError("the phase step does not fall inside the record")
     # Both responses settle to the same static offset, which the end of the run gives.
     final = float(np.mean(errors[-20:]))
-    first_peak, first_settle = measure.step_response(errors[:step], period, SETTLE_BAND, final)
-    second_peak, second_settle = measure.step_response(errors[step:], period, SETTLE_BAND, final)
+    first_peak, first_settle = response(errors[:step], final)
+    second_peak, second_settle = response(errors[step:], final)
     window = t[-1] - SPUR_CYCLES * period
     figures = {
         "initial_error_ns": errors[0] * 1e9,
@@ -366,6 +365,13 @@ def model_response(blocks, band, code, vctrl, first_error, count, step):
     return np.array(errors)
 
 
+def response(errors, final):
+    """Peak excursion and settling time of one step, settled once the error stays within 2% of Tref of
+    its final value."""
+    fraction = LOCK_TOLERANCE / abs(errors[0] - final)
+    return measure.step_response(errors, PERIOD_NS * 1e-9, fraction, final)
+
+
 def agreement(errors, model_errors, step):
     """Model against transistors on both steps: peak excursion and settling time, the worse sign of each."""
     period = PERIOD_NS * 1e-9
@@ -373,15 +379,15 @@ def agreement(errors, model_errors, step):
     peak, settle = [], []
     settled = 1
     for part in (slice(0, step), slice(step, None)):
-        ours = measure.step_response(errors[part], period, SETTLE_BAND, final)
+        ours = response(errors[part], final)
         try:
-            theirs = measure.step_response(model_errors[part], period, SETTLE_BAND, model_final)
+            theirs = response(model_errors[part], model_final)
         except measure.MeasurementError:
             # A model still outside the band at the end of its record settles later than that, so the
             # record's length gives a lower bound of the disagreement.
-            response = model_errors[part]
-            theirs = (1.0 + max(0.0, float(-np.min((response - model_final) / (response[0] - model_final)))),
-                      response.size * period)
+            record = model_errors[part]
+            theirs = (1.0 + max(0.0, float(-np.min((record - model_final) / (record[0] - model_final)))),
+                      record.size * period)
             settled = 0
         peak.append(100 * abs(theirs[0] - ours[0]) / ours[0])
         settle.append(100 * abs(theirs[1] - ours[1]) / ours[1])
