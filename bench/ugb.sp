@@ -1,4 +1,4 @@
-ugb: offset, tracking, load regulation, step response and input capacitance
+ugb: offset, tracking, load regulation, supply current, step response and input capacitance
 .include header.spice
 .include cells.spice
 .option method=trap
@@ -11,7 +11,8 @@ xref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.5
 
 * BUFFER UNDER TEST
 vin inp 0 dc 0.9 ac 1 pwl(0 0.85 2n 0.85 2.1n 0.95 30n 0.95 30.1n 0.85 60n 0.85)
-x1 inp out vbn vdd vss ugb
+vbuf vdd_buf 0 {vdd}
+x1 inp out vbn vdd_buf vss ugb
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mf=1 m=1
 iload out 0 0
 
@@ -29,8 +30,14 @@ let track = abs(v(out) - v(inp))
 let tracking_max_mv = 1000 * vecmax(track)
 print tracking_max_mv
 
+* SUPPLY CURRENT AT MID WINDOW
+op
+let iq_ua = -1e6 * i(vbuf)
+print iq_ua
+
 * LOAD REGULATION AT MID WINDOW
-foreach load 30 60
+* 100 uA covers the 84 uA of one-sided pumping at code 7.
+foreach load 30 60 100
   alter iload dc = $load * 1e-6
   op
   let offset_sink_{$load}ua_mv = 1000 * (v(out) - v(inp))

@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l53 lab=gp}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l54 lab=vdd}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l55 lab=vdd}
 T {copy of the vbp_cp reference} 1260 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=M12 L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=M12 L=0.5 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l56 lab=xp}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l57 lab=vcp}
 C {devices/lab_pin.sym} 1220 170 0 0 {name=l58 lab=sp}
@@ -124,7 +124,8 @@ C {devices/lab_pin.sym} 2420 830 0 0 {name=l88 lab=vdump}
 C {devices/lab_pin.sym} 2380 800 0 0 {name=l89 lab=dn}
 C {devices/lab_pin.sym} 2420 770 0 0 {name=l90 lab=xn}
 C {devices/lab_pin.sym} 2420 800 0 0 {name=l91 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1000 0 0 {name=M21 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {cascodes wide enough to stay saturated at the ends of the window} 1260 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1000 0 0 {name=M21 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 970 0 0 {name=l92 lab=xn}
 C {devices/lab_pin.sym} 1180 1000 0 0 {name=l93 lab=vcn}
 C {devices/lab_pin.sym} 1220 1030 0 0 {name=l94 lab=sn}
