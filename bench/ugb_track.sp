@@ -1,6 +1,5 @@
 ugb tracking: vdump against vctrl through 5 ns one-sided pulses at pump code 7
-.include header.spice
-.include cells.spice
+.include $ROOT/spice/charge_pump.spice
 .option method=trap
 
 * BIAS REFERENCES

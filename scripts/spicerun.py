@@ -109,7 +109,12 @@ def main(argv):
     corner, deck = argv[0], pathlib.Path(argv[1])
     folder = pathlib.Path(argv[2]) if len(argv) > 2 else ROOT / "build" / "runs" / deck.stem / corner
     prepare(folder, corner)
-    shutil.copyfile(deck, folder / deck.name)
+    # A sign-off deck names neither models nor cells, since the sign-off command supplies both.
+    text = deck.read_text().replace("$ROOT", str(ROOT))
+    if ".include header.spice" not in text:
+        title, _, rest = text.partition("\n")
+        text = f"{title}\n.include header.spice\n.include cells.spice\n{rest}"
+    (folder / deck.name).write_text(text)
     try:
         text = run(folder, deck.name)
     except SimulationFailed as error:
