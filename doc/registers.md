@@ -32,20 +32,20 @@ The controller (`sparrow_ctrl`) is reached through a small synchronous bus in th
 | | | 6:4 | pump_code | RO | 0 | pump code driven to the slices (0 in OFF) |
 | | | 11:8 | override_band | RW | 0 | band used when override is set |
 | | | 12 | override | RW | 0 | skip the search and use override_band |
-| 0x10 | TRIM_LOW | 4n+2:4n | trim[n] | RW | 5 | pump code for band n, n = 0 to 7 |
-| 0x14 | TRIM_HIGH | 4n+2:4n | trim[n+8] | RW | 5 | pump code for band n + 8 |
+| 0x10 | TRIM_LOW | 4n+2:4n | trim[n] | RW | table | pump code for band n, n = 0 to 7 |
+| 0x14 | TRIM_HIGH | 4n+2:4n | trim[n+8] | RW | table | pump code for band n + 8 |
 | 0x18 | PUMP_WAIT | 9:0 | pump_wait | RW | 128 | reference cycles from `bias_en` before ACQUIRE may start |
 | 0x1C | BIAS_WAIT | 7:0 | bias_wait | RW | 16 | reference cycles spent in BIAS_WAIT |
 | 0x20 | COUNT | 6:0 | count | RO | 0 | reference cycles in the last window of 16 `div16` periods (32 at target, 127 on a time-out) |
 | 0x24 | LOCK_TIME | 15:0 | lock_time | RO | 0 | reference cycles from the enable to the first LOCKED, saturating |
 
-W1P bits act for one cycle when written with 1. The trim reset values come from `rtl/trim_table.svh`.
+W1P bits act for one cycle when written with 1. The trim reset values come from `rtl/trim_table.svh`, which `model/trim.py` generates from the block figures of the three corners so that each band's loop bandwidth sits near 5.5 MHz where the search can end on it.
 
 ## Sequence
 
 After `enable` the controller turns on `bias_en`, parks `vctrl` and `vint` at `vmid` with `hold`, and releases the divider. BIAS_WAIT lasts `bias_wait` cycles and must see at least one `div16` edge, otherwise the state goes to FAIL with cause 1. SEARCH then measures four bands by successive approximation and one neighbouring band, and keeps the band whose count is nearer 32. When that count is more than 3 from 32 the state goes to FAIL with cause 2.
 
-ACQUIRE starts only when `pump_wait` cycles have passed since `bias_en` rose, because the pump reference is still settling before then. On entry the divider is held in reset for one cycle, and `div_rstb` and `loop_en` rise on the same reference edge. The loop is declared LOCKED after 32 consecutive cycles of `lock_ok` with the last window count at 32 +-1. In LOCKED the windows keep running, and a loss of lock (`lock_ok` low in 4 of the last 8 cycles, or a window 2 or more counts off) moves to RELOCK, which keeps the band and the filter charge and goes back to ACQUIRE.
+ACQUIRE starts only when `pump_wait` cycles have passed since `bias_en` rose, because the pump reference is still settling before then. On entry the divider is held in reset for one cycle. `div_rstb` is released on a rising reference edge and `loop_en` rises on the falling edge of the same cycle, after the divider's first fb edge and half a period from `ref_d`, so that neither can start a pump pulse that lasts a whole period. The loop is declared LOCKED after 32 consecutive cycles of `lock_ok` with the last window count at 32 +-1. In LOCKED the windows keep running, and a loss of lock (`lock_ok` low in 4 of the last 8 cycles, or a window 2 or more counts off) moves to RELOCK, which keeps the band and the filter charge and goes back to ACQUIRE.
 
 An acquisition that has not locked after four windows, or that sees a window time out, sets `lol` and starts a full search. The third failed acquisition in a row ends in FAIL with cause 3.
 
