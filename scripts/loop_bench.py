@@ -28,11 +28,12 @@ LOCK_TOLERANCE = 0.02 / FREF
 BIAS_NS = 1500             # the pump reference settles within about 1 us at every corner
 CLOCK_TO_Q_NS = 0.35       # reference edge to a controller output
 ACQUIRE_CYCLE = 1          # reference cycle in which ACQUIRE starts
-STEP_CYCLE = 16            # reference cycle whose edge and all later ones are delayed by STEP_NS
+STEP_CYCLE = 36            # reference cycle whose edge and all later ones are delayed by STEP_NS
 STEP_NS = 1.0
-RUN_CYCLES = 60
+RUN_CYCLES = 76
 SPUR_CYCLES = 30           # the last cycles, for the spur and the power
 FIRST_ERROR_NS = 1.0
+SETTLE_FRACTION = 0.1
 REF_D_NS = 0.27           # ref to ref_d in nonoverlap at tt
 PUMP_SPAN_V = 0.05         # pump points either side of the operating vctrl
 RESET_S = 0.15e-9          # PFD reset delay; UP and DN overlap for it at every comparison, so it barely moves the response
@@ -366,10 +367,10 @@ def model_response(blocks, band, code, vctrl, first_error, count, step):
 
 
 def response(errors, final):
-    """Peak excursion and settling time of one step, settled once the error stays within 2% of Tref of
-    its final value."""
-    fraction = LOCK_TOLERANCE / abs(errors[0] - final)
-    return measure.step_response(errors, PERIOD_NS * 1e-9, fraction, final)
+    """Peak excursion and settling time of one step, settled once the error stays within a tenth of the
+    step of its final value. The band lies well below the loop's overshoot of 20 to 40%, so the settling
+    time is read on the slow tail and does not jump with the size of the overshoot."""
+    return measure.step_response(errors, PERIOD_NS * 1e-9, SETTLE_FRACTION, final)
 
 
 def agreement(errors, model_errors, step):
