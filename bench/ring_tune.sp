@@ -6,7 +6,7 @@ ring tuning curves over band code and vctrl
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
 ibias ibias 0 10u
-vctl vctrl_src 0 0.9
+vctl vctrl_src 0 dc 0.9 ac 1
 rctl vctrl_src vctrl 1k
 
 * BAND BITS
@@ -40,7 +40,8 @@ xload3 clk3 0 sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1 m=1
 .control
 let supply = @vsup[dc]
 
-foreach code 0 8 9 15
+* Every band at vmid for the trim table, and the whole control range on codes 0, 8, 9 and 15.
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let c = $code
   let bit0 = c - 2*floor(c/2)
   let bit1 = floor(c/2) - 2*floor(c/4)
@@ -55,7 +56,12 @@ foreach code 0 8 9 15
   alter vb2 dc = $&level2
   alter vb3 dc = $&level3
 
-  foreach mv 500 600 800 900 1000 1200 1300 1800
+  set sweep = ( 900 )
+  if (c = 0) | (c = 8) | (c = 9) | (c = 15)
+    set sweep = ( 500 600 800 900 1000 1200 1300 1800 )
+  end
+
+  foreach mv $sweep
     let volts = $mv/1000
     alter vctl dc = $&volts
     tran 15p 80n 0 15p
@@ -94,6 +100,24 @@ foreach code 0 8 9 15
     end
   end
 end
+
+* TUNING PATH
+* Small-signal response from vctrl to the DAC reference, code 9 at vmid, with the ring at its DC point.
+alter vb0 dc = $&supply
+alter vb1 dc = 0
+alter vb2 dc = 0
+alter vb3 dc = $&supply
+alter vctl dc = 0.9
+ac dec 20 1e5 1e10
+let gain = abs(v(xring.vref_p)/v(vctrl))
+let corner = gain[0]/sqrt(2)
+meas ac pole when gain=$&corner fall=1
+let load = imag(-i(vctl)/v(vctrl))/(2*pi*frequency)
+meas ac cin find load at=1e6
+let pole_mhz = pole/1e6
+let load_ff = cin*1e15
+echo tuning_pole_c9_mhz = $&pole_mhz
+echo vctrl_load_ff = $&load_ff
 .endc
 
 .end

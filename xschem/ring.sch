@@ -16,51 +16,58 @@ C {devices/opin.sym} -600 480 0 0 {name=p9 lab=p270}
 C {devices/iopin.sym} -600 540 0 0 {name=p10 lab=ibias}
 C {devices/iopin.sym} -600 600 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} -600 660 0 0 {name=p12 lab=vss}
+T {BIAS MIRRORS} 0 -150 0 0 0.4 0.4 {}
+T {V-TO-I} 0 60 0 0 0.4 0.4 {}
+T {BAND DAC} 0 220 0 0 0.4 0.4 {}
+T {BAND BITS} 0 500 0 0 0.4 0.4 {}
+T {CORE} 0 680 0 0 0.4 0.4 {}
+T {WIRE LOADS} 3000 -150 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPB L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=ibias}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
 T {terminates the 10 uA from the bias cell} 40 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MPN L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MPN L=2 W=24.6 nf=8 mult=1 ad=7.134 as=7.134 pd=53.84 ps=53.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l5 lab=nbias}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=ibias}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=pq}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MNB L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {twice MPQ} 240 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MNB L=1 W=40 nf=10 mult=1 ad=11.6 as=11.6 pd=85.8 ps=85.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l9 lab=nbias}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=nbias}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l12 lab=vss}
-T {10 uA reference for the sinks} 440 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNT1 L=1 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {100 uA, and no filter, since the tails' Cgd would drag a filtered gate along with s1} 440 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNT1 L=1 W=20 nf=4 mult=1 ad=5.8 as=5.8 pd=42.32 ps=42.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l13 lab=s1}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=nbias}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MNT2 L=1 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MNT2 L=1 W=20 nf=4 mult=1 ad=5.8 as=5.8 pd=42.32 ps=42.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l17 lab=s2}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l18 lab=nbias}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MNF L=1 W=16 nf=8 mult=1 ad=4.64 as=4.64 pd=36.64 ps=36.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MNF L=4 W=32 nf=16 mult=1 ad=9.28 as=9.28 pd=73.28 ps=73.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l21 lab=vref_p}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l22 lab=nbias}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l22 lab=nfix_f}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l24 lab=vss}
-T {40 uA fixed share of the DAC reference} 1040 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MI1 L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {160 uA fixed share, L = 4 um and 0.45 V overdrive to keep its flicker and thermal noise low} 1040 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MI1 L=0.5 W=16 nf=2 mult=1 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l25 lab=vref_p}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l26 lab=vctrl}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l27 lab=s1}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l28 lab=vss}
-T {source follower keeps the vctrl load near 15 fF} 40 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 200 0 0 {name=MI2 L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {source follower keeps the vctrl load near 26 fF} 40 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 200 0 0 {name=MI2 L=0.5 W=16 nf=2 mult=1 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l30 lab=vr}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l31 lab=s2}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=RDEG W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=RDEG W=0.35 L=2.78 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 170 0 0 {name=l33 lab=s1}
 C {devices/lab_pin.sym} 400 230 0 0 {name=l34 lab=s2}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l35 lab=vss}
@@ -78,12 +85,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=CVR model=cap_mim_m3_1 W=16
 C {devices/lab_pin.sym} 1000 170 0 0 {name=l42 lab=vr}
 C {devices/lab_pin.sym} 1000 230 0 0 {name=l43 lab=vss}
 T {filters divider noise} 1040 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MPD L=1 W=18 nf=2 mult=1 ad=5.22 as=5.22 pd=37.16 ps=37.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MPD L=1 W=72 nf=8 mult=1 ad=20.88 as=20.88 pd=148.64 ps=148.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l44 lab=vref_p}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l45 lab=vref_p}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l47 lab=vdd}
-T {DAC reference, a unit carries 5/9 of it} 40 330 0 0 0.2 0.2 {}
+T {vref_p pole at 132 MHz at tt and 118 MHz at ss_hot} 40 300 0 0 0.2 0.2 {}
+T {DAC reference at 4x current, a unit carries 5/36 of it} 40 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 400 0 0 {name=MUoff L=1 W=80 nf=8 mult=1 ad=23.2 as=23.2 pd=164.6 ps=164.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 430 0 0 {name=l48 lab=doff}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l49 lab=vref_p}
@@ -357,3 +365,123 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 800 0 0 {name=CW24 model=cap_mim_m3_1 W=1
 C {devices/lab_pin.sym} 3000 770 0 0 {name=l232 lab=db3}
 C {devices/lab_pin.sym} 3000 830 0 0 {name=l233 lab=vss}
 T {wire load estimate} 3040 730 0 0 0.2 0.2 {}
+T {FIXED SHARE DIODE} 1200 -150 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MPN2 L=1 W=24 nf=6 mult=1 ad=6.96 as=6.96 pd=51.48 ps=51.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l234 lab=nfix}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l235 lab=ibias}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l236 lab=vdd}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l237 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MNB2 L=4 W=12 nf=6 mult=1 ad=3.48 as=3.48 pd=27.48 ps=27.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -30 0 0 {name=l238 lab=nfix}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l239 lab=nfix}
+C {devices/lab_pin.sym} 1420 30 0 0 {name=l240 lab=vss}
+C {devices/lab_pin.sym} 1420 0 0 0 {name=l241 lab=vss}
+T {same length and current density as MNF, 60 uA charges the filter within about 50 ns} 1440 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MQ L=4 W=10 nf=5 mult=1 ad=2.9 as=2.9 pd=22.9 ps=22.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -30 0 0 {name=l242 lab=pq}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l243 lab=nfix_f}
+C {devices/lab_pin.sym} 1620 30 0 0 {name=l244 lab=vss}
+C {devices/lab_pin.sym} 1620 0 0 0 {name=l245 lab=vss}
+T {50 uA copy of the filtered fixed share for the tails} 1640 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=MPQ L=2 W=12 nf=4 mult=1 ad=3.48 as=3.48 pd=26.32 ps=26.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 30 0 0 {name=l246 lab=pq}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l247 lab=pq}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l248 lab=vdd}
+C {devices/lab_pin.sym} 1820 0 0 0 {name=l249 lab=vdd}
+T {BIAS FILTER} 0 -450 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=RF W=0.35 L=4300 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 -330 0 0 {name=l250 lab=nfix}
+C {devices/lab_pin.sym} 0 -270 0 0 {name=l251 lab=nfix_f}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l252 lab=vss}
+T {4 MOhm with 1.6 pF, corner near 25 kHz} 40 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -300 0 0 {name=CF model=cap_mim_m3_1 W=28.3 L=28.3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -330 0 0 {name=l253 lab=nfix_f}
+C {devices/lab_pin.sym} 200 -270 0 0 {name=l254 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MSN L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -330 0 0 {name=l255 lab=nfix}
+C {devices/lab_pin.sym} 380 -300 0 0 {name=l256 lab=start}
+C {devices/lab_pin.sym} 420 -270 0 0 {name=l257 lab=nfix_f}
+C {devices/lab_pin.sym} 420 -300 0 0 {name=l258 lab=vss}
+T {pass gate shorts the filter until the timer runs out} 440 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MSP L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -270 0 0 {name=l259 lab=nfix_f}
+C {devices/lab_pin.sym} 580 -300 0 0 {name=l260 lab=startb}
+C {devices/lab_pin.sym} 620 -330 0 0 {name=l261 lab=nfix}
+C {devices/lab_pin.sym} 620 -300 0 0 {name=l262 lab=vdd}
+T {START-UP TIMER} 0 -750 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=MPT L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -570 0 0 {name=l263 lab=tmr}
+C {devices/lab_pin.sym} -20 -600 0 0 {name=l264 lab=ibias}
+C {devices/lab_pin.sym} 20 -630 0 0 {name=l265 lab=vdd}
+C {devices/lab_pin.sym} 20 -600 0 0 {name=l266 lab=vdd}
+T {about 0.6 uA into 0.29 pF, ends the bypass 310 to 460 ns after the bias appears} 40 -670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -600 0 0 {name=CT model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -630 0 0 {name=l267 lab=tmr}
+C {devices/lab_pin.sym} 200 -570 0 0 {name=l268 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -600 0 0 {name=MDN L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -630 0 0 {name=l269 lab=nobias}
+C {devices/lab_pin.sym} 380 -600 0 0 {name=l270 lab=nfix}
+C {devices/lab_pin.sym} 420 -570 0 0 {name=l271 lab=vss}
+C {devices/lab_pin.sym} 420 -600 0 0 {name=l272 lab=vss}
+T {nobias is high while the bias is off} 440 -670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=MDP L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -570 0 0 {name=l273 lab=nobias}
+C {devices/lab_pin.sym} 580 -600 0 0 {name=l274 lab=vss}
+C {devices/lab_pin.sym} 620 -630 0 0 {name=l275 lab=vdd}
+C {devices/lab_pin.sym} 620 -600 0 0 {name=l276 lab=vdd}
+T {weak pull-up, below 0.5 uA} 640 -670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -600 0 0 {name=MR L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -630 0 0 {name=l277 lab=tmr}
+C {devices/lab_pin.sym} 780 -600 0 0 {name=l278 lab=nobias}
+C {devices/lab_pin.sym} 820 -570 0 0 {name=l279 lab=vss}
+C {devices/lab_pin.sym} 820 -600 0 0 {name=l280 lab=vss}
+T {clears the timer while the bias is off} 840 -670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -600 0 0 {name=MIP L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -570 0 0 {name=l281 lab=start}
+C {devices/lab_pin.sym} 980 -600 0 0 {name=l282 lab=tmr}
+C {devices/lab_pin.sym} 1020 -630 0 0 {name=l283 lab=vdd}
+C {devices/lab_pin.sym} 1020 -600 0 0 {name=l284 lab=vdd}
+T {long devices limit the crossover current on the slow ramp} 1040 -670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -600 0 0 {name=MIN L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -630 0 0 {name=l285 lab=start}
+C {devices/lab_pin.sym} 1180 -600 0 0 {name=l286 lab=tmr}
+C {devices/lab_pin.sym} 1220 -570 0 0 {name=l287 lab=vss}
+C {devices/lab_pin.sym} 1220 -600 0 0 {name=l288 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -600 0 0 {name=MIP2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -570 0 0 {name=l289 lab=startb}
+C {devices/lab_pin.sym} 1380 -600 0 0 {name=l290 lab=start}
+C {devices/lab_pin.sym} 1420 -630 0 0 {name=l291 lab=vdd}
+C {devices/lab_pin.sym} 1420 -600 0 0 {name=l292 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -600 0 0 {name=MIN2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -630 0 0 {name=l293 lab=startb}
+C {devices/lab_pin.sym} 1580 -600 0 0 {name=l294 lab=start}
+C {devices/lab_pin.sym} 1620 -570 0 0 {name=l295 lab=vss}
+C {devices/lab_pin.sym} 1620 -600 0 0 {name=l296 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 800 0 0 {name=CW25 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3200 770 0 0 {name=l297 lab=nfix}
+C {devices/lab_pin.sym} 3200 830 0 0 {name=l298 lab=vss}
+T {wire load estimate} 3240 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 800 0 0 {name=CW26 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3400 770 0 0 {name=l299 lab=nfix_f}
+C {devices/lab_pin.sym} 3400 830 0 0 {name=l300 lab=vss}
+T {wire load estimate} 3440 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 800 0 0 {name=CW27 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3600 770 0 0 {name=l301 lab=pq}
+C {devices/lab_pin.sym} 3600 830 0 0 {name=l302 lab=vss}
+T {wire load estimate} 3640 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 800 0 0 {name=CW28 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3800 770 0 0 {name=l303 lab=tmr}
+C {devices/lab_pin.sym} 3800 830 0 0 {name=l304 lab=vss}
+T {wire load estimate} 3840 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 800 0 0 {name=CW29 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4000 770 0 0 {name=l305 lab=nobias}
+C {devices/lab_pin.sym} 4000 830 0 0 {name=l306 lab=vss}
+T {wire load estimate} 4040 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 1000 0 0 {name=CW30 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 970 0 0 {name=l307 lab=start}
+C {devices/lab_pin.sym} 3000 1030 0 0 {name=l308 lab=vss}
+T {wire load estimate} 3040 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 1000 0 0 {name=CW31 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3200 970 0 0 {name=l309 lab=startb}
+C {devices/lab_pin.sym} 3200 1030 0 0 {name=l310 lab=vss}
+T {wire load estimate} 3240 930 0 0 0.2 0.2 {}

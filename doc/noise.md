@@ -51,39 +51,60 @@ closed loop. The ring's noise is shaped by one less the closed loop over N.
 ## Results
 
 The band is the one nearest 800 MHz at `vmid`, and `vctrl` is where that band gives 800 MHz in the ring deck
-above. Measured block sets are not yet available at every corner, so all three figures use the loop of the
+above. Measured block sets are not yet available at every corner, so every figure uses the loop of the
 synthetic tt block set at band 8 and code 5 (5.36 MHz, 59.8 deg), which stands for the trimmed loop. The model
 bench repeats the figure with each corner's own loop.
 
-| Corner | Band | `vctrl` (V) | Ring L(1 MHz) (dBc/Hz) | Jitter (ps rms) | Ring | Pump | Filter | CPU (s) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 8 | 0.790 | -67.5 | 58.6 | 58.6 | 0.85 | 0.34 | 52 |
-| ss_hot | 10 | 0.875 | -69.4 | 49.7 | 49.7 | 0.94 | 0.41 | 46 |
-| ff_cold | 5 | 0.851 | -66.8 | 61.3 | 61.3 | 0.81 | 0.28 | 50 |
+| Ring | Corner | Band | `vctrl` (V) | Ring L(1 MHz) (dBc/Hz) | Jitter (ps rms) | Ring | Pump | Filter | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| filtered bias | tt | 7 | 0.894 | -91.6 | 4.08 | 3.97 | 0.89 | 0.34 | 45 |
+| filtered bias | tt | 8 | 0.802 | -91.6 | 4.11 | 4.00 | 0.88 | 0.34 | 39 |
+| filtered bias | ss_hot | 10 | 0.907 | -92.7 | 3.87 | 3.73 | 0.97 | 0.41 | 35 |
+| filtered bias | ff_cold | 5 | 0.853 | -90.9 | 4.15 | 4.05 | 0.84 | 0.28 | 43 |
+| first | tt | 8 | 0.790 | -67.5 | 58.6 | 58.6 | 0.85 | 0.34 | 52 |
+| first | ss_hot | 10 | 0.875 | -69.4 | 49.7 | 49.7 | 0.94 | 0.41 | 46 |
+| first | ff_cold | 5 | 0.851 | -66.8 | 61.3 | 61.3 | 0.81 | 0.28 | 50 |
 
-Runs: `model/noise.py` `measure` at each corner in `build/runs/noise/CORNER/noise/`, working tree of
-2026-12-20. The CPU column is the decks' own time on one core. The pump's flicker corner is 4.5 MHz at tt,
-2.7 MHz at ss_hot and 6.6 MHz at ff_cold.
+Runs: `model/noise.py` `measure` at each corner, working tree of 2026-12-20, in
+`build/runs/ringnoise/after/noise_CORNER/noise/` for the ring with the filtered bias (band 8 at tt in
+`noise_tt_b8`) and in `build/runs/noise/CORNER/noise/` for the first ring. The CPU column is the decks' own
+time on one core. The pump's flicker corner is 4.1 MHz at tt, 2.6 MHz at ss_hot and 6.3 MHz at ff_cold.
 
-The estimate misses the specification's 12 ps by a factor of four to five, and the whole excess comes from
-the path that sets the ring's current (the bias cell, the ring's mirrors and its DAC). Split by device group, the ring's phase noise at 1 MHz from the tt run is:
+At tt band 7 is now the nearest (802 MHz at `vmid` against 837 MHz for band 8), so band 8, on which the first
+ring was measured, is given beside it.
 
-| Group | White (dBc/Hz) | Flicker (dBc/Hz) |
-|---|---|---|
-| bias cell | -74.0 | -69.5 |
-| ring tuning (DAC, V-to-I, mirrors) | -80.5 | -77.8 |
-| ring core (inverters and latches) | -99.2 | -102.0 |
-| buffers | -161.8 | -194.4 |
+The estimate meets the specification's 12 ps by a factor of about three at every corner, and the stretch 8 ps
+by a factor of about two. The ring's own part, 3.7 to 4.1 ps, is inside the 6 ps that the architecture's budget
+gives it.
 
-The bias cell's self-biased source (`xmb1` alone is 69% of the flicker current into `vtop`), its output
-mirror `xmi1` and the ring's own `nbias` diode are small devices whose noise the mirrors and the DAC multiply
-by about 36 in current at band 8. With the core alone the ring's jitter would be 2.3 ps at tt, and with the
-core and the tuning path 23 ps. The cause and the fixes open to the ring and bias cells are in
+The first ring missed by a factor of four to five. The bias cell's self-biased source, its output mirror and
+the ring's `nbias` diode are small devices, and the ring's mirrors and DAC multiplied their noise by about 36
+in current. The ring now low-passes the fixed share of the DAC reference before it is multiplied (corner near
+25 kHz), gives that share its own long mirror at a high overdrive, feeds the V-to-I tails from a copy of it,
+and runs the DAC reference at four times its old current. The design and the steps to it are in
 `doc/failures/ring-bias-noise.md`.
+
+Split into groups with the model's own coefficients and integrated through the same loop, the ring's jitter
+at tt is:
+
+| Group | First ring, band 8 (ps rms) | Filtered bias, band 7 (ps rms) |
+|---|---|---|
+| bias cell | 53.7 | 1.5 |
+| ring tuning (DAC, V-to-I, mirrors, bias filter) | 23.3 | 3.0 |
+| ring core (inverters and latches) | 2.3 | 2.1 |
+| buffers | below 0.01 | below 0.01 |
+
+Note that the fitted flicker slope of the ring with the filtered bias is 2.0 (0.8 for the first ring). The
+filtered bias noise falls steeply above the filter's corner and sets the 10 kHz point of the fit, and the
+model gives every device's flicker that one slope. The bias cell's part above is therefore an upper bound,
+and the flicker of the tuning path is understated. Both are small against the thermal noise of the
+fixed-share mirror `MNF`, the V-to-I tails, their diode `MNB` and the DAC reference diode `MPD`, which set the
+tuning path's part.
 
 ## Figure of merit
 
-The ring core alone is at -97.4 dBc/Hz at 1 MHz from 800 MHz. With the ring's 2.5 mW from the power budget
-that is a figure of merit of about 151.5 dB, at the low end of the 150 to 165 dB usual for ring oscillators,
-which is a fair check on the method. The whole ring, at -67.5 dBc/Hz, would score about 122 dB, far outside
-that range, which points at the tuning path rather than at the estimate.
+The first ring's core alone was at -97.4 dBc/Hz at 1 MHz from 800 MHz. With the ring's 2.5 mW from the power
+budget that is a figure of merit of about 151.5 dB, at the low end of the 150 to 165 dB usual for ring
+oscillators, which is a fair check on the method. The first whole ring, at -67.5 dBc/Hz, scored about 122 dB,
+which pointed at the tuning path rather than at the estimate. The ring with the filtered bias is at
+-91.6 dBc/Hz and draws 1.76 mW on code 9 at `vmid` (`ring_tune.sp`, tt), about 147 dB.
