@@ -81,13 +81,13 @@ C {devices/lab_pin.sym} 1080 -600 0 0 {name=l51 lab=rstb}
 C {devices/lab_pin.sym} 1120 -600 0 0 {name=l52 lab=vdd}
 T {forces qb high in reset with the clock stopped} 1150 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -600 0 0 {name=M13 L=0.15 W=1.28 nf=1 mult=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -570 0 0 {name=l53 lab=q}
+C {devices/lab_pin.sym} 1420 -570 0 0 {name=l53 lab=qi}
 C {devices/lab_pin.sym} 1420 -630 0 0 {name=l54 lab=vdd}
 C {devices/lab_pin.sym} 1380 -600 0 0 {name=l55 lab=qbi}
 C {devices/lab_pin.sym} 1420 -600 0 0 {name=l56 lab=vdd}
-T {q drives the next stage clock} 1450 -620 0 0 0.2 0.2 {}
+T {first of three tapered inverters to q} 1450 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -400 0 0 {name=M14 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -430 0 0 {name=l57 lab=q}
+C {devices/lab_pin.sym} 1420 -430 0 0 {name=l57 lab=qi}
 C {devices/lab_pin.sym} 1420 -370 0 0 {name=l58 lab=vss}
 C {devices/lab_pin.sym} 1380 -400 0 0 {name=l59 lab=qbi}
 C {devices/lab_pin.sym} 1420 -400 0 0 {name=l60 lab=vss}
@@ -101,6 +101,36 @@ C {devices/lab_pin.sym} 1820 -430 0 0 {name=l65 lab=qb}
 C {devices/lab_pin.sym} 1820 -370 0 0 {name=l66 lab=vss}
 C {devices/lab_pin.sym} 1780 -400 0 0 {name=l67 lab=q}
 C {devices/lab_pin.sym} 1820 -400 0 0 {name=l68 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -600 0 0 {name=M18 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -570 0 0 {name=l81 lab=qn}
+C {devices/lab_pin.sym} 2120 -630 0 0 {name=l82 lab=vdd}
+C {devices/lab_pin.sym} 2080 -600 0 0 {name=l83 lab=qi}
+C {devices/lab_pin.sym} 2120 -600 0 0 {name=l84 lab=vdd}
+T {taper from the small first inverter, so qbi stays light and the toggle rate is kept} 2150 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -400 0 0 {name=M19 L=0.15 W=0.75 nf=1 mult=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -430 0 0 {name=l85 lab=qn}
+C {devices/lab_pin.sym} 2120 -370 0 0 {name=l86 lab=vss}
+C {devices/lab_pin.sym} 2080 -400 0 0 {name=l87 lab=qi}
+C {devices/lab_pin.sym} 2120 -400 0 0 {name=l88 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -600 0 0 {name=M20 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -570 0 0 {name=l89 lab=q}
+C {devices/lab_pin.sym} 2420 -630 0 0 {name=l90 lab=vdd}
+C {devices/lab_pin.sym} 2380 -600 0 0 {name=l91 lab=qn}
+C {devices/lab_pin.sym} 2420 -600 0 0 {name=l92 lab=vdd}
+T {sized as the ref_d driver, so fb reaches the pfd with the edge of ref_d} 2450 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -400 0 0 {name=M21 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -430 0 0 {name=l93 lab=q}
+C {devices/lab_pin.sym} 2420 -370 0 0 {name=l94 lab=vss}
+C {devices/lab_pin.sym} 2380 -400 0 0 {name=l95 lab=qn}
+C {devices/lab_pin.sym} 2420 -400 0 0 {name=l96 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=C7 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 270 0 0 {name=l97 lab=qi}
+C {devices/lab_pin.sym} 1200 330 0 0 {name=l98 lab=vss}
+T {wire load estimate} 1230 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 300 0 0 {name=C8 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 270 0 0 {name=l99 lab=qn}
+C {devices/lab_pin.sym} 1400 330 0 0 {name=l100 lab=vss}
+T {wire load estimate} 1430 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l69 lab=x}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l70 lab=vss}
