@@ -22,7 +22,7 @@ BAND_LOW_HZ, BAND_HIGH_HZ = 10e3, 50e6
 OFFSETS_HZ = [float(f) for f in np.logspace(3, 9, 61)]
 
 # KICK TRANSIENT
-STEPS_PER_CYCLE = 200
+STEPS_PER_CYCLE = 140
 SETTLE_CYCLES = 8          # a quiet run of the same deck is subtracted, so start-up drift needs no settling
 SPACING_CYCLES = 4
 KICKS_P0 = 20

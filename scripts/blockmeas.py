@@ -110,7 +110,7 @@ RINGS_PER_RUN = 4
 START_CYCLES = 3           # the ring starting from its initial condition
 LOW_CYCLES = 2
 RAMP_CYCLES = 4
-TOP_CYCLES = 3
+TOP_CYCLES = 2
 RAMP_POINTS = 8
 DIVIDER_PERIODS = 2
 RELEASE_NS = 3.0
@@ -811,14 +811,15 @@ def pump_events(folder, cells, state, vdd, pump_code, vctrl_v):
 
 # ALL BLOCKS AT ONE CORNER
 GRID_STEP = 0.05
+PUMP_GRID_STEP = 0.1       # the pump's currents are smooth in vctrl, and most DC points need gmin stepping
 NOMINAL_PUMP_CODE = 5
 TARGET_HZ = N_DIV * FREF
 
 
-def grid(low, high):
-    """vctrl points every GRID_STEP from low up to high, on multiples of the step."""
-    first = math.ceil(low / GRID_STEP - 1e-6)
-    return [round(index * GRID_STEP, 3) for index in range(first, int(math.floor(high / GRID_STEP + 1e-6)) + 1)]
+def grid(low, high, step=GRID_STEP):
+    """vctrl points every step from low up to high, on multiples of the step."""
+    first = math.ceil(low / step - 1e-6)
+    return [round(index * step, 3) for index in range(first, int(math.floor(high / step + 1e-6)) + 1)]
 
 
 def operating_vctrl(curve_v, curve_hz, target_hz):
@@ -859,7 +860,7 @@ def measure_blocks(folder, corner, vdd, temp):
 
     bias = bias_settling(folder, cells)
     timer.mark("settling")
-    pump_v = grid(GRID_STEP, vdd)
+    pump_v = grid(PUMP_GRID_STEP, vdd, PUMP_GRID_STEP)
     up, down, capacitance = pump_currents(folder, cells, bias.state, pump_v)
     window = control_window(pump_v, np.sum(up, axis=0), np.sum(down, axis=0), bias.vmid_v)
     timer.mark("pump")
