@@ -12,6 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import blockmeas  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
+from model_bench import trim_codes  # noqa: E402
 from model import blocks as model_blocks  # noqa: E402
 from model import event  # noqa: E402
 
@@ -21,19 +22,20 @@ FREF = 100e6
 PERIOD_NS = 1e9 / FREF
 N = 8
 TARGET = N * FREF
-BAND = 9
-PUMP_CODE = 5
+PROBE_BANDS = (4, 12)      # bracket the band that gives 800 MHz at vmid at every corner
 STEP_PS = 25               # 50 steps a ring period at 800 MHz
 LOCK_TOLERANCE = 0.02 / FREF
 BIAS_NS = 1500             # the pump reference settles within about 1 us at every corner
 CLOCK_TO_Q_NS = 0.35       # reference edge to a controller output
 ACQUIRE_CYCLE = 1          # reference cycle in which ACQUIRE starts
-STEP_CYCLE = 36            # reference cycle whose edge and all later ones are delayed by STEP_NS
+STEP_CYCLE = 24            # reference cycle whose edge and all later ones are delayed by STEP_NS
 STEP_NS = 1.0
-RUN_CYCLES = 76
+RUN_CYCLES = 64
 SPUR_CYCLES = 30           # the last cycles, for the spur and the power
+FINAL_CYCLES = 5           # the last cycles, for the static offset; the loop's slow tail still drifts before them
 FIRST_ERROR_NS = 1.0
-SETTLE_FRACTION = 0.1
+SETTLE_FRACTION = 0.2       # the lock window, 2% of the reference period, is a fifth of the 1 ns step
+PROBE_STEP_PS = 50         # the probe only picks the band
 REF_D_NS = 0.27           # ref to ref_d in nonoverlap at tt
 PUMP_SPAN_V = 0.05         # pump points either side of the operating vctrl
 RESET_S = 0.15e-9          # PFD reset delay; UP and DN overlap for it at every comparison, so it barely moves the response
@@ -110,31 +112,38 @@ def ring_probe_deck(band, vctrl):
 {SUPPLY}{reference(5)}{band_inputs(band)}vctrl vctrl 0 {vctrl}
 {logic("bias_en", 1)}{logic("div_rstb", 1)}{RING_CELLS}{CORE_RING_LOADS}{OUTPUT_LOADS}.ic v(p0)=0 v(p180)={{vdd}}
 .option method=trap
-.tran {STEP_PS}p 32n 0 {STEP_PS}p
+* 44 ns hold the 20th edge at 500 MHz, the slowest that the starting band gives at any corner, after the
+* bias has started the ring
+.tran {PROBE_STEP_PS}p 44n 0 {PROBE_STEP_PS}p
 .meas tran t_first when v(clk0)={{vdd/2}} rise=8
-.meas tran t_last when v(clk0)={{vdd/2}} rise=24
-.meas tran freq_hz param='16/(t_last-t_first)'
+.meas tran t_last when v(clk0)={{vdd/2}} rise=20
+.meas tran freq_hz param='12/(t_last-t_first)'
 .end
 """
 
 
 PLATEAU_NS = 20
 SETTLE_NS = 6
+# The ring's tuning path and buffers take some tens of ns from the initial point to their running state; plateaus
+# read without this lead put the preset up to 27 mV (1% of frequency) away from where the loop settles.
+LEAD_NS = 20
 RELEASE_NS = 10.0
 
 
-def ring_plateau_deck(band, points):
-    """The operating band at a few vctrl plateaus, and the divider's first fb edge after its reset is released."""
+def ring_plateau_deck(band, points, preset):
+    """The operating band at a few vctrl plateaus after a lead, from the settled bias, and the divider's first fb
+    edge after its reset is released."""
     steps = [(0.0, points[0])]
     for index, vctrl in enumerate(points[1:], 1):
-        steps += [(index * PLATEAU_NS, points[index - 1]), (index * PLATEAU_NS + 0.2, vctrl)]
+        steps += [(LEAD_NS + index * PLATEAU_NS, points[index - 1]), (LEAD_NS + index * PLATEAU_NS + 0.2, vctrl)]
     source = " ".join(f"{time_ns:.2f}n {vctrl:.4f}" for time_ns, vctrl in steps)
-    stop = len(points) * PLATEAU_NS
+    stop = LEAD_NS + len(points) * PLATEAU_NS
     return f"""ring at the operating band over a few vctrl plateaus
 .include header.spice
 .include cells.spice
 {SUPPLY}{reference(stop // 10 + 2)}{band_inputs(band)}vctrl vctrl 0 pwl({source})
 {logic("bias_en", 1)}{pwl("div_rstb", [(0, 0), (RELEASE_NS, 0), (RELEASE_NS + 0.1, "{vdd}")])}{RING_CELLS}{CORE_RING_LOADS}{OUTPUT_LOADS}.ic v(p0)=0 v(p180)={{vdd}}
+.ic {preset}
 .option method=trap
 .save v(clk0) v(fb) v(div_rstb) v(vctrl)
 .tran {STEP_PS}p {stop}n 0 {STEP_PS}p
@@ -154,7 +163,8 @@ def plateau_figures(data, points, vdd):
     edges = measure.crossings(t, data["v(clk0)"], vdd / 2)
     frequencies = []
     for index in range(len(points)):
-        start, stop = (index * PLATEAU_NS + SETTLE_NS) * 1e-9, (index + 1) * PLATEAU_NS * 1e-9
+        start = (LEAD_NS + index * PLATEAU_NS + SETTLE_NS) * 1e-9
+        stop = (LEAD_NS + (index + 1) * PLATEAU_NS) * 1e-9
         inside = edges[(edges >= start) & (edges <= stop)]
         if inside.size < 8:
             raise spicerun.SimulationFailed(f"ring has {inside.size} edges on plateau {index}")
@@ -174,10 +184,10 @@ def settled_bias(folder, cells):
     return {node: blockmeas.logged(text, f"state_{index}") for index, node in enumerate(nodes)}
 
 
-def bias_preset(state, ports):
-    """.ic values that start the loop's bias where the settling run left it, named as in sparrow_core.
-    ibias is left out, since the ring's own diode sets it in the loop."""
-    names = [f"xcore.{node}" if node in ports else f"xcore.xbias.{node}" for node in state if node != "ibias"]
+def bias_preset(state, ports, top="xcore."):
+    """.ic values that start the loop's bias where the settling run left it, named as in sparrow_core (or at the
+    top level with top=""). ibias is left out, since the ring's own diode sets it in the loop."""
+    names = [f"{top}{node}" if node in ports else f"{top}xbias.{node}" for node in state if node != "ibias"]
     return " ".join(f"v({name})={state[name.split('.')[-1]]:.5f}" for name in names)
 
 
@@ -216,6 +226,27 @@ wrdata loop.txt v(loop_en) v(xcore.ref_d) v(fb) v(clk0) v(xcore.vctrl) v(xcore.v
 """
 
 
+def probe_band(codes, frequencies, target):
+    """The band whose frequency at vmid lies nearest the target, interpolated in code between two probed bands.
+    The bands' spread differs by corner (code 15 over code 0 is 2.0 to 2.9), so no one scaling law serves."""
+    (low, high), (f_low, f_high) = codes, frequencies
+    if not f_high > f_low > 0:
+        raise spicerun.SimulationFailed(f"band {high} runs at {f_high / 1e6:.0f} MHz, not above band {low}")
+    return int(np.clip(round(low + (target - f_low) * (high - low) / (f_high - f_low)), 0, 15))
+
+
+def operating_point(points, frequencies, target):
+    """vctrl where the parabola through the three plateaus gives the target, on the rising branch nearest the
+    middle plateau; the line through the outer two when the parabola does not reach it."""
+    a, b, c = np.polyfit(points, frequencies, 2)
+    roots = np.roots([a, b, c - target]) if abs(a) > 0 else np.array([(target - c) / b])
+    rising = [float(root.real) for root in roots if abs(root.imag) < 1e-12 and 2 * a * root.real + b > 0]
+    if rising:
+        return min(rising, key=lambda root: abs(root - points[1]))
+    slope = (frequencies[2] - frequencies[0]) / (points[2] - points[0])
+    return float(points[1] + (target - frequencies[1]) / slope)
+
+
 def measured(text, name):
     for line in text.splitlines():
         words = line.replace("=", " = ").split()
@@ -245,51 +276,66 @@ def main(argv=None):
 
     # OPERATING POINT
     # The band whose frequency at vmid lies nearest the target, from the ring's (8 + code) scaling.
-    first = measured(spicerun.run(folder, "ring_probe.sp", ring_probe_deck(BAND, vdd / 2)), "freq_hz")
-    band = int(np.clip(round((8 + BAND) * TARGET / first - 8), 0, 15))
+    probes = [measured(spicerun.run(folder, f"ring_probe_{code}.sp", ring_probe_deck(code, vdd / 2)), "freq_hz")
+              for code in PROBE_BANDS]
+    band = probe_band(PROBE_BANDS, probes, TARGET)
+    cells = (folder / "cells.spice").read_text()
+    state = settled_bias(folder, cells)
+    ports = blockmeas.cell_ports(cells, "bias")
+    # Plateaus about vmid, where the probed band puts the operating point; the steps stay inside them.
     points = [vdd / 2, vdd / 2 - 0.15, vdd / 2 + 0.15]
-    spicerun.run(folder, "ring_plateaus.sp", ring_plateau_deck(band, points))
+    spicerun.run(folder, "ring_plateaus.sp", ring_plateau_deck(band, points, bias_preset(state, ports, top="")))
     frequencies, latency = plateau_figures(measure.read_wrdata(folder / "plateaus.txt"), points, vdd)
     order = np.argsort(points)
     points, frequencies = list(np.array(points)[order]), list(np.array(frequencies)[order])
-    slope, offset = np.polyfit(points, frequencies, 1)
-    kvco = (frequencies[2] - frequencies[0]) / (points[2] - points[0])
-    vctrl0 = float(np.interp(TARGET, frequencies, points)) if frequencies[0] <= TARGET <= frequencies[-1] \
-        else (TARGET - offset) / slope
+    vctrl0 = operating_point(points, frequencies, TARGET)
+    kvco = float(np.polyval(np.polyder(np.polyfit(points, frequencies, 2)), vctrl0))
 
     # BIAS, PUMP AND FILTER
-    cells = (folder / "cells.spice").read_text()
-    state = settled_bias(folder, cells)
-    preset = bias_preset(state, blockmeas.cell_ports(cells, "bias"))
+    # The pump code is the controller's reset trim for the band, as after a cold start.
+    code = trim_codes()[band]
+    preset = bias_preset(state, ports)
     pump_v = [round(vctrl0 + offset, 4) for offset in (-PUMP_SPAN_V, 0.0, PUMP_SPAN_V)]
     up, down, capacitance = blockmeas.pump_currents(folder, cells, state, pump_v)
-    events = blockmeas.pump_events(folder, cells, state, vdd, PUMP_CODE, vctrl0)
+    events = blockmeas.pump_events(folder, cells, state, vdd, code, vctrl0)
 
     # CLOSED LOOP
     # The release is placed so that the first comparison sees fb about FIRST_ERROR_NS late, the size of the
     # later step; the controller itself releases on the reference edge. The divider's first edge waits for the
     # next clk0 edge, so the error lands within about half a ring period of the aim.
     release = edge_ns(ACQUIRE_CYCLE + 1) + REF_D_NS + FIRST_ERROR_NS - latency * 1e9 - N * 1e9 / TARGET
-    spicerun.run(folder, "loop.sp", loop_deck(band, PUMP_CODE, vctrl0, release, preset), timeout=3 * 3600)
-    figures, errors, step = analyse(measure.read_wrdata(folder / "loop.txt"), vdd, folder)
+    spicerun.run(folder, "loop.sp", loop_deck(band, code, vctrl0, release, preset), timeout=3 * 3600)
+    data = measure.read_wrdata(folder / "loop.txt")
+    figures, errors, step = analyse(data, vdd, folder)
 
     # COMPARISON WITH THE MODEL
-    blocks = operating_blocks(args.corner, vdd, band, points, frequencies, pump_v, up, down, capacitance, events,
+    # The band's curve for the model is the parabola through the plateaus, so its slope at the operating point
+    # is the local Kvco rather than a chord's. It is then scaled so that it gives the target at the mean vctrl
+    # of the locked loop's last cycles: the plateaus place the target a few mV from where the loop settles (0.1
+    # to 0.2% of frequency), and the transistor loop starts with that frequency error, so the model starts with it too.
+    curve_v = np.linspace(points[0], points[-1], 41)
+    curve_hz = np.polyval(np.polyfit(points, frequencies, 2), curve_v)
+    locked_v = locked_vctrl(data)
+    scale = TARGET / float(np.interp(locked_v, curve_v, curve_hz))
+    curve_hz = curve_hz * scale
+    figures["vctrl_locked_v"] = locked_v
+    figures["model_curve_scale_pct"] = 100 * (scale - 1)
+    blocks = operating_blocks(args.corner, vdd, band, curve_v, curve_hz, pump_v, up, down, capacitance, events,
                               state["vmid"])
-    model_errors = model_response(blocks, band, PUMP_CODE, vctrl0, errors[0], errors.size, step)
+    model_errors = model_response(blocks, band, code, vctrl0, errors[0], errors.size, step)
     figures.update(agreement(errors, model_errors, step))
     np.savetxt(folder / "model_error.txt", model_errors, header="error_s, one a reference cycle")
     cpu = time.process_time() - started + _children_cpu()
 
     # FIGURES
     print(f"band = {band}")
-    print(f"pump_code = {PUMP_CODE}")
+    print(f"pump_code = {code}")
     print(f"ring_mhz = {frequencies[1] / 1e6:.2f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"vctrl_preset_v = {vctrl0:.4f}")
     print(f"divider_latency_ns = {latency * 1e9:.3f}")
-    print(f"icp_up_ua = {blocks.pump_current(PUMP_CODE, vctrl0, FREF, up=True) * 1e6:.2f}")
-    print(f"icp_dn_ua = {blocks.pump_current(PUMP_CODE, vctrl0, FREF, up=False) * 1e6:.2f}")
+    print(f"icp_up_ua = {blocks.pump_current(code, vctrl0, FREF, up=True) * 1e6:.2f}")
+    print(f"icp_dn_ua = {blocks.pump_current(code, vctrl0, FREF, up=False) * 1e6:.2f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     print(f"cpu_s = {cpu:.0f}")
@@ -312,7 +358,7 @@ def analyse(data, vdd, folder=None):
     if not 8 <= step <= errors.size - 8:
         raise measure.MeasurementError("the phase step does not fall inside the record")
     # Both responses settle to the same static offset, which the end of the run gives.
-    final = float(np.mean(errors[-20:]))
+    final = float(np.mean(errors[-FINAL_CYCLES:]))
     first_peak, first_settle = response(errors[:step], final)
     second_peak, second_settle = response(errors[step:], final)
     window = t[-1] - SPUR_CYCLES * period
@@ -333,6 +379,13 @@ def analyse(data, vdd, folder=None):
     if folder:
         np.savetxt(pathlib.Path(folder) / "phase_error.txt", np.column_stack([times, errors]), header="time_s error_s")
     return figures, errors, step
+
+
+def locked_vctrl(data):
+    """Mean vctrl over the run's last FINAL_CYCLES reference periods."""
+    t, v = data["time"], data["v(xcore.vctrl)"]
+    inside = t >= t[-1] - FINAL_CYCLES * PERIOD_NS * 1e-9
+    return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
 
 def operating_blocks(corner, vdd, band, points, frequencies, pump_v, up, down, capacitance, events, vmid):
@@ -367,16 +420,15 @@ def model_response(blocks, band, code, vctrl, first_error, count, step):
 
 
 def response(errors, final):
-    """Peak excursion and settling time of one step, settled once the error stays within a tenth of the
-    step of its final value. The band lies well below the loop's overshoot of 20 to 40%, so the settling
-    time is read on the slow tail and does not jump with the size of the overshoot."""
+    """Peak excursion and settling time of one step, settled once the error stays within a fifth of the
+    step of its final value: for the 1 ns step that is the lock window, 2% of the reference period."""
     return measure.step_response(errors, PERIOD_NS * 1e-9, SETTLE_FRACTION, final)
 
 
 def agreement(errors, model_errors, step):
     """Model against transistors on both steps: peak excursion and settling time, the worse sign of each."""
     period = PERIOD_NS * 1e-9
-    final, model_final = float(np.mean(errors[-20:])), float(np.mean(model_errors[-20:]))
+    final, model_final = float(np.mean(errors[-FINAL_CYCLES:])), float(np.mean(model_errors[-FINAL_CYCLES:]))
     peak, settle = [], []
     settled = 1
     for part in (slice(0, step), slice(step, None)):

@@ -42,7 +42,7 @@ def test_loop_bench_fails_on_a_netlist_that_does_not_simulate(tmp_path):
                           capture_output=True, text=True, timeout=600)
     assert done.returncode != 0
     assert "loop bench failed" in done.stderr
-    assert "could not find a valid modelname" in (tmp_path / "run" / "ring_probe.log").read_text()
+    assert "could not find a valid modelname" in (tmp_path / "run" / "ring_probe_4.log").read_text()
 
 
 @pytest.mark.parametrize("line", ["Error: no such vector v(x)", "freq_hz = failed", "t_last  when(WHEN) : out of interval; .meas tran failed!",
@@ -109,3 +109,31 @@ def test_a_model_that_never_settles_gives_a_lower_bound():
     stuck[30:] = np.linspace(-1e-9, -0.6e-9, 60)
     figures = loop_bench.agreement(errors, stuck, 30)
     assert figures["model_settled"] == 0 and figures["agree_settle_pct"] > 100
+
+
+def test_probe_band_interpolates_between_the_probes():
+    import loop_bench
+    assert loop_bench.probe_band((4, 12), (700e6, 1100e6), 800e6) == 6
+    assert loop_bench.probe_band((4, 12), (820e6, 1200e6), 800e6) == 4
+    assert loop_bench.probe_band((4, 12), (300e6, 400e6), 800e6) == 15
+
+
+def test_probe_band_fails_when_the_bands_do_not_rise():
+    import loop_bench
+    with pytest.raises(loop_bench.spicerun.SimulationFailed):
+        loop_bench.probe_band((4, 12), (900e6, 800e6), 800e6)
+
+
+def test_operating_point_on_a_curved_tuning_curve():
+    import loop_bench
+    points = [0.75, 0.9, 1.05]
+    curve = lambda v: 800e6 + 400e6 * (v - 0.82) - 300e6 * (v - 0.82) ** 2
+    vctrl = loop_bench.operating_point(points, [curve(v) for v in points], 800e6)
+    assert vctrl == pytest.approx(0.82, abs=1e-6)
+
+
+def test_locked_vctrl_is_the_mean_of_the_last_cycles():
+    import loop_bench
+    t = np.linspace(0, 200e-9, 20001)
+    v = 0.8 + 0.01 * np.sin(2 * np.pi * 100e6 * t)
+    assert loop_bench.locked_vctrl({"time": t, "v(xcore.vctrl)": v}) == pytest.approx(0.8, abs=1e-5)
