@@ -110,3 +110,90 @@ Second review
        Tref/2, and Cp1 + Cp2 is 0.55 pF for the shorter hold.
      - ``bench/r1_held_step.sp`` with errors of both signs exists. The model's agreement bench with 1 ns steps of
        both signs is pending.
+
+Review of the first loop
+------------------------
+
+The first closed loop on transistors was read again once it locked at three corners. The rows below are the
+faults found in it, the fix that the design now carries, and the run or test that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and whether it exists
+   * - L1
+     - A 1 ns phase step with one-sided pumping. The dump buffer sourced and sank about 30 uA while the pump sent
+       60 to 84 uA to ``vdump``, so ``vdump`` drifted from ``vctrl`` by tens of mV and each switch transition
+       shared charge between them.
+     - serious
+     - The UGB has class-AB mirror outputs and an 8.5 pF reservoir. A row of the project's own, ``ugb_tracking``,
+       holds ``vdump`` within 20 mV of ``vctrl`` through a 5 ns one-sided pulse at pump code 7.
+     - Bench ``ugb_track`` in the sign-off, at every corner. Exists. The row is missed (30.9 mV at tt, 35.7 at
+       ss_hot, 26.4 at ff_cold); three designs are recorded in ``doc/failures/ugb-tracking-row.md`` and the row
+       stands in the pending list.
+   * - L2
+     - Bandwidth at the top of its window: a continuous-time estimate gave 6.5 MHz at tt and 7.8 MHz at ff_cold
+       against the 7 MHz limit, with one pump code for every band.
+     - serious
+     - ``bandwidth_mhz`` is the closed-loop -3 dB point of the sampled loop with the hold included
+       (``model/linear.py``). The pump code is trimmed per band: ``model/trim.py`` writes the controller's
+       reset table from the three corners' block figures so that each band the search can end on sits near
+       5.5 MHz, and the model bench prints the code and bandwidth of both bands around 800 MHz.
+     - ``tests/test_model_linear.py`` (a textbook loop's known answer) and the model bench's ``bandwidth``
+       and ``phase_margin`` rows at tt, ss_hot and ff_cold. Both exist; figures in the README.
+   * - L3
+     - The pump reference settles 0.63 to 1.04 us after ``bias_en``, and a cold start that ignores it acquires
+       with too little pump current.
+     - serious
+     - The sequencer enters ACQUIRE only once ``PUMP_WAIT`` reference cycles (reset value 128, 1.28 us at
+       100 MHz) have passed since ``bias_en``. The event model scales the pump unit by the settling that the
+       bias bench measures at the corner, and the cold start follows the same register.
+     - ``tests/test_event.py`` (the pump follows the measured settling) and the model bench's ``lock_75`` and
+       ``lock_100`` rows, which run the RTL with the fitted model from ``enable``. Both exist.
+   * - L4
+     - ``.ci/run`` on a slower machine took 30.6 minutes and the loop bench timed out at ff_cold: it ran 2 us of
+       transistor loop at every corner.
+     - serious
+     - The loop bench is one transient of 60 reference cycles at 25 ps steps (50 a ring period): it starts from
+       the settled bias with fb about 1 ns late, steps the reference by -1 ns at cycle 16, once the first
+       response is inside its settling band, and holds the spur window and the lock count to the end. The
+       model bench's pump and ring sweeps and its noise transient were shortened to fit 5 CPU-minutes. Every
+       bench prints ``cpu_s``.
+     - The loop and model benches in the sign-off, with their ``cpu_s``. Exist. The loop bench's CPU time is
+       still above its 8-minute budget (see the pending list).
+   * - L5
+     - At ff_cold the V-to-I barely conducts below about 0.7 V, so Kvco falls about fourfold at the bottom of
+       the control window, which a straight line per band hides.
+     - moderate
+     - The model takes each band's measured curve over the control window. The window is where the full pump's
+       up and down currents stay within 10% of their middle value, measured at the corner and printed by the
+       model bench (``window_low_v``, ``window_high_v``).
+     - The model bench at every corner, and ``tests/test_blockmeas.py`` for the window and the curve fit. Exist.
+   * - L6
+     - The locked loop's static offset was -45 ps at tt, -119 ps at ss_hot and +5 ps at ff_cold, the
+       ``lock_ok`` window ran from 1.5 to 3.5% of Tref, and the pump's up and down currents in the loop deck
+       differed by more than the pending row said.
+     - moderate
+     - ``bench/offset.sp`` found the pump 1.5 times stronger near lock than its current: the pfd's zero-error
+       pulses did not reach full swing on seven slices, and fb had a 275 ps edge. The pfd drives its outputs
+       twice as hard and the divider's fb goes through tapered inverters; the pump's gain near lock is now
+       within 7 to 21% of its large-signal value. The ``lock_ok`` window is a ramp charged by pump units, so it
+       follows the reference. The model carries the offset charge and the window, and the logic bench has a
+       locked case with the worst offset and 6% pump mismatch.
+     - ``bench/offset.sp`` (offset -24 ps at tt, -44 ps at ss_hot, -43 ps at ff_cold, not yet a third of the
+       first figures; pending), ``scripts/pfd_window.py`` (window 190 to 211 ps at 100 MHz and 277 to 310 ps at
+       75 MHz), and the logic case ``offset_and_mismatch``. All exist.
+   * - L7
+     - The loop bench enabled the PFD two cycles before releasing the divider, and the phase measurement paired
+       each reference edge with the nearest feedback edge, which jumps by a period near half a period of error.
+     - moderate
+     - The loop bench starts as the controller enters ACQUIRE: the divider-reset pulse and ``loop_en`` in the
+       same reference cycle, ``loop_en`` on its falling edge. Phase errors are paired in order, unwrapped, and
+       slips are counted.
+     - ``tests/test_measure.py`` (an error that passes 0.6 of a period stays unwrapped; slips each way) and
+       the loop bench's ``slips`` figure. Exist.

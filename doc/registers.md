@@ -16,28 +16,7 @@ The controller (`sparrow_ctrl`) is reached through a small synchronous bus in th
 
 ## Register map
 
-| Address | Register | Bits | Field | Access | Reset | Meaning |
-|---|---|---|---|---|---|---|
-| 0x00 | ID | 31:0 | id | RO | 0x5350_4C01 | block identity and version |
-| 0x04 | CTRL | 0 | enable | RW | 0 | starts the sequence from OFF; clearing it returns to OFF from any state |
-| | | 1 | relock | W1P | 0 | relock with the band held, from ACQUIRE or LOCKED; reads 0 |
-| | | 2 | full_search | W1P | 0 | new band search from any enabled state; from FAIL it restarts at BIAS_WAIT; reads 0 |
-| 0x08 | STATUS | 2:0 | state | RO | 0 | 0 OFF, 1 BIAS_WAIT, 2 SEARCH, 3 ACQUIRE, 4 LOCKED, 5 RELOCK, 6 FAIL |
-| | | 3 | locked | RO | 0 | state is LOCKED |
-| | | 4 | lol | W1C | 0 | sticky loss of lock, also set when an acquisition fails |
-| | | 5 | cal_done | RO | 0 | set when ACQUIRE starts on a chosen band, cleared when a new search starts or the loop is disabled |
-| | | 6 | fail | RO | 0 | state is FAIL |
-| | | 9:8 | cause | RO | 0 | 1 no oscillation, 2 out of range, 3 no lock |
-| 0x0C | BAND | 3:0 | band | RO | 8 | band driven to the ring |
-| | | 6:4 | pump_code | RO | 0 | pump code driven to the slices (0 in OFF) |
-| | | 11:8 | override_band | RW | 0 | band used when override is set |
-| | | 12 | override | RW | 0 | skip the search and use override_band |
-| 0x10 | TRIM_LOW | 4n+2:4n | trim[n] | RW | table | pump code for band n, n = 0 to 7 |
-| 0x14 | TRIM_HIGH | 4n+2:4n | trim[n+8] | RW | table | pump code for band n + 8 |
-| 0x18 | PUMP_WAIT | 9:0 | pump_wait | RW | 128 | reference cycles from `bias_en` before ACQUIRE may start |
-| 0x1C | BIAS_WAIT | 7:0 | bias_wait | RW | 16 | reference cycles spent in BIAS_WAIT |
-| 0x20 | COUNT | 6:0 | count | RO | 0 | reference cycles in the last window of 16 `div16` periods (32 at target, 127 on a time-out) |
-| 0x24 | LOCK_TIME | 15:0 | lock_time | RO | 0 | reference cycles from the enable to the first LOCKED, saturating |
+The map (address, field, access, reset value and meaning) is in the README, under Registers.
 
 W1P bits act for one cycle when written with 1. The trim reset values come from `rtl/trim_table.svh`, which `model/trim.py` generates from the block figures of the three corners so that each band's loop bandwidth sits near 5.5 MHz where the search can end on it.
 
