@@ -424,7 +424,7 @@ def response(errors, final):
     """Peak excursion and settling time of one step, settled once the error stays within SETTLE_FRACTION of
     the step of its final value. The loops overshoot by 7 to 28%. A band near the overshoot makes the settling
     time jump between the first approach and the end of the overshoot with a few percent of difference in
-    overshoot, and a band well below it reads the slow tail, which needs a record of about 80 cycles a step.
+    overshoot, and a band well below it reads the slow tail, which a 76-cycle record did not hold for the model.
     The band above the overshoot reads the time of the first approach, which the record can hold."""
     return measure.step_response(errors, PERIOD_NS * 1e-9, SETTLE_FRACTION, final)
 

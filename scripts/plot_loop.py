@@ -23,7 +23,12 @@ def main(argv=None):
     data = measure.read_wrdata(folder / "loop.txt")
     errors = np.loadtxt(folder / "phase_error.txt")
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)
-    top.plot(errors[:, 0] * 1e6, errors[:, 1] * 1e9, ".-", markersize=2, linewidth=0.8)
+    top.plot(errors[:, 0] * 1e6, errors[:, 1] * 1e9, ".-", markersize=2, linewidth=0.8, label="transistors")
+    model = folder / "model_error.txt"
+    if model.exists():
+        # The model's errors are one a reference cycle from the same first comparison.
+        top.plot(errors[:, 0] * 1e6, np.loadtxt(model) * 1e9, ".-", markersize=2, linewidth=0.8, label="model")
+        top.legend(loc="upper right", fontsize=8)
     top.axhspan(-0.2, 0.2, color="0.9")
     top.set_ylabel("fb - ref_d (ns)")
     top.grid(True, linewidth=0.3)

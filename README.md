@@ -93,9 +93,14 @@ Settling is read when the error stays within 35% of the step of its final value.
 overshoot moved the settling time from the first approach to the end of the overshoot: an earlier run of this
 bench read 12%, 9% and 528% of disagreement at tt, ss_hot and ff_cold that way (step at cycle 24 of 64,
 ff_cold on band 6 at 0.76 V, working tree of 2026-12-21 01:39 UTC). With a band well below it (a tenth) the
-time is read on the loop's slow tail, which needs about 80 cycles a step and does not fit the bench's CPU
-budget. The band above the overshoot reads the time of the first approach, and the peak figure covers the
+time is read on the loop's slow tail, which a 76-cycle record with the step at cycle 36 did not hold for the
+model, at about 700 CPU-s a corner (`doc/failures/loop-bench-record.md`). The band above the overshoot reads the time of the first approach, and the peak figure covers the
 overshoot. The static offset, the spur and the lock count are read on the same run.
+
+Two plots, each made by a committed script: `doc/plots/ring_tuning.png` (`scripts/plot_tuning.py` on
+`model/measured/`) gives every band's tuning at the three corners with the control window shaded, and
+`doc/plots/phase_steps_tt.png` (`scripts/plot_loop.py` on the loop bench's run at tt on commit 0427571) gives
+the phase error of the transistors and of the model through the start and the step, with `vctrl` and `vint`.
 
 ### Controller and dump buffer
 
