@@ -109,7 +109,13 @@ the phase error of the transistors and of the model through the start and the st
 | logic bench failures | 0 of 17 cases | 0 | `make logic`, commit 0427571 |
 | logic bench cases | 17 | at least 8 | same run |
 | unknown output bits after reset | 0 | 0 | same run |
+| pump code against its number of unit slices, worst of codes 2 to 7 (%) | 0.0005 (tt), 0.018 (ss_hot), 0.0002 (ff_cold) | at most 2 (the project's own row) | `bench/pump_code.sp` at each corner, commit a11affc |
 | `vdump` against `vctrl` through a 5 ns one-sided pulse at code 7 (mV) | 30.9 (tt), 35.6 (ss_hot), 26.4 (ff_cold) | at most 20 (the project's own row) | `bench/ugb_track.sp` at each corner, commit 02a8c3f |
+
+Two faults are planted by the sign-off's `faults` check, each a patch in `tests/faults/` applied to a copy:
+the band search keeping the band on the wrong side of the target (caught by the logic bench's failures) and
+the weight-4 pump slices wired to the weight-2 enable (caught by the pump weight bench; in the model bench
+it also pulls the bandwidth at tt from 5.20 to 1.71 MHz).
 
 The runs for the findings of the design review are in `doc/review_runs.md`, the bring-up of the loop one
 block at a time in `doc/loop_bringup.md`, the noise model and its results in `doc/noise.md`, and the review
