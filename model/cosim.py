@@ -22,6 +22,7 @@ STATES = ["OFF", "BIAS_WAIT", "SEARCH", "ACQUIRE", "LOCKED", "RELOCK", "FAIL"]
 CAUSES = ["none", "no oscillation", "out of range", "no lock"]
 IDENTITY = 0x5350_4C01
 
+NO_LOCK = "no lock before the reference step"   # the relock job's message when its cold start did not lock
 PUMP_WAIT_S = 1.28e-6      # reset value of PUMP_WAIT (128 cycles) at 100 MHz
 SETTLED = 0.02             # phase error within 2% of Tref counts as settled
 COLD_CYCLES = 1500
@@ -386,7 +387,7 @@ async def cosim_relock(dut):
     await bench.start()
     result = await bench.bring_up()
     if not result["locked"]:
-        raise CosimError(f"no lock before the reference step: {result['state']}, {result['cause']}")
+        raise CosimError(f"{NO_LOCK}: {result['state']}, {result['cause']}")
 
     factor = step_factor(job["fref_hz"], blocks.n_div)
     relock_s, status = await bench.reference_step(factor)

@@ -24,6 +24,11 @@ class Rows:
     def __init__(self):
         self.failed = []
 
+    def missing(self, name, reason):
+        """A row that the loop's own behaviour leaves without a figure (no lock): said, and not printed, so that
+        sign-off finds no value for it, while the bench's other figures still stand."""
+        print(f"model bench: {name} not measured: {reason}", file=sys.stderr, flush=True)
+
     def put(self, name, value, digits=4):
         if value is None or not isinstance(value, (int, float)) or value != value or abs(value) == float("inf"):
             self.fail(name, f"no number for {name}")
@@ -87,11 +92,24 @@ def main(argv=None):
         from model import cosim
         for fref, name in ((75e6, "lock_75_us"), (FREF, "lock_100_us")):
             result = cosim.cold_start(blocks, fref, folder / f"cold_{round(fref / 1e6)}")
-            rows.put(name, result.get("lock_us"))
-            if fref == FREF and result.get("lock_us") is not None:
+            if result.get("lock_us") is None:
+                rows.missing(name, f"the cold start at {fref / 1e6:.0f} MHz ended in {result.get('state')} "
+                                   f"({result.get('cause')}) without lock")
+            else:
+                rows.put(name, result["lock_us"])
+            # The loop's dynamics are those of the band and code that the search ended on, locked or not.
+            if fref == FREF and result.get("search_us") is not None:
                 chosen = (result["band"], result["pump_code"])
-        result = cosim.relock(blocks, FREF, folder / "relock")
-        rows.put("relock_us", result.get("relock_us"))
+        try:
+            result = cosim.relock(blocks, FREF, folder / "relock")
+            if result.get("relock_us") is None:
+                rows.missing("relock_us", f"no relock after the reference step: {result.get('state_after_step')}")
+            else:
+                rows.put("relock_us", result["relock_us"])
+        except cosim.CosimError as error:
+            if cosim.NO_LOCK not in str(error):
+                raise
+            rows.missing("relock_us", str(error))
     except Exception as error:  # a missing module or a failed co-simulation fails these rows only
         rows.fail("cosim", f"{type(error).__name__}: {error}")
     timer.mark("cosim")
@@ -100,7 +118,7 @@ def main(argv=None):
     try:
         from model import linear
         if chosen is None:
-            raise ValueError("no band and pump code from a 100 MHz cold start")
+            raise ValueError("no band and pump code from a 100 MHz search")
         band, code = chosen
         figures = linear.figures(blocks, band, code, FREF)
         rows.put("band", band, 2)
@@ -120,7 +138,7 @@ def main(argv=None):
     try:
         from model import linear, noise
         if chosen is None:
-            raise ValueError("no band and pump code from a 100 MHz cold start")
+            raise ValueError("no band and pump code from a 100 MHz search")
         band, code = chosen
         vctrl = linear.lock_vctrl(blocks, band, FREF)
         blocks.noise = noise.measure(folder, band, vctrl, code, blocks=blocks, corner=corner)
