@@ -8,8 +8,8 @@ With the present pfd and divider (commit c61d535), copies of `bench/offset.sp` a
 that the pump at code 5 leaves at zero error: with every slice disabled and the pfd running it is still
 0.92 fC, and with the pfd disabled as well it is 0.0003 fC. So about two thirds of the offset charge is the
 steering switches' own charge from the UP and DN pulses, and the filter's phase switches add nothing. The
-pump's current adds the rest, through its 3% up and down mismatch and the pulses' unequal edges. The
-switches keep their sizes; a balanced pair of dummy devices driven by the complements is the next thing to try.
+other 0.42 fC comes with the slices enabled; how much of it the pump's up and down mismatch gives was not
+split. The switches keep their sizes; dummy devices driven by the complements are the next thing to try.
 
 Runs: `bench/offset.sp` with the slices' enables grounded, and with the pfd's enable grounded too, at tt in
 `/work/runs/offsrc/nopump_tt` and `nopfd2_tt`, working tree of 2026-12-21.
