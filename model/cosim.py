@@ -22,7 +22,6 @@ STATES = ["OFF", "BIAS_WAIT", "SEARCH", "ACQUIRE", "LOCKED", "RELOCK", "FAIL"]
 CAUSES = ["none", "no oscillation", "out of range", "no lock"]
 IDENTITY = 0x5350_4C01
 
-NO_LOCK = "no lock before the reference step"   # the relock job's message when its cold start did not lock
 PUMP_WAIT_S = 1.28e-6      # reset value of PUMP_WAIT (128 cycles) at 100 MHz
 SETTLED = 0.02             # phase error within 2% of Tref counts as settled
 COLD_CYCLES = 1500
@@ -387,7 +386,9 @@ async def cosim_relock(dut):
     await bench.start()
     result = await bench.bring_up()
     if not result["locked"]:
-        raise CosimError(f"{NO_LOCK}: {result['state']}, {result['cause']}")
+        # Without lock there is no step to take; the caller reads "locked" and has no relock time.
+        pathlib.Path(job["result"]).write_text(json.dumps(result, indent=1))
+        return
 
     factor = step_factor(job["fref_hz"], blocks.n_div)
     relock_s, status = await bench.reference_step(factor)

@@ -2,6 +2,7 @@
 import argparse
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -91,6 +92,14 @@ def svh(rows, sources):
              "  " + ", ".join(entries[8:]),
              "};"]
     return "\n".join(lines) + "\n"
+
+
+def read_svh(path=ROOT / "rtl" / "trim_table.svh"):
+    """Reset pump code of each band from the controller's trim table that svh() writes, band 0 in the lowest bits."""
+    codes = [int(value) for value in re.findall(r"3'd([0-7])\b", pathlib.Path(path).read_text())]
+    if len(codes) != 16:
+        raise ValueError(f"{path}: expected 16 pump codes, found {len(codes)}")
+    return codes[::-1]
 
 
 def main(argv=None):

@@ -12,9 +12,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import blockmeas  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
-from model_bench import trim_codes  # noqa: E402
 from model import blocks as model_blocks  # noqa: E402
 from model import event  # noqa: E402
+from model import trim  # noqa: E402
 
 ROOT = spicerun.ROOT
 BEHAVIOURAL = ROOT / "bench" / "behavioural"
@@ -112,8 +112,8 @@ def ring_probe_deck(band, vctrl):
 {SUPPLY}{reference(5)}{band_inputs(band)}vctrl vctrl 0 {vctrl}
 {logic("bias_en", 1)}{logic("div_rstb", 1)}{RING_CELLS}{CORE_RING_LOADS}{OUTPUT_LOADS}.ic v(p0)=0 v(p180)={{vdd}}
 .option method=trap
-* 44 ns hold the 20th edge at 500 MHz, the slowest that the starting band gives at any corner, after the
-* bias has started the ring
+* 44 ns hold the 20th edge at 500 MHz, below the slowest that a probed band gives at vmid at any corner,
+* after the bias has started the ring
 .tran {PROBE_STEP_PS}p 44n 0 {PROBE_STEP_PS}p
 .meas tran t_first when v(clk0)={{vdd/2}} rise=8
 .meas tran t_last when v(clk0)={{vdd/2}} rise=20
@@ -275,7 +275,7 @@ def main(argv=None):
     started = time.process_time()
 
     # OPERATING POINT
-    # The band whose frequency at vmid lies nearest the target, from the ring's (8 + code) scaling.
+    # The band whose frequency at vmid lies nearest the target, interpolated between two probed bands.
     probes = [measured(spicerun.run(folder, f"ring_probe_{code}.sp", ring_probe_deck(code, vdd / 2)), "freq_hz")
               for code in PROBE_BANDS]
     band = probe_band(PROBE_BANDS, probes, TARGET)
@@ -289,11 +289,12 @@ def main(argv=None):
     order = np.argsort(points)
     points, frequencies = list(np.array(points)[order]), list(np.array(frequencies)[order])
     vctrl0 = operating_point(points, frequencies, TARGET)
-    kvco = float(np.polyval(np.polyder(np.polyfit(points, frequencies, 2)), vctrl0))
+    parabola = np.polyfit(points, frequencies, 2)
+    kvco = float(np.polyval(np.polyder(parabola), vctrl0))
 
     # BIAS, PUMP AND FILTER
     # The pump code is the controller's reset trim for the band, as after a cold start.
-    code = trim_codes()[band]
+    code = trim.read_svh()[band]
     preset = bias_preset(state, ports)
     pump_v = [round(vctrl0 + offset, 4) for offset in (-PUMP_SPAN_V, 0.0, PUMP_SPAN_V)]
     up, down, capacitance = blockmeas.pump_currents(folder, cells, state, pump_v)
@@ -315,7 +316,7 @@ def main(argv=None):
     # of the locked loop's last cycles: the plateaus place the target a few mV from where the loop settles (0.1
     # to 0.2% of frequency), and the transistor loop starts with that frequency error, so the model starts with it too.
     curve_v = np.linspace(points[0], points[-1], 41)
-    curve_hz = np.polyval(np.polyfit(points, frequencies, 2), curve_v)
+    curve_hz = np.polyval(parabola, curve_v)
     locked_v = locked_vctrl(data)
     scale = TARGET / float(np.interp(locked_v, curve_v, curve_hz))
     curve_hz = curve_hz * scale
@@ -359,7 +360,7 @@ def analyse(data, vdd, folder=None):
     if not 8 <= step <= errors.size - 8:
         raise measure.MeasurementError("the phase step does not fall inside the record")
     # Both responses settle to the same static offset, which the end of the run gives.
-    final = float(np.mean(errors[-FINAL_CYCLES:]))
+    final = final_error(errors)
     first_peak, first_settle = response(errors[:step], final)
     second_peak, second_settle = response(errors[step:], final)
     window = t[-1] - SPUR_CYCLES * period
@@ -380,6 +381,11 @@ def analyse(data, vdd, folder=None):
     if folder:
         np.savetxt(pathlib.Path(folder) / "phase_error.txt", np.column_stack([times, errors]), header="time_s error_s")
     return figures, errors, step
+
+
+def final_error(errors):
+    """The static offset that both steps settle to: the mean error of the run's last FINAL_CYCLES."""
+    return float(np.mean(errors[-FINAL_CYCLES:]))
 
 
 def locked_vctrl(data):
@@ -432,7 +438,7 @@ def response(errors, final):
 def agreement(errors, model_errors, step):
     """Model against transistors on both steps: peak excursion and settling time, the worse sign of each."""
     period = PERIOD_NS * 1e-9
-    final, model_final = float(np.mean(errors[-FINAL_CYCLES:])), float(np.mean(model_errors[-FINAL_CYCLES:]))
+    final, model_final = final_error(errors), final_error(model_errors)
     peak, settle = [], []
     settled = 1
     for part in (slice(0, step), slice(step, None)):

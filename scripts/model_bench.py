@@ -1,7 +1,6 @@
 import argparse
 import os
 import pathlib
-import re
 import sys
 import traceback
 
@@ -38,14 +37,6 @@ class Rows:
     def fail(self, part, message):
         self.failed.append(part)
         print(f"model bench: {part} failed: {message}", file=sys.stderr, flush=True)
-
-
-def trim_codes(path=ROOT / "rtl" / "trim_table.svh"):
-    """Reset pump code of each band from the controller's trim table, band 0 in the lowest bits."""
-    codes = [int(value) for value in re.findall(r"3'd([0-7])\b", pathlib.Path(path).read_text())]
-    if len(codes) != 16:
-        raise ValueError(f"{path}: expected 16 pump codes, found {len(codes)}")
-    return codes[::-1]
 
 
 def main(argv=None):
@@ -100,16 +91,13 @@ def main(argv=None):
             # The loop's dynamics are those of the band and code that the search ended on, locked or not.
             if fref == FREF and result.get("search_us") is not None:
                 chosen = (result["band"], result["pump_code"])
-        try:
-            result = cosim.relock(blocks, FREF, folder / "relock")
-            if result.get("relock_us") is None:
-                rows.missing("relock_us", f"no relock after the reference step: {result.get('state_after_step')}")
-            else:
-                rows.put("relock_us", result["relock_us"])
-        except cosim.CosimError as error:
-            if cosim.NO_LOCK not in str(error):
-                raise
-            rows.missing("relock_us", str(error))
+        result = cosim.relock(blocks, FREF, folder / "relock")
+        if not result.get("locked"):
+            rows.missing("relock_us", f"no lock before the reference step: {result.get('state')}, {result.get('cause')}")
+        elif result.get("relock_us") is None:
+            rows.missing("relock_us", f"no relock after the reference step: {result.get('state_after_step')}")
+        else:
+            rows.put("relock_us", result["relock_us"])
     except Exception as error:  # a missing module or a failed co-simulation fails these rows only
         rows.fail("cosim", f"{type(error).__name__}: {error}")
     timer.mark("cosim")
@@ -125,7 +113,7 @@ def main(argv=None):
         rows.put("pump_code", code, 1)
         rows.put("bandwidth_mhz", figures["bandwidth_hz"] / 1e6)
         rows.put("phase_margin_deg", figures["phase_margin_deg"])
-        trims = trim_codes()
+        trims = trim.read_svh()
         for other in trim.candidate_bands(blocks, TARGET_HZ):
             rows.put(f"band_{other}_trim", trims[other], 1)
             bandwidth = linear.figures(blocks, other, trims[other], FREF)["bandwidth_hz"]

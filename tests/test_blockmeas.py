@@ -11,8 +11,9 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import blockmeas  # noqa: E402
-import model_bench  # noqa: E402
 import spicerun  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from model import trim  # noqa: E402
 
 WINDOW = (0.6, 1.2)
 GRID = [round(0.3 + 0.05 * index, 3) for index in range(25)]
@@ -345,10 +346,10 @@ def test_trim_codes_read_band_zero_last(tmp_path):
     text = "localparam logic [47:0] TRIM_RESET = {\n" + codes + "\n};\n"
     path = tmp_path / "trim_table.svh"
     path.write_text(text)
-    assert model_bench.trim_codes(path) == [code % 8 for code in range(16)]
+    assert trim.read_svh(path) == [code % 8 for code in range(16)]
     path.write_text(text.replace("3'd4, ", "", 1))
     with pytest.raises(ValueError):
-        model_bench.trim_codes(path)
+        trim.read_svh(path)
 
 
 # THE BENCH ON A NETLIST THAT DOES NOT SIMULATE
