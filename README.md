@@ -88,10 +88,10 @@ locked loop's `vctrl`. All figures in this table are from the loop bench at each
 The CPU times were read with the three corners side by side on an 8-core machine, one ngspice thread each.
 The loop bench is over the 8 CPU-minutes aimed at a corner, and stands in `signoff/pending`.
 
-The whole of `.ci/run` on a clean clone of commit ea272a6 with an empty HOME took 14.0 minutes of wall time and
-50.4 CPU-minutes on this 8-core machine, and ended in SIGNOFF OPEN (every failed item is in `signoff/pending`).
-In its sign-off run the loop bench took 628, 595 and 763 CPU-s and the model bench 285, 249 and 296 CPU-s at tt,
-ss_hot and ff_cold.
+The whole of `.ci/run` on a clean clone of commit 2421598 with an empty HOME took 13.9 minutes of wall time and
+49.4 CPU-minutes on this 8-core machine, and ended in SIGNOFF OPEN (every failed item is in `signoff/pending`).
+In its sign-off run the loop bench took 627, 568 and 767 CPU-s and the model bench 267, 244 and 275 CPU-s at tt,
+ss_hot and ff_cold, and the logic bench 9 CPU-s.
 
 Settling is read when the error stays within 35% of the step of its final value. The loops overshoot by 7 to
 28%. With a band near the overshoot (the lock window, a fifth of the step) a few percent of difference in
