@@ -75,5 +75,6 @@ let unit_up_ua = 1e6 * iup[1]
 let unit_dn_ua = 1e6 * idn[1]
 let weight_error_pct = 100 * max(vecmax(abs(weight_up - 1)), vecmax(abs(weight_dn - 1)))
 print unit_up_ua unit_dn_ua weight_error_pct
+rusage time
 .endc
 .end

@@ -66,5 +66,6 @@ meas tran after_dn find v(vctrl_900) at = 34.9n
 let vctrl_step_up_mv = 1000 * (after_up - before_up)
 let vctrl_step_dn_mv = 1000 * (after_dn - before_dn)
 print vctrl_step_up_mv vctrl_step_dn_mv
+rusage time
 .endc
 .end

@@ -15,12 +15,22 @@ from model import blocks as model_blocks  # noqa: E402
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("blocks", nargs="+", help="block figure files, one a corner")
+    parser.add_argument("blocks", nargs="+", help="block figure files of the drawn ring, one a corner")
+    parser.add_argument("--schematic", nargs="*", default=[],
+                        help="block figure files of the schematic ring, same corners in the same order")
     parser.add_argument("--output", required=True)
     args = parser.parse_args(argv)
     corners = [model_blocks.load(path) for path in args.blocks]
+    schematic = [model_blocks.load(path) for path in args.schematic]
+    if schematic and [blocks.corner for blocks in schematic] != [blocks.corner for blocks in corners]:
+        raise SystemExit("the schematic's corners differ from the drawn ring's")
     figure, axes = plt.subplots(1, len(corners), sharey=True, figsize=(2.3 * len(corners), 3.2), dpi=100)
-    for axis, blocks in zip(list(axes) if len(corners) > 1 else [axes], corners):
+    axes = list(axes) if len(corners) > 1 else [axes]
+    for index, (axis, blocks) in enumerate(zip(axes, corners)):
+        if schematic:
+            for band in schematic[index].bands:
+                axis.plot(band.vctrl_v, [f / 1e6 for f in band.freq_hz], color="0.6", linewidth=0.5,
+                          linestyle="--")
         for band in blocks.bands:
             axis.plot(band.vctrl_v, [f / 1e6 for f in band.freq_hz], linewidth=0.7)
         axis.axvspan(*blocks.window_v, color="0.93")
@@ -28,7 +38,10 @@ def main(argv=None):
         axis.set_title(blocks.corner, fontsize=9)
         axis.set_xlabel("vctrl (V)")
         axis.grid(True, linewidth=0.3)
-    (axes[0] if len(corners) > 1 else axes).set_ylabel("ring (MHz), bands 0 to 15")
+    label = "ring (MHz), bands 0 to 15"
+    if schematic:
+        label += "\nextracted solid, schematic dashed"
+    axes[0].set_ylabel(label, fontsize=8)
     figure.tight_layout()
     figure.savefig(args.output)
     return 0

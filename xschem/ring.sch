@@ -21,7 +21,6 @@ T {V-TO-I} 0 60 0 0 0.4 0.4 {}
 T {BAND DAC} 0 220 0 0 0.4 0.4 {}
 T {BAND BITS} 0 500 0 0 0.4 0.4 {}
 T {CORE} 0 680 0 0 0.4 0.4 {}
-T {WIRE LOADS} 3000 -150 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPB L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=ibias}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
@@ -85,7 +84,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=CVR model=cap_mim_m3_1 W=16
 C {devices/lab_pin.sym} 1000 170 0 0 {name=l42 lab=vr}
 C {devices/lab_pin.sym} 1000 230 0 0 {name=l43 lab=vss}
 T {filters divider noise} 1040 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MPD L=1 W=72 nf=8 mult=1 ad=20.88 as=20.88 pd=148.64 ps=148.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MPD L=1 W=70 nf=7 mult=1 ad=20.3 as=20.3 pd=144.06 ps=144.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l44 lab=vref_p}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l45 lab=vref_p}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l46 lab=vdd}
@@ -265,106 +264,6 @@ C {devices/lab_pin.sym} 1420 1030 0 0 {name=l180 lab=p90}
 C {devices/lab_pin.sym} 1380 1000 0 0 {name=l181 lab=p270}
 C {devices/lab_pin.sym} 1420 970 0 0 {name=l182 lab=vtop}
 C {devices/lab_pin.sym} 1420 1000 0 0 {name=l183 lab=vtop}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 0 0 0 {name=CW0 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3000 -30 0 0 {name=l184 lab=p0}
-C {devices/lab_pin.sym} 3000 30 0 0 {name=l185 lab=vss}
-T {wire load estimate} 3040 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 0 0 0 {name=CW1 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3200 -30 0 0 {name=l186 lab=p90}
-C {devices/lab_pin.sym} 3200 30 0 0 {name=l187 lab=vss}
-T {wire load estimate} 3240 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 0 0 0 {name=CW2 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3400 -30 0 0 {name=l188 lab=p180}
-C {devices/lab_pin.sym} 3400 30 0 0 {name=l189 lab=vss}
-T {wire load estimate} 3440 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 0 0 0 {name=CW3 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3600 -30 0 0 {name=l190 lab=p270}
-C {devices/lab_pin.sym} 3600 30 0 0 {name=l191 lab=vss}
-T {wire load estimate} 3640 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 0 0 0 {name=CW4 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3800 -30 0 0 {name=l192 lab=vtop}
-C {devices/lab_pin.sym} 3800 30 0 0 {name=l193 lab=vss}
-T {wire load estimate} 3840 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 0 0 0 {name=CW5 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 4000 -30 0 0 {name=l194 lab=ibias}
-C {devices/lab_pin.sym} 4000 30 0 0 {name=l195 lab=vss}
-T {wire load estimate} 4040 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 200 0 0 {name=CW6 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3000 170 0 0 {name=l196 lab=vctrl}
-C {devices/lab_pin.sym} 3000 230 0 0 {name=l197 lab=vss}
-T {wire load estimate} 3040 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 200 0 0 {name=CW7 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3200 170 0 0 {name=l198 lab=vref_p}
-C {devices/lab_pin.sym} 3200 230 0 0 {name=l199 lab=vss}
-T {wire load estimate} 3240 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 200 0 0 {name=CW8 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3400 170 0 0 {name=l200 lab=nbias}
-C {devices/lab_pin.sym} 3400 230 0 0 {name=l201 lab=vss}
-T {wire load estimate} 3440 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 200 0 0 {name=CW9 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3600 170 0 0 {name=l202 lab=s1}
-C {devices/lab_pin.sym} 3600 230 0 0 {name=l203 lab=vss}
-T {wire load estimate} 3640 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 200 0 0 {name=CW10 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3800 170 0 0 {name=l204 lab=s2}
-C {devices/lab_pin.sym} 3800 230 0 0 {name=l205 lab=vss}
-T {wire load estimate} 3840 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 200 0 0 {name=CW11 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 4000 170 0 0 {name=l206 lab=vr}
-C {devices/lab_pin.sym} 4000 230 0 0 {name=l207 lab=vss}
-T {wire load estimate} 4040 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 400 0 0 {name=CW12 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3000 370 0 0 {name=l208 lab=band0}
-C {devices/lab_pin.sym} 3000 430 0 0 {name=l209 lab=vss}
-T {wire load estimate} 3040 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 400 0 0 {name=CW13 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3200 370 0 0 {name=l210 lab=band1}
-C {devices/lab_pin.sym} 3200 430 0 0 {name=l211 lab=vss}
-T {wire load estimate} 3240 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 400 0 0 {name=CW14 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3400 370 0 0 {name=l212 lab=band2}
-C {devices/lab_pin.sym} 3400 430 0 0 {name=l213 lab=vss}
-T {wire load estimate} 3440 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 400 0 0 {name=CW15 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3600 370 0 0 {name=l214 lab=band3}
-C {devices/lab_pin.sym} 3600 430 0 0 {name=l215 lab=vss}
-T {wire load estimate} 3640 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 400 0 0 {name=CW16 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3800 370 0 0 {name=l216 lab=band0b}
-C {devices/lab_pin.sym} 3800 430 0 0 {name=l217 lab=vss}
-T {wire load estimate} 3840 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 400 0 0 {name=CW17 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 4000 370 0 0 {name=l218 lab=band1b}
-C {devices/lab_pin.sym} 4000 430 0 0 {name=l219 lab=vss}
-T {wire load estimate} 4040 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 600 0 0 {name=CW18 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3000 570 0 0 {name=l220 lab=band2b}
-C {devices/lab_pin.sym} 3000 630 0 0 {name=l221 lab=vss}
-T {wire load estimate} 3040 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 600 0 0 {name=CW19 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3200 570 0 0 {name=l222 lab=band3b}
-C {devices/lab_pin.sym} 3200 630 0 0 {name=l223 lab=vss}
-T {wire load estimate} 3240 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 600 0 0 {name=CW20 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3400 570 0 0 {name=l224 lab=doff}
-C {devices/lab_pin.sym} 3400 630 0 0 {name=l225 lab=vss}
-T {wire load estimate} 3440 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 600 0 0 {name=CW21 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3600 570 0 0 {name=l226 lab=db0}
-C {devices/lab_pin.sym} 3600 630 0 0 {name=l227 lab=vss}
-T {wire load estimate} 3640 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 600 0 0 {name=CW22 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3800 570 0 0 {name=l228 lab=db1}
-C {devices/lab_pin.sym} 3800 630 0 0 {name=l229 lab=vss}
-T {wire load estimate} 3840 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 600 0 0 {name=CW23 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 4000 570 0 0 {name=l230 lab=db2}
-C {devices/lab_pin.sym} 4000 630 0 0 {name=l231 lab=vss}
-T {wire load estimate} 4040 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 800 0 0 {name=CW24 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3000 770 0 0 {name=l232 lab=db3}
-C {devices/lab_pin.sym} 3000 830 0 0 {name=l233 lab=vss}
-T {wire load estimate} 3040 730 0 0 0.2 0.2 {}
 T {FIXED SHARE DIODE} 1200 -150 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MPN2 L=1 W=24 nf=6 mult=1 ad=6.96 as=6.96 pd=51.48 ps=51.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l234 lab=nfix}
@@ -457,31 +356,3 @@ C {devices/lab_pin.sym} 1620 -630 0 0 {name=l293 lab=startb}
 C {devices/lab_pin.sym} 1580 -600 0 0 {name=l294 lab=start}
 C {devices/lab_pin.sym} 1620 -570 0 0 {name=l295 lab=vss}
 C {devices/lab_pin.sym} 1620 -600 0 0 {name=l296 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 800 0 0 {name=CW25 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3200 770 0 0 {name=l297 lab=nfix}
-C {devices/lab_pin.sym} 3200 830 0 0 {name=l298 lab=vss}
-T {wire load estimate} 3240 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 800 0 0 {name=CW26 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3400 770 0 0 {name=l299 lab=nfix_f}
-C {devices/lab_pin.sym} 3400 830 0 0 {name=l300 lab=vss}
-T {wire load estimate} 3440 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 800 0 0 {name=CW27 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3600 770 0 0 {name=l301 lab=pq}
-C {devices/lab_pin.sym} 3600 830 0 0 {name=l302 lab=vss}
-T {wire load estimate} 3640 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 800 0 0 {name=CW28 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3800 770 0 0 {name=l303 lab=tmr}
-C {devices/lab_pin.sym} 3800 830 0 0 {name=l304 lab=vss}
-T {wire load estimate} 3840 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 800 0 0 {name=CW29 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 4000 770 0 0 {name=l305 lab=nobias}
-C {devices/lab_pin.sym} 4000 830 0 0 {name=l306 lab=vss}
-T {wire load estimate} 4040 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 1000 0 0 {name=CW30 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3000 970 0 0 {name=l307 lab=start}
-C {devices/lab_pin.sym} 3000 1030 0 0 {name=l308 lab=vss}
-T {wire load estimate} 3040 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 1000 0 0 {name=CW31 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3200 970 0 0 {name=l309 lab=startb}
-C {devices/lab_pin.sym} 3200 1030 0 0 {name=l310 lab=vss}
-T {wire load estimate} 3240 930 0 0 0.2 0.2 {}
