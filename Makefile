@@ -25,7 +25,8 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -qi '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@" >&2; rm -f $@; exit 1; }
 
 # RING LAYOUT
-# The loop then runs on the extracted ring, which sparrow.toml names as the ring's layout.
+# Magic's extraction is reduced to the schematic's device count (scripts/reduce_extracted.py), which both
+# configurations simulate; the loop then runs on it.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 build/ring/ring.gds: layout/ring.tcl
@@ -33,9 +34,14 @@ build/ring/ring.gds: layout/ring.tcl
 	cd build/ring && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ring.tcl </dev/null
 	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
 
-ring-gds: netlist build/ring/ring.gds $(PYTHON)
+build/extracted/magic/ring.spice: build/ring/ring.gds build/netlist/ring.spice
+	signoff extract signoff/ring.toml -D reduced= --out build/signoff/ring.extract --to build/extracted/magic ring
+
+build/extracted/ring_reduced.spice: build/extracted/magic/ring.spice scripts/reduce_extracted.py
+	python3 scripts/reduce_extracted.py $< --output $@
+
+ring-gds: netlist build/extracted/ring_reduced.spice $(PYTHON)
 	signoff run signoff/ring.toml --only drc,lvs,pex
-	signoff extract signoff/sparrow.toml ring
 	signoff sim signoff/sparrow.toml loop --corner $(CORNER)
 
 # CLOSED LOOP ON TRANSISTORS
@@ -55,8 +61,9 @@ bench: netlist $(PYTHON)
 	$(PYTHON) scripts/spicerun.py $(CORNER) $(DECK)
 
 # TESTS AND SIGN-OFF
-test: netlist $(PYTHON)
+test: netlist build/extracted/ring_reduced.spice $(PYTHON)
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/ring.toml
 	signoff run signoff/sparrow.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l45 lab=vref_p}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l47 lab=vdd}
 T {vref_p pole at 132 MHz at tt and 118 MHz at ss_hot} 40 300 0 0 0.2 0.2 {}
-T {DAC reference at 4x current, a unit carries 5/36 of it} 40 330 0 0 0.2 0.2 {}
+T {DAC reference at 4x current, a unit carries 1/7 of it} 40 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 400 0 0 {name=MUoff L=1 W=80 nf=8 mult=1 ad=23.2 as=23.2 pd=164.6 ps=164.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 430 0 0 {name=l48 lab=doff}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l49 lab=vref_p}
@@ -288,7 +288,7 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=l247 lab=pq}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l248 lab=vdd}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l249 lab=vdd}
 T {BIAS FILTER} 0 -450 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=RF W=0.35 L=4300 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 -300 0 0 {name=RF W=0.35 L=580.58 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -330 0 0 {name=l250 lab=nfix}
 C {devices/lab_pin.sym} 0 -270 0 0 {name=l251 lab=nfix_f}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l252 lab=vss}
