@@ -40,6 +40,11 @@ build/extracted/magic/ring.spice: build/ring/ring.gds build/netlist/ring.spice
 build/extracted/ring_reduced.spice: build/extracted/magic/ring.spice scripts/reduce_extracted.py
 	python3 scripts/reduce_extracted.py $< --output $@
 
+# KLayout's Python module renders the layout plot.
+PYTHON_EXE ?= python3
+doc/plots/ring_layout.png: build/ring/ring.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $< --cell ring --output $@ --width 1000 --height 420
+
 ring-gds: netlist build/extracted/ring_reduced.spice $(PYTHON)
 	signoff run signoff/ring.toml --only drc,lvs,pex
 	signoff sim signoff/sparrow.toml loop --corner $(CORNER)

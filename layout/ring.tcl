@@ -75,9 +75,9 @@ proc device {name model x y args} {
 proc draw_ring_core {} {
     new_cell ring_core
 
-    set width 25.6
+    set width 27.6
     set height 18.7
-    set n_bottom 1.15         ;# nfet diffusion, w = 5
+    set n_top 6.15            ;# main nfet w = 4, latch nfet w = 5, tops aligned
     set n_strap 6.425         ;# nfet gate contacts
     set p_bottom 11.65        ;# pfet diffusion, gates below it
     set p_strap 11.33
@@ -97,25 +97,30 @@ proc draw_ring_core {} {
     # COLUMNS
     # node main-center direction nmain pmain main-gate nlatch platch latch-gate
     set columns {
-        p0   3.05  1 XMN1A XMP1A p90  XMN1D XMP1D p180
-        p180 10.55 -1 XMN1B XMP1B p270 XMN1C XMP1C p0
-        p90  15.05 1 XMN2B XMP2B p180 XMN2D XMP2D p270
-        p270 22.55 -1 XMN2A XMP2A p0   XMN2C XMP2C p90
+        p0   3.3  1 XMN1A XMP1A p90  XMN1D XMP1D p180
+        p180 11.3 -1 XMN1B XMP1B p270 XMN1C XMP1C p0
+        p90  16.3 1 XMN2B XMP2B p180 XMN2D XMP2D p270
+        p270 24.3 -1 XMN2A XMP2A p0   XMN2C XMP2C p90
     }
     foreach {node center dir nmain pmain gmain nlatch platch glatch} $columns {
-        set latch [expr {$center + 2.8 * $dir}]
-        set wire_main [expr {$center - 1.75 * $dir}]
-        set wire_latch [expr {$center + 1.75 * $dir}]
+        set latch [expr {$center + 3.05 * $dir}]
+        set wire_main [expr {$center - 2.0 * $dir}]
+        set wire_latch [expr {$center + 2.0 * $dir}]
+        set n_main [expr {$n_top - 4}]
+        set n_latch [expr {$n_top - 5}]
 
-        # Generated cell boxes: the nfet's starts 0.13 below its diffusion, a pfet's well 0.5
-        device $nmain nfet_01v8_lvt [expr {$center - 0.735}] [expr {$n_bottom - 0.13}] w 5 l 0.3 nf 2 topc 1 botc 0
-        device $nlatch nfet_01v8_lvt [expr {$latch - 0.735}] [expr {$n_bottom - 0.13}] w 5 l 0.3 nf 2 topc 1 botc 0
+        # Generated cell boxes: an nfet's starts 0.13 below its diffusion, a pfet's well 0.5
+        device $nmain nfet_01v8_lvt [expr {$center - 1.725}] [expr {$n_main - 0.13}] w 4 l 0.5 nf 4 topc 1 botc 0
+        device $nlatch nfet_01v8_lvt [expr {$latch - 0.735}] [expr {$n_latch - 0.13}] w 5 l 0.3 nf 2 topc 1 botc 0
         device $pmain pfet_01v8_lvt [expr {$center - 1.605}] [expr {$p_bottom - 0.5}] w 5 l 0.35 nf 4 topc 0 botc 1
         device $platch pfet_01v8_lvt [expr {$latch - 0.965}] [expr {$p_bottom - 0.5}] w 3 l 0.35 nf 2 topc 0 botc 1
 
         # nfet sources down to the vss ring, pfet sources up to the vtop tap
-        foreach x [list [expr {$center - 0.59}] [expr {$center + 0.59}] [expr {$latch - 0.59}] [expr {$latch + 0.59}]] {
-            rect metal1 [expr {$x - 0.115}] 0.45 [expr {$x + 0.115}] $n_bottom
+        foreach x [list [expr {$center - 1.58}] $center [expr {$center + 1.58}]] {
+            rect metal1 [expr {$x - 0.115}] 0.45 [expr {$x + 0.115}] $n_main
+        }
+        foreach x [list [expr {$latch - 0.59}] [expr {$latch + 0.59}]] {
+            rect metal1 [expr {$x - 0.115}] 0.45 [expr {$x + 0.115}] $n_latch
         }
         foreach x [list [expr {$center - 1.28}] $center [expr {$center + 1.28}]] {
             rect metal1 [expr {$x - 0.115}] [expr {$p_bottom + 5}] [expr {$x + 0.115}] $rail_vtop
@@ -125,9 +130,9 @@ proc draw_ring_core {} {
         }
 
         # Gate straps in li, out to the gate wire beside each device
-        set main_ends [lsort -real [list [expr {$wire_main - 0.085}] [expr {$center + 1.135 * $dir}]]]
         set latch_ends [lsort -real [list [expr {$wire_latch - 0.085 * $dir}] [expr {$latch + 0.495 * $dir}]]]
-        foreach strap [list $n_strap $p_strap] {
+        foreach strap [list $n_strap $p_strap] reach {1.435 1.135} {
+            set main_ends [lsort -real [list [expr {$wire_main - 0.085 * $dir}] [expr {$center + $reach * $dir}]]]
             rect locali [lindex $main_ends 0] [expr {$strap - 0.085}] [lindex $main_ends 1] [expr {$strap + 0.085}]
             rect locali [lindex $latch_ends 0] [expr {$strap - 0.085}] [lindex $latch_ends 1] [expr {$strap + 0.085}]
         }
@@ -137,13 +142,17 @@ proc draw_ring_core {} {
             rect metal1 [expr {$x - 0.13}] $n_strap [expr {$x + 0.13}] $p_strap
         }
 
-        # The main pfet's two drains join under it so one wire serves the column
+        # The main devices' two drains join over the nfet and under the pfet, so one wire serves the column
+        rect metal1 [expr {$center - 0.905}] [expr {$n_top + 0.19}] [expr {$center + 0.905}] [expr {$n_top + 0.42}]
+        foreach x [list [expr {$center - 0.79}] [expr {$center + 0.79}]] {
+            rect metal1 [expr {$x - 0.115}] $n_top [expr {$x + 0.115}] [expr {$n_top + 0.42}]
+        }
         rect metal1 [expr {$center - 0.755}] [expr {$p_bottom - 0.42}] [expr {$center + 0.755}] [expr {$p_bottom - 0.19}]
         foreach x [list [expr {$center - 0.64}] [expr {$center + 0.64}]] {
             rect metal1 [expr {$x - 0.115}] [expr {$p_bottom - 0.42}] [expr {$x + 0.115}] $p_bottom
         }
-        rect metal1 [expr {$center - 0.13}] [expr {$n_bottom + 4.8}] [expr {$center + 0.13}] [expr {$p_bottom - 0.19}]
-        rect metal1 [expr {$latch - 0.13}] [expr {$n_bottom + 4.8}] [expr {$latch + 0.13}] [expr {$p_bottom + 0.1}]
+        rect metal1 [expr {$center - 0.13}] [expr {$n_top + 0.19}] [expr {$center + 0.13}] [expr {$p_bottom - 0.19}]
+        rect metal1 [expr {$latch - 0.13}] [expr {$n_top - 0.2}] [expr {$latch + 0.13}] [expr {$p_bottom + 0.1}]
 
         via1 $center [dict get $tracks $node]
         via1 $latch [dict get $tracks $node]
@@ -152,8 +161,8 @@ proc draw_ring_core {} {
     }
 
     # WELL AND TAPS
-    rect nwell 0.85 11.05 24.75 17.85
-    tap nsd 1.05 17.15 24.55 17.65
+    rect nwell 0.85 11.05 [expr {$width - 0.85}] 17.85
+    tap nsd 1.05 17.15 [expr {$width - 1.05}] 17.65
     tap_ring psd 0.15 0.15 [expr {$width - 0.15}] [expr {$height - 0.15}]
 
     # PORTS
@@ -169,7 +178,7 @@ proc draw_ring_core {} {
 
 # BAND DAC
 proc draw_ring_dac {} {
-    set diode_units 7         ;# XMPD in units, moves every band together
+    set diode_units 6         ;# XMPD in units, moves every band together
 
     # Made in memory first, since load would read back a ring_dac.mag of an earlier run
     if {[lsearch -exact [cellname list allcells] ring_dac] < 0} {
@@ -1062,7 +1071,7 @@ proc draw_ring {} {
     draw_ring_bias
     new_cell ring
 
-    set width 164.0
+    set width 166.0
     set height 68.5
     set dac_x 72.3            ;# 5 um channel for the supply straps
     set dac_y 11.85           ;# vref_p level with the bias port
@@ -1101,10 +1110,10 @@ proc draw_ring {} {
     rect metal2 137.3 38.35 138.9 39.35
 
     # The core's vss goes straight down to the rail, not through the DAC's guard ring.
-    rect metal3 150.2 2 152.2 20.75
-    rect metal2 150.2 20.2 152.2 22.05
-    via2 150.3 20.35 152.1 20.63
-    rect via1 150.3 21.72 152.1 21.98
+    rect metal3 151.2 2 153.2 20.75
+    rect metal2 151.2 20.2 153.2 22.05
+    via2 151.3 20.35 153.1 20.63
+    rect via1 151.3 21.72 153.1 21.98
 
     # PORTS
     pin vctrl metal2 0 43.6 1.0 44.0

@@ -84,13 +84,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=CVR model=cap_mim_m3_1 W=16
 C {devices/lab_pin.sym} 1000 170 0 0 {name=l42 lab=vr}
 C {devices/lab_pin.sym} 1000 230 0 0 {name=l43 lab=vss}
 T {filters divider noise} 1040 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MPD L=1 W=70 nf=7 mult=1 ad=20.3 as=20.3 pd=144.06 ps=144.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MPD L=1 W=60 nf=6 mult=1 ad=17.4 as=17.4 pd=124.06 ps=124.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l44 lab=vref_p}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l45 lab=vref_p}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l47 lab=vdd}
 T {vref_p pole at 132 MHz at tt and 118 MHz at ss_hot} 40 300 0 0 0.2 0.2 {}
-T {DAC reference at 4x current, a unit carries 1/7 of it} 40 330 0 0 0.2 0.2 {}
+T {DAC reference at 4x current, a unit carries 1/6 of it} 40 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 400 0 0 {name=MUoff L=1 W=80 nf=8 mult=1 ad=23.2 as=23.2 pd=164.6 ps=164.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 430 0 0 {name=l48 lab=doff}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l49 lab=vref_p}
@@ -182,18 +182,18 @@ C {devices/lab_pin.sym} 1420 630 0 0 {name=l116 lab=band3b}
 C {devices/lab_pin.sym} 1380 600 0 0 {name=l117 lab=band3}
 C {devices/lab_pin.sym} 1420 570 0 0 {name=l118 lab=vdd}
 C {devices/lab_pin.sym} 1420 600 0 0 {name=l119 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MN1A L=0.3 W=10 nf=2 mult=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MN1A L=0.5 W=16 nf=4 mult=1 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l120 lab=p0}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l121 lab=p90}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l122 lab=vss}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l123 lab=vss}
-T {lvt at twice the minimum length for flicker} 40 730 0 0 0.2 0.2 {}
+T {lvt at 16/0.5 for area: its threshold mismatch set most of the quadrature error at 10/0.3} 40 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 800 0 0 {name=MP1A L=0.35 W=20 nf=4 mult=1 ad=5.8 as=5.8 pd=42.32 ps=42.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 830 0 0 {name=l124 lab=p0}
 C {devices/lab_pin.sym} 180 800 0 0 {name=l125 lab=p90}
 C {devices/lab_pin.sym} 220 770 0 0 {name=l126 lab=vtop}
 C {devices/lab_pin.sym} 220 800 0 0 {name=l127 lab=vtop}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 800 0 0 {name=MN1B L=0.3 W=10 nf=2 mult=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 800 0 0 {name=MN1B L=0.5 W=16 nf=4 mult=1 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 770 0 0 {name=l128 lab=p180}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l129 lab=p270}
 C {devices/lab_pin.sym} 420 830 0 0 {name=l130 lab=vss}
@@ -203,7 +203,7 @@ C {devices/lab_pin.sym} 620 830 0 0 {name=l132 lab=p180}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l133 lab=p270}
 C {devices/lab_pin.sym} 620 770 0 0 {name=l134 lab=vtop}
 C {devices/lab_pin.sym} 620 800 0 0 {name=l135 lab=vtop}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 800 0 0 {name=MN2A L=0.3 W=10 nf=2 mult=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 800 0 0 {name=MN2A L=0.5 W=16 nf=4 mult=1 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 770 0 0 {name=l136 lab=p270}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l137 lab=p0}
 C {devices/lab_pin.sym} 820 830 0 0 {name=l138 lab=vss}
@@ -213,7 +213,7 @@ C {devices/lab_pin.sym} 1020 830 0 0 {name=l140 lab=p270}
 C {devices/lab_pin.sym} 980 800 0 0 {name=l141 lab=p0}
 C {devices/lab_pin.sym} 1020 770 0 0 {name=l142 lab=vtop}
 C {devices/lab_pin.sym} 1020 800 0 0 {name=l143 lab=vtop}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 800 0 0 {name=MN2B L=0.3 W=10 nf=2 mult=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 800 0 0 {name=MN2B L=0.5 W=16 nf=4 mult=1 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 770 0 0 {name=l144 lab=p90}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l145 lab=p180}
 C {devices/lab_pin.sym} 1220 830 0 0 {name=l146 lab=vss}
