@@ -178,7 +178,7 @@ proc draw_ring_core {} {
 
 # BAND DAC
 proc draw_ring_dac {} {
-    set diode_units 6         ;# XMPD in units, moves every band together
+    set diode_units 5         ;# XMPD in units, moves every band together
 
     # Made in memory first, since load would read back a ring_dac.mag of an earlier run
     if {[lsearch -exact [cellname list allcells] ring_dac] < 0} {

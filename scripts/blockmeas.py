@@ -108,6 +108,7 @@ def run_deck(folder, name, text):
 RING_BOUND_HZ = 2.0e9      # above the fastest ring at any corner; sets the probe's time step
 RINGS_PER_RUN = 4
 START_CYCLES = 3           # the ring starting from its initial condition
+LOWEST_START_NS = 24.0     # the same for the group with band 0
 LOW_CYCLES = 2
 RAMP_CYCLES = 4
 TOP_CYCLES = 2
@@ -250,17 +251,21 @@ def ring_periods(data, suffix=""):
 
 
 def divider_count(data, vdd, periods):
-    """The ring's frequency, and whether every fb period from the second rising edge on holds exactly N_DIV ring
-    and clk0 periods."""
+    """The ring's frequency, and whether every fb period from the second rising edge on holds exactly N_DIV clk0
+    edges and lasts N_DIV ring periods. The ring's share is the fb period times its frequency, rounded: a count of
+    its crossings in the same window can gain one where the buffer and divider delay puts a crossing on an fb
+    edge."""
     fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2)
     ring = ring_periods(data)
     clock = measure.crossings(data["time"], data["v(clk0)"], vdd / 2)
     if fb.size < periods + 2:
         raise MeasurementFailed(f"the divider gave {fb.size} fb edges, {periods + 2} needed")
-    counts = [(int(np.sum((ring >= start) & (ring < stop))), int(np.sum((clock >= start) & (clock < stop))))
-              for start, stop in zip(fb[1:periods + 1], fb[2:periods + 2])]
     inside = ring[(ring >= fb[1]) & (ring <= fb[periods + 1])]
+    if inside.size < 2:
+        raise MeasurementFailed("no ring periods between the fb edges")
     frequency = float((inside.size - 1) / (inside[-1] - inside[0]))
+    counts = [(int(round((stop - start) * frequency)), int(np.sum((clock >= start) & (clock < stop))))
+              for start, stop in zip(fb[1:periods + 1], fb[2:periods + 2])]
     return frequency, all(pair == (N_DIV, N_DIV) for pair in counts), counts
 
 
@@ -298,16 +303,17 @@ def ramp(begin, end, start_ns, length_ns, transfer_v, transfer_vref):
     return [(start_ns + step * length_ns / RAMP_POINTS, float(level)) for step, level in enumerate(levels)]
 
 
-def sweep_plan(low, high, transfer_v, transfer_vref, period_ns):
+def sweep_plan(low, high, transfer_v, transfer_vref, period_ns, start_ns=0.0):
     """vctrl held low, ramped up, held at the top and ramped down, in periods of the slowest ring of the run.
     The DAC reference lags vctrl by several ring periods, so each period is sampled against its own vref_p."""
-    up_ns = (START_CYCLES + LOW_CYCLES) * period_ns
+    start_ns = max(start_ns, START_CYCLES * period_ns)
+    up_ns = start_ns + LOW_CYCLES * period_ns
     top_ns = up_ns + RAMP_CYCLES * period_ns
     down_ns = top_ns + TOP_CYCLES * period_ns
     stop_ns = down_ns + RAMP_CYCLES * period_ns
     vctrl = [(0.0, low)] + ramp(low, high, up_ns, top_ns - up_ns, transfer_v, transfer_vref)
     vctrl += ramp(high, low, down_ns, stop_ns - down_ns, transfer_v, transfer_vref)
-    return vctrl, START_CYCLES * period_ns, stop_ns
+    return vctrl, start_ns, stop_ns
 
 
 def sweep_deck(cells, codes, vctrl, tmax_ps, stop_ns, level=START_LEVEL):
@@ -332,6 +338,10 @@ def sweep_deck(cells, codes, vctrl, tmax_ps, stop_ns, level=START_LEVEL):
         text += band_levels([(0, code)], suffix) + ring_nets(cells, suffix, ibias)
         text += ring_start(cells, suffix, level)
         saved += [f"v(p0{suffix})", f"v(p180{suffix})", f"v(xring{suffix}.vref_p)"]
+    # the slowest ring's phases and buffer inputs give the next, slower group its start
+    slowest = f"_c{codes[0]}"
+    saved += [f"v(p{phase}{slowest})" for phase in PHASES if phase not in (0, 180)]
+    saved += [f"v(xbuf{phase}{slowest}.{coupled_node(cells)})" for phase in PHASES]
     return text + control(f"tran {tmax_ps:.3f}p {stop_ns:.3f}n 0 {tmax_ps:.3f}p", " ".join(saved), "ring_sweep.txt")
 
 
@@ -349,9 +359,10 @@ def sweep_samples(data, suffix, first_ns):
 
 
 def tuning_curve(vref, rate, freq, targets):
-    """Frequency at each target vref_p from a band's samples: a cubic in vref_p plus a term in its rate, taken at rate
-    zero. The rate term stands for the ring's own lag behind the DAC (vtop and the buffers' loads), which moves
-    the samples of a rising and a falling ramp to opposite sides."""
+    """Frequency at each target vref_p from a band's samples: a cubic in vref_p plus terms in its rate, taken at rate
+    zero. The rate terms stand for the ring's own lag behind the DAC (vtop and the buffers' loads), which moves
+    the samples of a rising and a falling ramp to opposite sides. The lag grows as the current falls (vtop
+    settles on the ring's own conductance), so the rate's weight may change linearly along the curve."""
     vref, rate, freq, targets = (np.asarray(item, float) for item in (vref, rate, freq, targets))
     if vref.size < MIN_SAMPLES or not (vref.shape == rate.shape == freq.shape) or not np.all(np.isfinite(freq)):
         raise MeasurementFailed(f"a tuning curve needs {MIN_SAMPLES} or more finite samples")
@@ -366,7 +377,7 @@ def tuning_curve(vref, rate, freq, targets):
     middle, half = (low + high) / 2, span / 2
     x = (vref - middle) / half
     scale = float(np.max(np.abs(rate))) or 1.0
-    matrix = np.column_stack([np.ones_like(x), x, x ** 2, x ** 3, rate / scale])
+    matrix = np.column_stack([np.ones_like(x), x, x ** 2, x ** 3, rate / scale, x * rate / scale])
     coefficients, *_ = np.linalg.lstsq(matrix, freq, rcond=None)
     residual = float(np.sqrt(np.mean(((freq - matrix @ coefficients) / freq) ** 2)))
     t = (targets - middle) / half
@@ -387,8 +398,13 @@ def ring_curves(folder, codes, vctrl_points, vdd, max_ring_hz=None, level=None):
         group = sorted(codes[first:first + RINGS_PER_RUN])
         top_hz, low_hz = band_estimates(group[0], group[-1], max_ring_hz, curves)
         tmax_ps = 1e12 / (STEPS_PER_CYCLE * 1.05 * top_hz)
-        vctrl, first_ns, stop_ns = sweep_plan(points[0], points[-1], points, transfer, 1e9 / low_hz)
+        start_ns = LOWEST_START_NS if 0 in group else 0.0
+        vctrl, first_ns, stop_ns = sweep_plan(points[0], points[-1], points, transfer, 1e9 / low_hz, start_ns)
         data = run_deck(folder, "ring_sweep.sp", sweep_deck(cells, group, vctrl, tmax_ps, stop_ns, level))
+        # Each group starts where the previous group's slowest ring ended at low vctrl, nearer its own running
+        # level than the fastest ring's. Band 0 at its lowest runs on a small current into vtop, which settles
+        # in several nanoseconds, so the group holding it waits longer before its first sample.
+        level = running_level(data, coupled_node(cells), f"_c{group[0]}")
         for code in group:
             vref, rate, freq = sweep_samples(data, f"_c{code}", first_ns)
             if 1 / np.max(freq) < STEPS_PER_CYCLE * tmax_ps * 1e-12:

@@ -180,6 +180,15 @@ def test_divider_miscount_is_caught(division):
     assert not correct
 
 
+def test_ring_crossing_on_an_fb_edge_still_counts_eight():
+    data = divider_waves(8)
+    phase = 2 * math.pi * 1e9 * data["time"]
+    data["v(fb)"] = (np.sin(phase / 8) > 0) * 1.8
+    data["v(clk0)"] = 0.9 + 0.9 * np.sin(phase - 0.5)
+    _, correct, counts = blockmeas.divider_count(data, 1.8, 3)
+    assert correct and counts == [(8, 8)] * 3
+
+
 def test_divider_without_enough_edges_fails():
     data = divider_waves(8)
     data["v(fb)"] = np.zeros_like(data["time"])

@@ -9,7 +9,7 @@ NETLISTS = ROOT / "build" / "netlist"
 KIT_DEVICES = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8_lvt",
                "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__res_high_po",
                "sky130_fd_pr__res_high_po_0p35", "sky130_fd_pr__res_high_po_0p69", "sky130_fd_pr__res_high_po_1p41",
-               "sky130_fd_pr__res_high_po_2p85", "sky130_fd_pr__res_high_po_5p73"}
+               "sky130_fd_pr__res_high_po_2p85", "sky130_fd_pr__res_high_po_5p73", "sky130_fd_pr__res_xhigh_po"}
 MOS = re.compile(r"sky130_fd_pr__[np]fet_")
 
 

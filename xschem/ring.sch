@@ -84,13 +84,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=CVR model=cap_mim_m3_1 W=16
 C {devices/lab_pin.sym} 1000 170 0 0 {name=l42 lab=vr}
 C {devices/lab_pin.sym} 1000 230 0 0 {name=l43 lab=vss}
 T {filters divider noise} 1040 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MPD L=1 W=60 nf=6 mult=1 ad=17.4 as=17.4 pd=124.06 ps=124.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MPD L=1 W=50 nf=5 mult=1 ad=14.5 as=14.5 pd=104.06 ps=104.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l44 lab=vref_p}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l45 lab=vref_p}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l47 lab=vdd}
 T {vref_p pole at 132 MHz at tt and 118 MHz at ss_hot} 40 300 0 0 0.2 0.2 {}
-T {DAC reference at 4x current, a unit carries 1/6 of it} 40 330 0 0 0.2 0.2 {}
+T {DAC reference at 4x current, a unit carries 1/5 of it} 40 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 400 0 0 {name=MUoff L=1 W=80 nf=8 mult=1 ad=23.2 as=23.2 pd=164.6 ps=164.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 430 0 0 {name=l48 lab=doff}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l49 lab=vref_p}

@@ -2,14 +2,14 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
-from model import blocks, cosim  # noqa: E402
+from model import blocks, cosim, trim  # noqa: E402
 
 BLOCKS = blocks.load(pathlib.Path(__file__).resolve().parents[1] / "cases" / "blocks_synthetic.json")
 
 
 def test_cold_start_reports_lock_band_and_trace(tmp_path):
     result = cosim.cold_start(BLOCKS, 100e6, tmp_path)
-    assert result["locked"] and result["band"] == 7 and result["pump_code"] == 5
+    assert result["locked"] and result["band"] == 7 and result["pump_code"] == trim.read_svh()[7]
     assert 1.0 < result["search_us"] < result["lock_us"] < 5.0
     writes = [item for item in result["trace"] if item["op"] == "write"]
     assert writes[-1]["register"] == "CTRL" and writes[-1]["value"] == 1
