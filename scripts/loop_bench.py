@@ -1,9 +1,9 @@
-"""Closed-loop bench: the blocks at the operating point, then the whole loop from a preset band."""
+"""Closed-loop bench: block figures at the operating point, the settling run and the lock check."""
 import argparse
+import math
 import os
 import pathlib
 import sys
-import time
 
 import numpy as np
 
@@ -25,20 +25,28 @@ TARGET = N * FREF
 PROBE_BANDS = (4, 12)      # bracket the band that gives 800 MHz at vmid at every corner
 STEP_PS = 25               # 50 steps a ring period at 800 MHz
 LOCK_TOLERANCE = 0.02 / FREF
-BIAS_NS = 1500             # the pump reference settles within about 1 us at every corner
 CLOCK_TO_Q_NS = 0.35       # reference edge to a controller output
 ACQUIRE_CYCLE = 1          # reference cycle in which ACQUIRE starts
 STEP_CYCLE = 16            # reference cycle whose edge and all later ones are delayed by STEP_NS
 STEP_NS = 1.0
 RUN_CYCLES = 60
-SPUR_CYCLES = 30           # the last cycles, for the spur and the power
 FINAL_CYCLES = 5           # the last cycles, for the static offset; the loop's slow tail still drifts before them
 FIRST_ERROR_NS = 1.0
 SETTLE_FRACTION = 0.35      # above the largest overshoot seen in either loop (28%); see response()
 PROBE_STEP_PS = 50         # the probe only picks the band
-REF_D_NS = 0.27           # ref to ref_d in nonoverlap at tt
 PUMP_SPAN_V = 0.05         # pump points either side of the operating vctrl
 RESET_S = 0.15e-9          # PFD reset delay; UP and DN overlap for it at every comparison, so it barely moves the response
+SETTLING_STEP_PS = 1000    # the settling run has no ring, and its edges come at the reference rate
+CHECK_CYCLES = 10
+CHECK_ERROR_NS = 0.15      # fb late at the first comparison of the lock check
+CHECK_RELEASE_NS = 3.0
+CHECK_LEAD = 1             # fb edges before the first compared one
+EARLIEST_REFERENCE_NS = 2.0
+REFERENCE_EDGE_S = 0.05e-9  # reference source's edge to mid-swing at ref
+CORRECTION_CYCLES = 3
+WIDTH_FLOOR_S = 5e-12      # net UP or DN time below this, with vint still, is no correction
+VINT_FLOOR_V = 0.1e-3
+START_OFFSET_FLOOR_S = 50e-12  # the lock check's first error from the settled offset, for a sign to be read
 
 SUPPLY = """vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -55,17 +63,17 @@ def logic(name, level):
     return pwl(name, [(0, "{vdd}" if level else 0)])
 
 
-def edge_ns(cycle, step_cycle=None):
+def edge_ns(cycle, step_cycle=None, start_ns=5.0):
     """Rising edge of a reference cycle; from step_cycle on, every edge comes STEP_NS later."""
     late = STEP_NS if step_cycle is not None and cycle >= step_cycle else 0.0
-    return 5.0 + cycle * PERIOD_NS + late
+    return start_ns + cycle * PERIOD_NS + late
 
 
-def reference(cycles, step_cycle=None):
+def reference(cycles, step_cycle=None, start_ns=5.0):
     """The reference through its source resistance, with 100 ps edges and a phase step."""
     points = [(0.0, 0)]
     for cycle in range(cycles):
-        rise = edge_ns(cycle, step_cycle)
+        rise = edge_ns(cycle, step_cycle, start_ns)
         points += [(rise, 0), (rise + 0.1, "{vdd}"), (rise + PERIOD_NS / 2, "{vdd}"), (rise + PERIOD_NS / 2 + 0.1, 0)]
     text = " ".join(f"{time_ns:.4f}n {level}" for time_ns, level in points)
     return f"vref_src ref_src 0 pwl({text})\nrref ref_src ref 200\n"
@@ -103,6 +111,31 @@ xbuf270 p270 clk270 vdd vss buffer
 xdiv clk0 fb div16 div_rstb vdd vss divider
 """
 
+# Cells of sparrow_core that the behavioural ring and divider stand for in the settling run
+RING_PATH = ("ring", "buffer", "divider", "tspc_div2")
+SETTLING_SIGNALS = ["v(loop_en)", "v(xcore.ref_d)", "v(fb)", "v(xcore.vctrl)", "v(xcore.vint)"]
+CHECK_SIGNALS = SETTLING_SIGNALS + ["v(clk0)", "v(xcore.up)", "v(xcore.dn)", "i(vsupply)"]
+
+
+def ring_start(cells, level, top=""):
+    """.ic values that start the ring near its running state: p0 and p180 apart, p90 and p270 at the phases' mean
+    level, and each buffer's coupling capacitor at its running voltage. From the phases alone the buffers took 10
+    to 40 ns to settle, and the ring's frequency moved by up to 4% meanwhile."""
+    mean, coupling = level
+    node = blockmeas.coupled_node(cells)
+    phases = {0: mean - blockmeas.SWING_V, 90: mean, 180: mean + blockmeas.SWING_V, 270: mean}
+    values = [f"v({top}p{phase})={value:.4f}" for phase, value in phases.items()]
+    values += [f"v({top}xbuf{phase}.{node})={value - coupling:.4f}" for phase, value in phases.items()]
+    return ".ic " + " ".join(values) + "\n"
+
+
+def running_level(data, node, stop_s):
+    """Mean phase level and mean buffer coupling voltage over the 3 ns before stop_s."""
+    recent = (data["time"] > stop_s - 3e-9) & (data["time"] <= stop_s)
+    phases = [np.mean(data[f"v(p{phase})"][recent]) for phase in blockmeas.PHASES]
+    inputs = [np.mean(data[f"v(xbuf{phase}.{node})"][recent]) for phase in blockmeas.PHASES]
+    return float(np.mean(phases)), float(np.mean(phases) - np.mean(inputs))
+
 
 def ring_probe_deck(band, vctrl):
     """Bias, ring, buffers and divider with vctrl from a source: the oscillator's frequency at one point."""
@@ -130,28 +163,29 @@ LEAD_NS = 20
 RELEASE_NS = 10.0
 
 
-def ring_plateau_deck(band, points, preset):
-    """The operating band at a few vctrl plateaus after a lead, from the settled bias, and the divider's first fb
-    edge after its reset is released."""
+def ring_plateau_deck(cells, band, points, preset):
+    """The operating band at a few vctrl plateaus after a lead, from the settled bias and a guess of the ring's
+    running state, and the divider's first fb edge after its reset is released."""
     steps = [(0.0, points[0])]
     for index, vctrl in enumerate(points[1:], 1):
         steps += [(LEAD_NS + index * PLATEAU_NS, points[index - 1]), (LEAD_NS + index * PLATEAU_NS + 0.2, vctrl)]
     source = " ".join(f"{time_ns:.2f}n {vctrl:.4f}" for time_ns, vctrl in steps)
     stop = LEAD_NS + len(points) * PLATEAU_NS
+    node = blockmeas.coupled_node(cells)
+    levels = " ".join(f"v(p{phase}) v(xbuf{phase}.{node})" for phase in blockmeas.PHASES)
     return f"""ring at the operating band over a few vctrl plateaus
 .include header.spice
 .include cells.spice
 {SUPPLY}{reference(stop // 10 + 2)}{band_inputs(band)}vctrl vctrl 0 pwl({source})
-{logic("bias_en", 1)}{pwl("div_rstb", [(0, 0), (RELEASE_NS, 0), (RELEASE_NS + 0.1, "{vdd}")])}{RING_CELLS}{CORE_RING_LOADS}{OUTPUT_LOADS}.ic v(p0)=0 v(p180)={{vdd}}
-.ic {preset}
+{logic("bias_en", 1)}{pwl("div_rstb", [(0, 0), (RELEASE_NS, 0), (RELEASE_NS + 0.1, "{vdd}")])}{RING_CELLS}{CORE_RING_LOADS}{OUTPUT_LOADS}{ring_start(cells, blockmeas.START_LEVEL)}.ic {preset}
 .option method=trap
-.save v(clk0) v(fb) v(div_rstb) v(vctrl)
+.save v(clk0) v(fb) v(div_rstb) v(vctrl) {levels}
 .tran {STEP_PS}p {stop}n 0 {STEP_PS}p
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata plateaus.txt v(clk0) v(fb) v(div_rstb)
+wrdata plateaus.txt v(clk0) v(fb) v(div_rstb) {levels}
 .endc
 .end
 """
@@ -176,6 +210,40 @@ def plateau_figures(data, points, vdd):
     return frequencies, float(fb[fb > release[0]][0] - release[0])
 
 
+def rise_time(time, signal, vdd):
+    """Median 10 to 90% time of the signal's rising edges."""
+    lows = measure.crossings(time, signal, 0.1 * vdd)
+    highs = measure.crossings(time, signal, 0.9 * vdd)
+    rises = [float(highs[highs > low][0] - low) for low in lows if np.any(highs > low)]
+    if not rises:
+        raise measure.MeasurementError("no rising edge from 10 to 90% of the supply")
+    return float(np.median(rises))
+
+
+def tuning_deck(band, vctrl, ibias_v):
+    """The ring alone at its DC point, with ibias held at the settled bias's voltage: the response from vctrl to
+    the DAC reference, and the load on vctrl."""
+    return f"""tuning path of the ring at the operating band
+.include header.spice
+.include cells.spice
+{SUPPLY}{band_inputs(band)}vctrl_src vctrl_src 0 dc {vctrl:.4f} ac 1
+rvctrl vctrl_src vctrl 1k
+vibias ibias 0 {ibias_v:.5f}
+xring vctrl band0 band1 band2 band3 p0 p90 p180 p270 ibias vdd vss ring
+.control
+ac dec 20 1e5 1e10
+let gain = abs(v(xring.vref_p)/v(vctrl))
+let corner = gain[0]/sqrt(2)
+meas ac pole when gain=$&corner fall=1
+let load = imag(-i(vctrl_src)/v(vctrl))/(2*pi*frequency)
+meas ac cin find load at=1e6
+echo "pole_hz = $&pole"
+echo "load_f = $&cin"
+.endc
+.end
+"""
+
+
 def settled_bias(folder, cells):
     """The bias cell run from bias_en until its pump reference has settled: its nets' final voltages."""
     stop_ns = 5.0 + blockmeas.SETTLE_CYCLES[round(FREF / 1e6)] * PERIOD_NS
@@ -191,36 +259,145 @@ def bias_preset(state, ports, top="xcore."):
     return " ".join(f"v({name})={state[name.split('.')[-1]]:.5f}" for name in names)
 
 
-def controller_inputs(release_ns):
-    """ACQUIRE as the controller enters it: a divider-reset pulse ending on a reference edge, and loop_en
-    launched on the falling edge of the same cycle, after the divider's first fb edge."""
-    cycle_start = edge_ns(ACQUIRE_CYCLE)
-    pulse = pwl("div_rstb", [(0, "{vdd}"), (cycle_start - PERIOD_NS + CLOCK_TO_Q_NS, "{vdd}"),
-                             (cycle_start - PERIOD_NS + CLOCK_TO_Q_NS + 0.1, 0), (release_ns, 0),
-                             (release_ns + 0.1, "{vdd}")])
-    enable = cycle_start + PERIOD_NS / 2 + CLOCK_TO_Q_NS
-    return pulse + pwl("loop_en", [(0, 0), (enable, 0), (enable + 0.1, "{vdd}")]), enable
+def enable_input(cycle, start_ns=5.0):
+    """loop_en as the controller raises it, on the reference's falling edge of the given cycle."""
+    enable = edge_ns(cycle, start_ns=start_ns) + PERIOD_NS / 2 + CLOCK_TO_Q_NS
+    return pwl("loop_en", [(0, 0), (enable, 0), (enable + 0.1, "{vdd}")]), enable
 
 
-def loop_deck(band, code, vctrl, release_ns, preset):
-    """The whole loop from a preset band and control voltage, with a phase step part way."""
-    stop = edge_ns(RUN_CYCLES, STEP_CYCLE)
-    inputs, _ = controller_inputs(release_ns)
-    return f"""closed loop from a preset band with a phase step
+def vco_parameters(points, frequencies, vctrl, pole_hz, load_f, rise_s):
+    """The behavioural ring's instance parameters: the plateaus' parabola about the operating vctrl, held at the
+    plateaus' span, the tuning pole, the load on vctrl, and fb's rise, with the edge marks half a rise apart."""
+    a, b, c = np.polyfit(points, frequencies, 2)
+    f0 = a * vctrl ** 2 + b * vctrl + c
+    values = {"f0": f0, "kvco": 2 * a * vctrl + b, "curve": a, "v0": vctrl, "vlow": min(points),
+              "vhigh": max(points), "tau": 1 / (2 * math.pi * pole_hz), "cload": load_f,
+              "sharp": 2 * math.atanh(0.8) / (rise_s * 2 * math.pi * f0 / N), "spacing": rise_s / 2 * f0}
+    return " ".join(f"{name}={value:.9g}" for name, value in values.items())
+
+
+def settling_start(reference_delay_s):
+    """Start of the settling run's reference that puts ref_d FIRST_ERROR_NS before the behavioural divider's fb
+    edge of the first compared cycle. That divider's rising edges are centred on 4 + 8k ring cycles at f0,
+    which is the target at the preset vctrl."""
+    edge = (N / 2 + N * (ACQUIRE_CYCLE + 1)) / TARGET * 1e9
+    return edge - FIRST_ERROR_NS - reference_delay_s * 1e9 - (ACQUIRE_CYCLE + 1) * PERIOD_NS
+
+
+def settling_core(cells, parameters):
+    """sparrow_core with the ring, buffers and divider taken out: the behavioural ring and divider drive fb, a copy
+    of the ring's diode takes the bias cell's ibias, and the wire loads stay on the nets that remain."""
+    header, *body = blockmeas.cell_lines(cells, "sparrow_core")
+    kept, wires = [], []
+    used = {"vctrl", "fb", "ibias", "vdd", "vss"}
+    for line in body:
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            continue
+        nets = [word for word in words[1:] if "=" not in word]
+        cell = nets.pop()
+        if "cap_mim" in cell:
+            wires.append((line, nets[0]))
+        elif cell not in RING_PATH:
+            kept.append(line)
+            used.update(nets)
+    kept += [line for line, net in wires if net in used]
+    kept += [blockmeas.ring_diode(cells, "ibias").strip(), f"xvco vctrl fb vdd vss vco_divider {parameters}"]
+    ports = [port for port in header.split()[2:] if port in used]
+    return f".subckt sparrow_core_settling {' '.join(ports)}\n" + "\n".join(kept) + "\n.ends sparrow_core_settling\n", ports
+
+
+def settling_deck(cells, code, vctrl, preset, parameters, start_ns, state_names, state_ns):
+    """The loop with the behavioural ring and divider from a preset control voltage, with a phase step part way.
+    The bias cell's nets and vint are read at state_ns for the lock check."""
+    core, ports = settling_core(cells, parameters)
+    stop = edge_ns(RUN_CYCLES, STEP_CYCLE, start_ns)
+    enable, _ = enable_input(ACQUIRE_CYCLE, start_ns)
+    probes = [f"v(xcore.{name})" for name in state_names]
+    measures = "\n".join(f"meas tran state_{index} find {probe} at={state_ns:.4f}n" for index, probe in enumerate(probes))
+    saved = " ".join(SETTLING_SIGNALS)
+    return f"""closed loop with the behavioural ring and divider, from a preset vctrl with a phase step
 .include header.spice
 .include cells.spice
-{SUPPLY}{reference(RUN_CYCLES + 1, STEP_CYCLE)}{band_inputs(band)}{pump_inputs(code)}{inputs}{logic("hold", 0)}{logic("bias_en", 1)}xcore ref band0 band1 band2 band3 pump_en0 pump_en1 pump_en2 loop_en div_rstb hold bias_en
-+ clk0 clk90 clk180 clk270 fb div16 lock_ok vdd vss sparrow_core
-{OUTPUT_LOADS}{mim("cload_lock", "lock_ok", 1.6)}.ic v(xcore.vctrl)={vctrl:.4f} v(xcore.vint)={vctrl:.4f} v(xcore.p0)=0 v(xcore.p180)={{vdd}}
+.include {BEHAVIOURAL / "vco_divider.spice"}
+{core}{SUPPLY}{reference(RUN_CYCLES + 1, STEP_CYCLE, start_ns)}{pump_inputs(code)}{enable}{logic("hold", 0)}{logic("bias_en", 1)}xcore {" ".join(ports)} sparrow_core_settling
+{mim("cload_lock", "lock_ok", 1.6)}.ic v(xcore.vctrl)={vctrl:.4f} v(xcore.vint)={vctrl:.4f}
 .ic {preset}
 .option method=trap klu
-.save v(loop_en) v(xcore.ref_d) v(fb) v(clk0) v(xcore.vctrl) v(xcore.vint) i(vsupply)
-.tran {STEP_PS}p {stop:.3f}n 0 {STEP_PS}p
+.save {saved} {" ".join(probes)}
+.tran {SETTLING_STEP_PS}p {stop:.3f}n 0 {SETTLING_STEP_PS}p
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop.txt v(loop_en) v(xcore.ref_d) v(fb) v(clk0) v(xcore.vctrl) v(xcore.vint) i(vsupply)
+wrdata loop.txt {saved}
+{measures}
+.endc
+.end
+"""
+
+
+def ring_start_deck(cells, band, vctrl, preset, level, edges):
+    """Bias, ring, buffers and divider as the lock check starts them, with vctrl held, up to the given number of
+    fb edges after the divider's release: the edges on which the check places its reference."""
+    stop_ns = CHECK_RELEASE_NS + (edges + 1) * PERIOD_NS
+    return f"""ring and divider from the start of the lock check
+.include header.spice
+.include cells.spice
+{SUPPLY}{reference(round(stop_ns / PERIOD_NS) + 1)}{band_inputs(band)}vctrl vctrl 0 {vctrl:.5f}
+{logic("bias_en", 1)}{release_input()}{RING_CELLS}{CORE_RING_LOADS}{OUTPUT_LOADS}{blockmeas.counter("fb", "fb_count")}{ring_start(cells, level)}.ic {preset}
+.option method=trap klu
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk0) v(fb) v(fb_count)
+stop when v(fb_count) > {edges - 0.05}
+tran {STEP_PS}p {stop_ns:.3f}n 0 {STEP_PS}p
+wrdata ring_start.txt v(clk0) v(fb)
+.endc
+.end
+"""
+
+
+def release_input():
+    return pwl("div_rstb", [(0, 0), (CHECK_RELEASE_NS, 0), (CHECK_RELEASE_NS + 0.1, "{vdd}")])
+
+
+def check_timing(fb_edges_s, reference_delay_s):
+    """Reference start, cycles before the first compared edge, loop_en and stop of the lock check, so that the
+    first compared reference edge comes CHECK_ERROR_NS before fb edge CHECK_LEAD of the ring's start run. loop_en
+    rises on the reference's falling edge before it, as the controller raises it."""
+    fb = np.asarray(fb_edges_s) * 1e9
+    if fb.size <= CHECK_LEAD:
+        raise measure.MeasurementError(f"the ring's start run gave {fb.size} fb edges, {CHECK_LEAD + 1} needed")
+    compared = fb[CHECK_LEAD] - CHECK_ERROR_NS - reference_delay_s * 1e9
+    before = math.floor((compared - EARLIEST_REFERENCE_NS) / PERIOD_NS)
+    enable = compared - PERIOD_NS / 2 + CLOCK_TO_Q_NS
+    if before < 1 or enable < fb[CHECK_LEAD - 1] + 1.0:
+        raise measure.MeasurementError("loop_en cannot rise between the fb edges before the first comparison")
+    return compared - before * PERIOD_NS, before, enable, compared + CHECK_CYCLES * PERIOD_NS + 1.0
+
+
+def check_deck(cells, band, code, vint, preset, level, start_ns, cycles, enable_ns, stop_ns):
+    """The whole transistor loop from the settling run's state, the ring from its start and the loop enabled
+    just before the first compared edge."""
+    enable = pwl("loop_en", [(0, 0), (enable_ns, 0), (enable_ns + 0.1, "{vdd}")])
+    saved = " ".join(CHECK_SIGNALS)
+    return f"""whole transistor loop for ten reference cycles from lock
+.include header.spice
+.include cells.spice
+{SUPPLY}{reference(cycles, start_ns=start_ns)}{band_inputs(band)}{pump_inputs(code)}{release_input()}{enable}{logic("hold", 0)}{logic("bias_en", 1)}xcore ref band0 band1 band2 band3 pump_en0 pump_en1 pump_en2 loop_en div_rstb hold bias_en
++ clk0 clk90 clk180 clk270 fb div16 lock_ok vdd vss sparrow_core
+{OUTPUT_LOADS}{mim("cload_lock", "lock_ok", 1.6)}.ic v(xcore.vctrl)={vint:.5f} v(xcore.vint)={vint:.5f}
+{ring_start(cells, level, top="xcore.")}.ic {preset}
+.option method=trap klu
+.save {saved}
+.tran {STEP_PS}p {stop_ns:.3f}n 0 {STEP_PS}p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata lock_check.txt {saved}
 .endc
 .end
 """
@@ -255,6 +432,11 @@ def measured(text, name):
     raise spicerun.SimulationFailed(f"measure {name} missing from the log")
 
 
+def cpu_now():
+    usage = os.times()
+    return usage.user + usage.system + usage.children_user + usage.children_system
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -272,7 +454,7 @@ def main(argv=None):
         models = "\n".join((BEHAVIOURAL / f"{name}.spice").read_text() for name in behavioural)
         (folder / "cells.spice").write_text(_without(cells, behavioural) + "\n" + models)
     vdd = float(spicerun.corners()[args.corner]["vdd"]) if not header else float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    started = time.process_time()
+    started = cpu_now()
 
     # OPERATING POINT
     # The band whose frequency at vmid lies nearest the target, interpolated between two probed bands.
@@ -284,13 +466,18 @@ def main(argv=None):
     ports = blockmeas.cell_ports(cells, "bias")
     # Plateaus about vmid, where the probed band puts the operating point; the steps stay inside them.
     points = [vdd / 2, vdd / 2 - 0.15, vdd / 2 + 0.15]
-    spicerun.run(folder, "ring_plateaus.sp", ring_plateau_deck(band, points, bias_preset(state, ports, top="")))
-    frequencies, latency = plateau_figures(measure.read_wrdata(folder / "plateaus.txt"), points, vdd)
+    spicerun.run(folder, "ring_plateaus.sp", ring_plateau_deck(cells, band, points, bias_preset(state, ports, top="")))
+    plateaus = measure.read_wrdata(folder / "plateaus.txt")
+    frequencies, latency = plateau_figures(plateaus, points, vdd)
+    level = running_level(plateaus, blockmeas.coupled_node(cells), (LEAD_NS + PLATEAU_NS) * 1e-9)
+    fb_rise = rise_time(plateaus["time"], plateaus["v(fb)"], vdd)
     order = np.argsort(points)
     points, frequencies = list(np.array(points)[order]), list(np.array(frequencies)[order])
     vctrl0 = operating_point(points, frequencies, TARGET)
     parabola = np.polyfit(points, frequencies, 2)
     kvco = float(np.polyval(np.polyder(parabola), vctrl0))
+    text = spicerun.run(folder, "ring_tuning.sp", tuning_deck(band, vctrl0, state["ibias"]))
+    pole, load = measured(text, "pole_hz"), measured(text, "load_f")
 
     # BIAS, PUMP AND FILTER
     # The pump code is the controller's reset trim for the band, as after a cold start.
@@ -299,22 +486,29 @@ def main(argv=None):
     pump_v = [round(vctrl0 + offset, 4) for offset in (-PUMP_SPAN_V, 0.0, PUMP_SPAN_V)]
     up, down, capacitance = blockmeas.pump_currents(folder, cells, state, pump_v)
     events = blockmeas.pump_events(folder, cells, state, vdd, code, vctrl0)
+    operating_cpu = cpu_now() - started
 
-    # CLOSED LOOP
-    # The release is placed so that the first comparison sees fb about FIRST_ERROR_NS late, the size of the
-    # later step; the controller itself releases on the reference edge. The divider's first edge waits for the
-    # next clk0 edge, both here and in the plateau run that measured the latency, so the error lands within
-    # about a ring period of the aim (0.8 to 1.9 ns at the three corners).
-    release = edge_ns(ACQUIRE_CYCLE + 1) + REF_D_NS + FIRST_ERROR_NS - latency * 1e9 - N * 1e9 / TARGET
-    spicerun.run(folder, "loop.sp", loop_deck(band, code, vctrl0, release, preset), timeout=3 * 3600)
+    # SETTLING RUN
+    # The reference is placed so that the first comparison sees fb FIRST_ERROR_NS late. The bias and vint are
+    # read a nanosecond before the last reference edge, where the reference path is quiet, to start the lock
+    # check.
+    mark = cpu_now()
+    start_ns = settling_start(REFERENCE_EDGE_S + events.ref_d_s)
+    parameters = vco_parameters(points, frequencies, vctrl0, pole, load, fb_rise)
+    names = [f"xbias.{node}" if node not in ports else node for node in state if node != "ibias"] + ["vint"]
+    state_ns = edge_ns(RUN_CYCLES, STEP_CYCLE, start_ns) - 1.0
+    text = spicerun.run(folder, "loop.sp", settling_deck(cells, code, vctrl0, preset, parameters, start_ns, names,
+                                                         state_ns), timeout=3 * 3600)
+    handoff = {name: blockmeas.logged(text, f"state_{index}") for index, name in enumerate(names)}
     data = measure.read_wrdata(folder / "loop.txt")
-    figures, errors, step = analyse(data, vdd, folder)
+    figures, errors, step = analyse(data, vdd, start_ns, folder)
+    delay = reference_delay(data, vdd, start_ns)
+    settling_cpu = cpu_now() - mark
 
     # COMPARISON WITH THE MODEL
     # The band's curve for the model is the parabola through the plateaus, so its slope at the operating point
     # is the local Kvco rather than a chord's. It is then scaled so that it gives the target at the mean vctrl
-    # of the locked loop's last cycles: the plateaus place the target a few mV from where the loop settles (0.1
-    # to 0.2% of frequency), and the transistor loop starts with that frequency error, so the model starts with it too.
+    # of the locked loop's last cycles.
     curve_v = np.linspace(points[0], points[-1], 41)
     curve_hz = np.polyval(parabola, curve_v)
     locked_v = locked_vctrl(data)
@@ -327,25 +521,56 @@ def main(argv=None):
     model_errors = model_response(blocks, band, code, vctrl0, errors[0], errors.size, step)
     figures.update(agreement(errors, model_errors, step))
     np.savetxt(folder / "model_error.txt", model_errors, header="error_s, one a reference cycle")
-    cpu = time.process_time() - started + _children_cpu()
+
+    # LOCK CHECK
+    # vctrl and vint start at the settling run's last vint, where the filter brings vctrl between pump events,
+    # and the bias where that run left it. The ring starts from the running level of the first plateau and the
+    # divider from reset. The fb edges of a run of their own place the reference, so that fb comes
+    # CHECK_ERROR_NS late at the first comparison.
+    mark = cpu_now()
+    vint = handoff.pop("vint")
+    bias_state = {name.split(".")[-1]: value for name, value in handoff.items()}
+    spicerun.run(folder, "ring_start.sp", ring_start_deck(cells, band, vint, bias_preset(bias_state, ports, top=""),
+                                                          level, CHECK_LEAD + 1))
+    start = measure.read_wrdata(folder / "ring_start.txt")
+    fb_edges = measure.crossings(start["time"], start["v(fb)"], vdd / 2)
+    reference_start, before, enable, stop = check_timing(fb_edges[fb_edges > CHECK_RELEASE_NS * 1e-9], delay)
+    deck = check_deck(cells, band, code, vint, bias_preset(bias_state, ports), level, reference_start,
+                      before + CHECK_CYCLES + 2, enable, stop)
+    spicerun.run(folder, "lock_check.sp", deck, timeout=3 * 3600)
+    check = check_figures(measure.read_wrdata(folder / "lock_check.txt"), vdd, figures["final_error_ps"] * 1e-12,
+                          kvco, pole, folder)
+    check_cpu = cpu_now() - mark
 
     # FIGURES
+    print("run: operating point (ring, bias, pump and filter benches, transistors)")
     print(f"band = {band}")
     print(f"pump_code = {code}")
     print(f"ring_mhz = {frequencies[1] / 1e6:.2f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"vctrl_preset_v = {vctrl0:.4f}")
     print(f"divider_latency_ns = {latency * 1e9:.3f}")
+    print(f"fb_rise_ps = {fb_rise * 1e12:.1f}")
+    print(f"tuning_pole_mhz = {pole / 1e6:.1f}")
+    print(f"vctrl_load_ff = {load * 1e15:.1f}")
     print(f"icp_up_ua = {blocks.pump_current(code, vctrl0, FREF, up=True) * 1e6:.2f}")
     print(f"icp_dn_ua = {blocks.pump_current(code, vctrl0, FREF, up=False) * 1e6:.2f}")
+    print(f"operating_cpu_s = {operating_cpu:.0f}")
+    print("run: settling (behavioural ring and divider, every other block transistors)")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    print(f"cpu_s = {cpu:.0f}")
+    print(f"settling_cpu_s = {settling_cpu:.0f}")
+    print("run: lock check (whole loop on transistors, ten reference cycles from lock)")
+    for name, value in check.items():
+        print(f"{name} = {value:.4g}")
+    print(f"check_cpu_s = {check_cpu:.0f}")
+    print(f"cpu_s = {cpu_now():.0f}")
     return 0
 
 
-def analyse(data, vdd, folder=None):
-    """Lock, slips, phase-step responses, spur and power of a closed-loop run."""
+def analyse(data, vdd, start_ns=5.0, folder=None):
+    """Lock, slips and phase-step responses of the settling run."""
+    require(data, ["time"] + SETTLING_SIGNALS)
     t = data["time"]
     period = PERIOD_NS * 1e-9
     enabled = measure.crossings(t, data["v(loop_en)"], vdd / 2)
@@ -353,17 +578,15 @@ def analyse(data, vdd, folder=None):
         raise measure.MeasurementError(f"loop_en rose {enabled.size} times")
     ref_edges = measure.crossings(t, data["v(xcore.ref_d)"], vdd / 2)
     fb_edges = measure.crossings(t, data["v(fb)"], vdd / 2)
-    clk_edges = measure.crossings(t, data["v(clk0)"], vdd / 2)
     ref_edges, fb_edges = ref_edges[ref_edges > enabled[0]], fb_edges[fb_edges > enabled[0]]
     times, errors = measure.phase_errors(ref_edges, fb_edges)
-    step = int(np.searchsorted(times, edge_ns(STEP_CYCLE, STEP_CYCLE) * 1e-9))
+    step = int(np.searchsorted(times, edge_ns(STEP_CYCLE, STEP_CYCLE, start_ns) * 1e-9))
     if not 8 <= step <= errors.size - 8:
         raise measure.MeasurementError("the phase step does not fall inside the record")
     # Both responses settle to the same static offset, which the end of the run gives.
     final = final_error(errors)
     first_peak, first_settle = response(errors[:step], final)
     second_peak, second_settle = response(errors[step:], final)
-    window = t[-1] - SPUR_CYCLES * period
     figures = {
         "initial_error_ns": errors[0] * 1e9,
         "step_error_ns": errors[step] * 1e9,
@@ -375,12 +598,20 @@ def analyse(data, vdd, folder=None):
         "early_peak": second_peak,
         "early_settle_ns": second_settle * 1e9,
         "locked_cycles": measure.locked_cycles(ref_edges, fb_edges, period, LOCK_TOLERANCE),
-        "spur_dbc": measure.spur_dbc(clk_edges[clk_edges > window], FREF),
-        "power_mw": 1e3 * measure.mean_power(t, np.full_like(t, vdd), -data["i(vsupply)"], window, t[-1]),
     }
     if folder:
         np.savetxt(pathlib.Path(folder) / "phase_error.txt", np.column_stack([times, errors]), header="time_s error_s")
     return figures, errors, step
+
+
+def reference_delay(data, vdd, start_ns=5.0):
+    """Median delay from the reference source's edge to ref_d in the settling run."""
+    ref_d = measure.crossings(data["time"], data["v(xcore.ref_d)"], vdd / 2)
+    sources = np.array([edge_ns(cycle, STEP_CYCLE, start_ns) for cycle in range(RUN_CYCLES + 1)]) * 1e-9
+    delays = [edge - sources[sources < edge][-1] for edge in ref_d if np.any(sources < edge)]
+    if not delays or not 0 < np.median(delays) < 1e-9:
+        raise measure.MeasurementError("no ref_d edge within a nanosecond of the reference")
+    return float(np.median(delays))
 
 
 def final_error(errors):
@@ -393,6 +624,125 @@ def locked_vctrl(data):
     t, v = data["time"], data["v(xcore.vctrl)"]
     inside = t >= t[-1] - FINAL_CYCLES * PERIOD_NS * 1e-9
     return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def require(data, names):
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise measure.MeasurementError(f"the run's data lack {', '.join(missing)}")
+
+
+def check_figures(data, vdd, lock_error, kvco, pole, folder=None):
+    """Count, correction, spur and power of the lock check."""
+    require(data, ["time"] + CHECK_SIGNALS)
+    t = data["time"]
+    period = PERIOD_NS * 1e-9
+    enabled = measure.crossings(t, data["v(loop_en)"], vdd / 2)
+    if enabled.size != 1:
+        raise measure.MeasurementError(f"loop_en rose {enabled.size} times")
+    ref_edges = measure.crossings(t, data["v(xcore.ref_d)"], vdd / 2)
+    fb_edges = measure.crossings(t, data["v(fb)"], vdd / 2)
+    clk_edges = measure.crossings(t, data["v(clk0)"], vdd / 2)
+    ref_edges, fb_edges = ref_edges[ref_edges > enabled[0]], fb_edges[fb_edges > enabled[0]]
+    times, errors = measure.phase_errors(ref_edges, fb_edges)
+    if errors.size < CHECK_CYCLES:
+        raise measure.MeasurementError(f"the lock check made {errors.size} comparisons, {CHECK_CYCLES} needed")
+    up = pulse_widths(t, data["v(xcore.up)"], vdd, ref_edges[:CORRECTION_CYCLES])
+    down = pulse_widths(t, data["v(xcore.dn)"], vdd, ref_edges[:CORRECTION_CYCLES])
+    vint = np.interp([ref_edges[0] - 1e-9, ref_edges[CORRECTION_CYCLES] - 1e-9], t, data["v(xcore.vint)"])
+    window = (ref_edges[0], ref_edges[0] + CHECK_CYCLES * period)
+    inside = clk_edges[(clk_edges >= window[0]) & (clk_edges < window[1])]
+    # Periods for the control ripple start a nanosecond before each compared ref_d edge, ahead of its pump pulse.
+    periods = ref_edges[:CHECK_CYCLES + 1] - 1e-9
+    figures = {
+        "ring_cycles_per_ref": ring_cycles_per_ref(fb_edges, clk_edges),
+        "correction_sign": correction_sign(errors, up - down, vint[1] - vint[0], lock_error),
+        "check_first_error_ps": errors[0] * 1e12,
+        "check_last_error_ps": errors[-1] * 1e12,
+        "check_up_minus_dn_ps": float(np.sum(up - down)) * 1e12,
+        "check_vint_rise_mv": (vint[1] - vint[0]) * 1e3,
+        "spur_dbc": locked_spur_dbc(t, data["v(xcore.vctrl)"], periods, errors - lock_error, kvco, pole),
+        "spur_window_dbc": measure.spur_dbc(inside, FREF),
+        "power_mw": 1e3 * measure.mean_power(t, np.full_like(t, vdd), -data["i(vsupply)"], *window),
+    }
+    if folder:
+        np.savetxt(pathlib.Path(folder) / "check_error.txt", np.column_stack([times, errors]), header="time_s error_s")
+    return figures
+
+
+def pulse_widths(time, signal, vdd, edges):
+    """Width of the pulse that starts within half a reference period of each edge, zero when none does."""
+    rises = measure.crossings(time, signal, vdd / 2)
+    falls = measure.crossings(time, signal, vdd / 2, rising=False)
+    widths = []
+    for edge in edges:
+        near = rises[np.abs(rises - edge) < PERIOD_NS * 0.5e-9]
+        if near.size == 0:
+            widths.append(0.0)
+            continue
+        after = falls[falls > near[0]]
+        if after.size == 0:
+            raise measure.MeasurementError(f"a pulse at {near[0] * 1e9:.2f} ns does not end")
+        widths.append(float(after[0] - near[0]))
+    return np.array(widths)
+
+
+def ring_cycles_per_ref(fb_edges, clk_edges):
+    """clk0 rising edges between successive fb rising edges: the count furthest from N, the first of equals."""
+    fb_edges, clk_edges = np.asarray(fb_edges, float), np.asarray(clk_edges, float)
+    if fb_edges.size < 3:
+        raise measure.MeasurementError(f"{fb_edges.size} fb edges are too few to count ring cycles")
+    counts = [int(np.count_nonzero((clk_edges >= start) & (clk_edges < stop)))
+              for start, stop in zip(fb_edges[:-1], fb_edges[1:])]
+    return max(counts, key=lambda count: abs(count - N))
+
+
+def correction_sign(errors, width_difference, vint_rise, lock_error):
+    """+1 when the loop corrects the first error, -1 when it pushes the wrong way or the error grows, 0 when the
+    pump gives no net charge. The error is taken about the settled loop's static offset. Over the first
+    CORRECTION_CYCLES comparisons the UP less DN time and the rise of vint must both have its sign, and its size
+    must fall at every comparison."""
+    deviation = np.asarray(errors, float) - lock_error
+    if deviation.size <= CORRECTION_CYCLES or abs(deviation[0]) < START_OFFSET_FLOOR_S:
+        raise measure.MeasurementError("the lock check does not start off its lock point by a measurable error")
+    charge = float(np.sum(width_difference))
+    if abs(charge) < WIDTH_FLOOR_S and abs(vint_rise) < VINT_FLOOR_V:
+        return 0
+    wanted = np.sign(deviation[0])
+    shrinks = np.all(np.diff(np.abs(deviation[:CORRECTION_CYCLES + 1])) < 0)
+    return 1 if np.sign(charge) == wanted and np.sign(vint_rise) == wanted and shrinks else -1
+
+
+def cycle_tones(time, signal, edges):
+    """The signal's tone at the reference in each period between successive edges, fitted with a line across the
+    period and each sample weighted by its share of the period."""
+    tones = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time >= start) & (time <= stop)
+        t, v = time[inside], signal[inside]
+        if t.size < 8:
+            raise measure.MeasurementError(f"too few samples in the period from {start * 1e9:.2f} ns")
+        angle = 2 * math.pi * FREF * t
+        matrix = np.column_stack([np.ones_like(t), (t - start) / (stop - start), np.cos(angle), np.sin(angle)])
+        weight = np.sqrt(np.gradient(t))
+        coefficients, *_ = np.linalg.lstsq(matrix * weight[:, None], v * weight, rcond=None)
+        tones.append(complex(coefficients[2], coefficients[3]))
+    return np.array(tones)
+
+
+def locked_spur_dbc(time, vctrl, edges, deviations, kvco, pole):
+    """Reference spur of the locked loop from the lock check's control ripple. Each period's tone of vctrl grows
+    with the phase error that the pump corrects in it, so the tones are fitted as a line in the error and taken
+    at the settled offset (zero deviation). The tone modulates the ring through Kvco and the tuning pole."""
+    time, vctrl = np.asarray(time, float), np.asarray(vctrl, float)
+    tones = cycle_tones(time, vctrl, np.asarray(edges, float))
+    deviations = np.asarray(deviations, float)[:tones.size]
+    if tones.size < 4 or np.ptp(deviations) < START_OFFSET_FLOOR_S:
+        raise measure.MeasurementError("the spur needs four periods or more over a spread of phase errors")
+    matrix = np.column_stack([np.ones_like(deviations), deviations])
+    coefficients, *_ = np.linalg.lstsq(matrix.astype(complex), tones, rcond=None)
+    beta = abs(coefficients[0]) * kvco / FREF / abs(1 + 1j * FREF / pole)
+    return 20 * math.log10(max(beta / 2, 1e-12))
 
 
 def operating_blocks(corner, vdd, band, points, frequencies, pump_v, up, down, capacitance, events, vmid):
@@ -412,7 +762,7 @@ def operating_blocks(corner, vdd, band, points, frequencies, pump_v, up, down, c
 
 
 def model_response(blocks, band, code, vctrl, first_error, count, step):
-    """Phase error of the event model, one a reference cycle, from the transistor run's start and with its step."""
+    """Phase error of the event model, one a reference cycle, from the settling run's start and with its step."""
     loop = event.Loop(blocks, FREF, vctrl_v=vctrl, vint_v=vctrl, error_s=first_error)
     controls = {"bias_en": 1, "band": band, "pump_code": code, "hold": 0, "loop_en": 1, "div_rstb": 1}
     errors = []
@@ -436,7 +786,7 @@ def response(errors, final):
 
 
 def agreement(errors, model_errors, step):
-    """Model against transistors on both steps: peak excursion and settling time, the worse sign of each."""
+    """Model against the settling run on both steps: peak excursion and settling time, the worse sign of each."""
     period = PERIOD_NS * 1e-9
     final, model_final = final_error(errors), final_error(model_errors)
     peak, settle = [], []
@@ -470,11 +820,6 @@ def _without(cells, names):
         if skipping and words[:1] and words[0].lower() == ".ends":
             skipping = False
     return "\n".join(kept)
-
-
-def _children_cpu():
-    usage = os.times()
-    return usage.children_user + usage.children_system
 
 
 if __name__ == "__main__":

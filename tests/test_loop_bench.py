@@ -137,3 +137,252 @@ def test_locked_vctrl_is_the_mean_of_the_last_cycles():
     t = np.linspace(0, 200e-9, 20001)
     v = 0.8 + 0.01 * np.sin(2 * np.pi * 100e6 * t)
     assert loop_bench.locked_vctrl({"time": t, "v(xcore.vctrl)": v}) == pytest.approx(0.8, abs=1e-5)
+
+
+# LOCK CHECK
+def _edges(start_ns, period_ns, count):
+    return (start_ns + period_ns * np.arange(count)) * 1e-9
+
+
+def test_ring_cycles_per_ref_counts_eight():
+    import loop_bench
+    assert loop_bench.ring_cycles_per_ref(_edges(0.3, 10, 11), _edges(0.1, 1.25, 90)) == 8
+
+
+def test_ring_cycles_per_ref_reports_a_ring_too_fast():
+    import loop_bench
+    assert loop_bench.ring_cycles_per_ref(_edges(0.3, 10, 11), _edges(0.1, 10 / 9, 100)) == 9
+
+
+def test_ring_cycles_per_ref_reports_the_count_furthest_from_eight_in_either_order():
+    import loop_bench
+    fb = _edges(0.3, 10, 5)
+    clk = _edges(0.1, 1.25, 40)
+    short = np.delete(clk, [2, 3, 12])       # 6 in the first period, 7 in the second
+    long = np.sort(np.concatenate([clk, [21.0e-9]]))
+    assert loop_bench.ring_cycles_per_ref(fb, short) == 6
+    assert loop_bench.ring_cycles_per_ref(fb, np.delete(clk, [2, 12, 13])) == 6
+    assert loop_bench.ring_cycles_per_ref(fb, np.delete(long, [32])) == 9
+    assert loop_bench.ring_cycles_per_ref(fb, np.delete(long, [2])) == 7
+
+
+def test_ring_cycles_per_ref_needs_fb_edges():
+    import loop_bench
+    with pytest.raises(loop_bench.measure.MeasurementError):
+        loop_bench.ring_cycles_per_ref(_edges(0.3, 10, 2), _edges(0.1, 1.25, 20))
+
+
+def _correction(first_ps, lock_ps=-30, shrink=0.6, count=10):
+    """Phase errors that decay from first_ps toward the lock point by a factor a cycle."""
+    return (lock_ps + (first_ps - lock_ps) * shrink ** np.arange(count)) * 1e-12
+
+
+def test_correction_of_a_late_start_is_right():
+    import loop_bench
+    errors = _correction(150)
+    widths = np.array([180, 120, 70]) * 1e-12
+    assert loop_bench.correction_sign(errors, widths, 1.5e-3, -30e-12) == 1
+
+
+def test_correction_of_an_early_start_is_right():
+    import loop_bench
+    errors = _correction(-200)
+    widths = np.array([-170, -100, -60]) * 1e-12
+    assert loop_bench.correction_sign(errors, widths, -1.4e-3, -30e-12) == 1
+
+
+def test_a_pump_that_pushes_the_wrong_way_is_caught():
+    import loop_bench
+    errors = _correction(150, shrink=1.3)
+    widths = np.array([-180, -230, -300]) * 1e-12
+    assert loop_bench.correction_sign(errors, widths, -1.5e-3, -30e-12) == -1
+    assert loop_bench.correction_sign(_correction(150), widths, -1.5e-3, -30e-12) == -1
+
+
+def test_a_right_charge_with_a_growing_error_is_caught():
+    import loop_bench
+    errors = _correction(150, shrink=1.1)
+    widths = np.array([180, 200, 220]) * 1e-12
+    assert loop_bench.correction_sign(errors, widths, 1.5e-3, -30e-12) == -1
+
+
+def test_no_net_charge_is_no_correction():
+    import loop_bench
+    errors = _correction(150, shrink=1.0)
+    assert loop_bench.correction_sign(errors, np.zeros(3), 0.0, -30e-12) == 0
+
+
+def test_correction_needs_a_start_off_the_lock_point_and_enough_cycles():
+    import loop_bench
+    with pytest.raises(loop_bench.measure.MeasurementError):
+        loop_bench.correction_sign(_correction(-28), np.full(3, 1e-12), 0.0, -30e-12)
+    with pytest.raises(loop_bench.measure.MeasurementError):
+        loop_bench.correction_sign(_correction(150, count=3), np.full(3, 1e-10), 1e-3, -30e-12)
+
+
+def test_pulse_widths_pair_each_edge_with_its_pulse():
+    import loop_bench
+    t = np.linspace(0, 40e-9, 40001)
+    up = np.where(((t > 5.3e-9) & (t < 5.5e-9)) | ((t > 25.3e-9) & (t < 25.35e-9)), 1.8, 0.0)
+    widths = loop_bench.pulse_widths(t, up, 1.8, _edges(5.3, 10, 3))
+    assert widths == pytest.approx([0.2e-9, 0.0, 0.05e-9], abs=2e-12)
+
+
+def test_a_pulse_that_never_ends_fails():
+    import loop_bench
+    t = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(loop_bench.measure.MeasurementError):
+        loop_bench.pulse_widths(t, np.where(t > 5.3e-9, 1.8, 0.0), 1.8, _edges(5.3, 10, 1))
+
+
+def test_check_timing_places_the_first_compared_edge():
+    import loop_bench
+    fb = np.array([3.7, 13.7, 23.7]) * 1e-9
+    lead = loop_bench.CHECK_LEAD
+    start, before, enable, stop = loop_bench.check_timing(fb, 0.275e-9)
+    compared = start + before * loop_bench.PERIOD_NS
+    assert compared + 0.275 + loop_bench.CHECK_ERROR_NS == pytest.approx(fb[lead] * 1e9)
+    assert 2.0 <= start < 12.0 and fb[lead - 1] * 1e9 + 1.0 < enable < compared
+    assert stop == pytest.approx(compared + 101.0)
+    with pytest.raises(loop_bench.measure.MeasurementError):
+        loop_bench.check_timing(fb[:lead], 0.275e-9)
+
+
+def _ripple(lock_tone, slope, deviations):
+    """vctrl with a tone a period that grows with that period's phase error, on a slow ramp."""
+    t = np.linspace(0, len(deviations) * 10e-9, len(deviations) * 2000 + 1)
+    cycle = np.minimum((t / 10e-9).astype(int), len(deviations) - 1)
+    tone = lock_tone + slope * np.asarray(deviations)[cycle]
+    vctrl = 0.9 + 2e-3 * t / t[-1] + np.real(tone * np.exp(1j * 2 * np.pi * 100e6 * t))
+    return t, vctrl, np.arange(len(deviations) + 1) * 10e-9
+
+
+def test_locked_spur_takes_the_tone_at_the_settled_offset():
+    import loop_bench
+    deviations = [180e-12, 130e-12, 80e-12, 40e-12, 5e-12, -20e-12, -35e-12, -45e-12]
+    t, vctrl, edges = _ripple(0.2e-3 * np.exp(0.7j), 40 * np.exp(-0.4j), deviations)
+    spur = loop_bench.locked_spur_dbc(t, vctrl, edges, deviations, 350e6, 128e6)
+    beta = 0.2e-3 * 350e6 / 100e6 / abs(1 + 1j * 100 / 128)
+    assert spur == pytest.approx(20 * np.log10(beta / 2), abs=0.2)
+
+
+def test_locked_spur_needs_a_spread_of_errors():
+    import loop_bench
+    deviations = [100e-12] * 6
+    t, vctrl, edges = _ripple(0.2e-3, 40, deviations)
+    with pytest.raises(loop_bench.measure.MeasurementError):
+        loop_bench.locked_spur_dbc(t, vctrl, edges, deviations, 350e6, 128e6)
+
+
+def test_check_figures_need_every_signal():
+    import loop_bench
+    t = np.linspace(0, 200e-9, 2001)
+    data = {name: 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * 100e6 * t)) for name in loop_bench.CHECK_SIGNALS}
+    data["time"] = t
+    del data["v(xcore.dn)"]
+    with pytest.raises(loop_bench.measure.MeasurementError, match="xcore.dn"):
+        loop_bench.check_figures(data, 1.8, -30e-12, 350e6, 128e6)
+
+
+# SETTLING RUN
+def test_settling_core_keeps_every_block_but_the_ring_path():
+    import loop_bench
+    cells = spicerun.cell_text()
+    core, ports = loop_bench.settling_core(cells, "f0=8e8")
+    instances = [line.split()[-1] for line in core.splitlines() if line[:1] in "xX" and "=" not in line.split()[-1]]
+    assert sorted(instances) == ["bias", "charge_pump", "nonoverlap", "pfd", "sc_filter"]
+    assert "vco_divider f0=8e8" in core and "XMPB_ring ibias ibias" in core
+    assert "fb" in ports and not {"clk0", "band0", "div16", "div_rstb"} & set(ports)
+    assert not any(word in core.split() for word in ("p0", "clk0"))
+
+
+def test_vco_parameters_hold_the_parabola_about_the_operating_point():
+    import loop_bench
+    points, frequencies = [0.75, 0.9, 1.05], [700e6, 805e6, 890e6]
+    words = loop_bench.vco_parameters(points, frequencies, 0.886, 128e6, 21e-15, 84e-12)
+    values = {name: float(value) for name, value in (word.split("=") for word in words.split())}
+    a, b, c = np.polyfit(points, frequencies, 2)
+    x = 1.0 - values["v0"]
+    assert values["f0"] + values["kvco"] * x + values["curve"] * x ** 2 == pytest.approx(a + b + c, rel=1e-6)
+    assert values["tau"] == pytest.approx(1.243e-9, rel=1e-3)
+    assert (values["vlow"], values["vhigh"]) == (0.75, 1.05)
+    assert values["spacing"] == pytest.approx(42e-12 * values["f0"], rel=1e-6)
+
+
+def test_settling_start_places_the_first_compared_edge():
+    import loop_bench
+    start = loop_bench.settling_start(0.3e-9)
+    fb = 2 * loop_bench.PERIOD_NS + loop_bench.PERIOD_NS / 2
+    assert fb - (loop_bench.edge_ns(2, start_ns=start) + 0.3) == pytest.approx(loop_bench.FIRST_ERROR_NS)
+
+
+def _behavioural_ring(folder, rise_ps):
+    """The behavioural ring and divider alone, vctrl stepped from v0 by 50 mV at 40 ns."""
+    import loop_bench
+    sharp = 2 * np.arctanh(0.8) / (rise_ps * 1e-12 * 2 * np.pi * 100e6)
+    (folder / "vco.sp").write_text(f"""behavioural ring and divider alone
+.include {loop_bench.BEHAVIOURAL / "vco_divider.spice"}
+vsupply vdd 0 1.8
+vctrl vctrl 0 pwl(0 0.9 40n 0.9 40.1n 0.95)
+xvco vctrl fb vdd 0 vco_divider f0=800e6 kvco=400e6 curve=-100e6 v0=0.9 vlow=0.7 vhigh=1.1 tau=1e-12 cload=20e-15
++ sharp={sharp:.6g} spacing={rise_ps * 0.4e-3:.6g}
+cfb fb 0 10f
+.tran 1n 100n 0 1n
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata vco.txt v(fb)
+.endc
+.end
+""")
+    spicerun.run(folder, "vco.sp")
+    return loop_bench.measure.read_wrdata(folder / "vco.txt")
+
+
+def test_behavioural_ring_and_divider_follow_their_curve(tmp_path):
+    import loop_bench
+    data = _behavioural_ring(tmp_path, 84)
+    fb = loop_bench.measure.crossings(data["time"], data["v(fb)"], 0.9)
+    assert fb[0] == pytest.approx(5e-9 + 1e-12, abs=2e-12)
+    assert np.diff(fb[:4]) == pytest.approx(10e-9, abs=1e-12)
+    assert np.diff(fb[-4:]) == pytest.approx(8 / (800e6 + 400e6 * 0.05 - 100e6 * 0.05 ** 2), abs=1e-12)
+
+
+def test_behavioural_fb_edges_are_resolved(tmp_path):
+    import loop_bench
+    data = _behavioural_ring(tmp_path, 84)
+    rises = loop_bench.rise_time(data["time"], data["v(fb)"], 1.8)
+    assert rises == pytest.approx(84e-12, rel=0.1)
+    t = data["time"]
+    for edge in loop_bench.measure.crossings(t, data["v(fb)"], 0.9):
+        inside = t[(t > edge - 60e-12) & (t < edge + 60e-12)]
+        assert inside.size >= 4 and np.max(np.diff(inside)) < 40e-12
+
+
+def test_an_overshooting_first_correction_is_caught():
+    import loop_bench
+    errors = np.array([150, -10, -220, -120, -80, -60, -50, -40, -35, -32]) * 1e-12
+    widths = np.array([180, 20, -190]) * 1e-12
+    assert loop_bench.correction_sign(errors, widths, 1.0e-3, -30e-12) == -1
+
+
+# RING START
+def test_ring_start_presets_phases_and_coupling_nodes():
+    import loop_bench
+    text = loop_bench.ring_start(spicerun.cell_text(), (0.42, -0.46), top="xcore.")
+    node = loop_bench.blockmeas.coupled_node(spicerun.cell_text())
+    assert "v(xcore.p0)=0.0200" in text and "v(xcore.p180)=0.8200" in text
+    assert f"v(xcore.xbuf0.{node})=0.4800" in text and f"v(xcore.xbuf90.{node})=0.8800" in text
+
+
+def test_running_level_reads_the_window_before_its_end():
+    import loop_bench
+    t = np.linspace(0, 20e-9, 20001)
+    data = {"time": t}
+    for index, phase in enumerate(loop_bench.blockmeas.PHASES):
+        wave = 0.6 * np.sin(2 * np.pi * 800e6 * t - index * np.pi / 2)
+        data[f"v(p{phase})"] = np.where(t < 10e-9, 0.42, 0.5) + wave
+        data[f"v(xbuf{phase}.a)"] = np.where(t < 10e-9, 0.88, 1.2) + wave
+    mean, coupling = loop_bench.running_level(data, "a", 10e-9)
+    assert mean == pytest.approx(0.42, abs=2e-3) and coupling == pytest.approx(-0.46, abs=2e-3)
