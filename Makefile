@@ -45,6 +45,10 @@ PYTHON_EXE ?= python3
 doc/plots/ring_layout.png: build/ring/ring.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< --cell ring --output $@ --width 1000 --height 420
 
+doc/plots/ring_tuning.png: model/measured/*.json model/measured/schematic/*.json scripts/plot_tuning.py
+	$(PYTHON) scripts/plot_tuning.py model/measured/tt.json model/measured/ss_hot.json model/measured/ff_cold.json \
+		--schematic $(wildcard model/measured/schematic/*.json) --output $@
+
 ring-gds: netlist build/extracted/ring_reduced.spice $(PYTHON)
 	signoff run signoff/ring.toml --only drc,lvs,pex
 	signoff sim signoff/sparrow.toml loop --corner $(CORNER)
