@@ -144,7 +144,9 @@ def ring_probe_deck(band, vctrl):
 .include cells.spice
 {SUPPLY}{reference(5)}{band_inputs(band)}vctrl vctrl 0 {vctrl}
 {logic("bias_en", 1)}{logic("div_rstb", 1)}{RING_CELLS}{CORE_RING_LOADS}{OUTPUT_LOADS}.ic v(p0)=0 v(p180)={{vdd}}
-.option method=trap
+* The operating point from this one forced pair failed every stepping method on the extracted ring at
+* ss_hot and hung the run; 100 pS of gmin on each node brings it in.
+.option method=trap gmin=1e-10
 * 44 ns hold the 20th edge at 500 MHz, below the slowest that a probed band gives at vmid at any corner,
 * after the bias has started the ring
 .tran {PROBE_STEP_PS}p 44n 0 {PROBE_STEP_PS}p
