@@ -102,7 +102,7 @@ let gain_per_volt = 0.44
 
 * BAND FROM A PROBE OF BAND 8
 stop when v(edges) > 4.8
-tran 25p 100n 0 25p
+tran 20p 100n 0 20p
 meas tran probe_start when v(clk0)=$&level rise=2
 meas tran probe_end when v(clk0)=$&level rise=4
 let probe_hz = 2/(probe_end - probe_start)
@@ -199,7 +199,7 @@ reset
 delete all
 let stop_count = skip + cycles + 1.8
 stop when v(edges) > $&stop_count
-tran 25p 100n 0 25p
+tran 20p 100n 0 20p
 
 * SPACING OF THE FOUR PHASES
 let level = supply/2
