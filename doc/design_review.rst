@@ -197,3 +197,31 @@ faults found in it, the fix that the design now carries, and the run or test tha
        slips are counted.
      - ``tests/test_measure.py`` (an error that passes 0.6 of a period stays unwrapped; slips each way) and
        the loop bench's ``slips`` figure. Exist.
+   * - L8
+     - A mismatch run at tt (12 seeds, the ring at code 7 and 0.9 V with its four buffers, each loaded with
+       50 fF) gave quadrature spacing errors of 1.3 to 11.5 deg, 8 of 12 over 4 deg, against 0.2 deg without
+       mismatch. The buffers' first inverters (1 and 2.8 um by 0.15 um) were too weak for the stage they
+       drive, so their drive mismatch became 8.3 ps rms of delay each, and the ring's main-stage nfets
+       (``nfet_01v8_lvt`` 10/0.3) alone gave up to 3.8 deg over 30 samples.
+     - serious
+     - The buffers' first stage is 5 and 14 um wide (threshold sigmas near 6 and 4 mV, a fast edge on ``b``),
+       and the ring's main-stage nfets are 16/0.5 um with four fingers, for area. The DAC's diode went from
+       7 to 5 units to give back the 15% of range that the larger nfets and the buffers' 28 fF of input took.
+     - ``bench/quad.sp``, row ``quadrature``: the extracted ring and its four buffers loaded as in the core at
+       800 MHz, 30 samples a corner. Before: 11.1, 11.2 and 9.7 deg worst at tt, ss_hot and ff_cold
+       (schematic ring). After: 2.80, 2.24 and 3.58 deg worst, 1.25, 1.14 and 1.53 deg mean (extracted ring, CI's
+       sign-off run on commit 6a7de7f). ``tests/test_quad.py`` holds the figure against a longer run.
+       Exist.
+   * - L9
+     - The loop bench ran 60 reference cycles of the whole transistor loop and took 568 to 795 CPU-s a corner
+       against 480, before the ring was drawn; the extracted ring would have cost more.
+     - moderate
+     - The bench takes the specification's two runs: the settling run with a behavioural oscillator and
+       divide-by-8 fitted to the ring's plateaus at the corner (every other block transistors), which carries
+       the steps, the lock count and the comparison with the model, and ten reference cycles of the whole
+       transistor loop started in lock with fb about 150 ps late, which show a count of 8 and a correction of
+       the right sign and give the spur and the power.
+     - The loop bench in the sign-off, with the rows ``lock_check_count`` and ``lock_check_correction`` of the
+       project's own, and ``tests/test_loop_bench.py``. On the extracted ring the bench took 383, 351 and 452 CPU-s at tt, ss_hot
+       and ff_cold in CI's run on commit 4a16ef7, and 470, 431 and 570 on 6a7de7f with more on the machine.
+       Exist.

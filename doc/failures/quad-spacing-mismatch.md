@@ -1,6 +1,6 @@
 # Quadrature spacing over mismatch
 
-The quadrature row takes the worst spacing error of the four buffered phases over 30 mismatch samples, at most 4 deg at 800 MHz. With the present ring and buffers it fails at every corner. Run with bench quad, 30 samples of the kit's mismatch models, schematic ring (signoff sim with --schematic, working tree of 2026-12-21):
+The quadrature row takes the worst spacing error of the four buffered phases over 30 mismatch samples, at most 4 deg at 800 MHz. With the first ring and buffers it failed at every corner. Run with the first version of bench quad, 30 samples of the kit's mismatch models, schematic ring (signoff sim with --schematic, working tree of 2026-12-21):
 
 | Corner | Worst (deg) | Mean (deg) | Samples above 4 deg |
 |---|---|---|---|
@@ -8,14 +8,14 @@ The quadrature row takes the worst spacing error of the four buffered phases ove
 | ss_hot | 11.22 | 5.82 | 23 |
 | ff_cold | 9.74 | 4.67 | 15 |
 
-Without mismatch the same bench reads 0.02 deg at tt and ss_hot and 0.06 deg at ff_cold.
+Without mismatch the same bench read 0.02 deg at tt and ss_hot and 0.06 deg at ff_cold.
 
 ## Cause
 
 Two parts add, and the buffers carry most of it:
 
-- The first inverter of each buffer (n 1/0.15 um, p 2.8/0.15 um) is weak for the second stage it drives, so its output takes about 300 ps an edge and crosses mid-supply near the peaks of its input (1.19 and 0.55 V of a 0.52 to 1.27 V swing at tt) rather than at its trip point. The delay of this slow edge follows the drive current, and the threshold sigmas of the two devices (about 20 and 9 mV) give 8.3 ps rms of delay per buffer, or 3.4 deg rms on a spacing.
-- The ring's own stages give 1.37 deg mean and 3.77 deg worst over seeds 1 to 30 at tt with the buffers and divider stages held nominal, so they alone nearly fill the row. The main-stage nfets (nfet_01v8_lvt 10/0.3 um) carry most of this. On the three worst seeds they alone give 3.37, 1.95 and 1.63 deg of the 3.77, 2.83 and 2.50 deg, the main-stage pfets 0.40 to 1.07 deg, and the latches 0.07 to 0.23 deg.
+- The first inverter of each buffer (n 1/0.15 um, p 2.8/0.15 um) was weak for the second stage it drives, so its output took about 300 ps an edge and crosses mid-supply near the peaks of its input (1.19 and 0.55 V of a 0.52 to 1.27 V swing at tt) rather than at its trip point. The delay of this slow edge follows the drive current, and the threshold sigmas of the two devices (about 20 and 9 mV) give 8.3 ps rms of delay per buffer, or 3.4 deg rms on a spacing.
+- The ring's own stages gave 1.37 deg mean and 3.77 deg worst over seeds 1 to 30 at tt with the buffers and divider stages held nominal, so they alone nearly fill the row. The main-stage nfets (nfet_01v8_lvt 10/0.3 um) carried most of this. On the three worst seeds they alone give 3.37, 1.95 and 1.63 deg of the 3.77, 2.83 and 2.50 deg, the main-stage pfets 0.40 to 1.07 deg, and the latches 0.07 to 0.23 deg.
 
 The split runs hold a part nominal by giving its devices mult = 1e12, which removes their mismatch term without changing the device or the draws of the others. They use bench quad with the deck's own header (tt_mm models, .option seed = 1 to 30, working tree of 2026-12-21), whose samples are not the same draws as signoff's samples of the same number.
 
@@ -44,6 +44,51 @@ Ring main-stage nfets, ring mismatch alone, on the six worst seeds of the presen
 
 Wider nfets at the same length make the ring more sensitive, not less. Longer nfets help, but 16/0.5 costs 14% of frequency (661 against 767 MHz on band 8 at ss_hot), which the extracted ring cannot spare.
 
-## Status
+## Repair
 
-Neither cell has been changed yet. The ring's stages must change before any buffer can meet the row with margin, and that change also moves the ring's tuning range.
+Both cells were changed:
+
+- The buffer's first stage is n 5/0.15 um and p 14/0.15 um, with the p/n ratio of 2.8 kept. The kit's mismatch model gives these devices threshold sigmas near 6.0 and 4.0 mV, against 20 and 9 mV before, and the stronger stage gives b a fast edge into the second stage.
+- The ring's main-stage nfets are 16/0.5 um with four fingers. The DAC's diode went from 7 to 5 units to give back the range that these nfets and the buffers' larger input took.
+
+The coupling capacitor stays at 8 by 8 um. It is now about four times the load on node a, so a keeps 0.80 of the ring's swing. The buffer alone in bench/buffer.sp (`make bench`, working tree of 2026-12-21):
+
+| Figure | Before, tt | After, tt | After, ss_hot | After, ff_cold |
+|---|---|---|---|---|
+| Input capacitance at 800 MHz (fF) | 7.2 | BUF_CIN_TT | 29.4 | 24.9 |
+| Duty cycle (%) | 50.6 | BUF_DUTY_TT | 51.7 | 51.5 |
+| Rise and fall time, 10 to 90% (ps) | 120, 112 | BUF_EDGES_TT | 139, 153 | 79, 68 |
+| High-pass corner (MHz) | 18.7 | BUF_HP_TT | 31.2 | 45.7 |
+| Power (uW) | 239 | BUF_POWER_TT | 281 | 287 |
+
+The four buffers draw 1.38 mW at tt in bench quad, against 1.09 mW before.
+
+The larger input costs the ring speed. With the 7-unit DAC diode, band 8 at vmid on the schematic ring at ss_hot fell from 672 to 608 MHz when the buffers were resized (bench quad without mismatch), and the bench had to use band 15 at 1.0 V there. With the 5-unit diode the runs below use bands 8 and 9 at tt, 11 to 13 at ss_hot and 5 to 7 at ff_cold on the extracted ring, with vctrl between 0.85 and 1.01 V.
+
+## Runs after the repair
+
+Bench quad, 30 samples a corner, `signoff sim signoff/sparrow.toml quad --corner CORNER --samples 30 -j 2` with and without `--schematic` (working tree of 2026-12-21):
+
+| Corner | Schematic ring, worst and mean (deg) | Extracted ring, worst and mean (deg) | Samples above 4 deg |
+|---|---|---|---|
+| tt | 2.25, 1.00 | 2.79, 1.26 | none |
+| ss_hot | 2.01, 0.97 | 2.23, 1.13 | none |
+| ff_cold | 3.19, 1.18 | 3.57, 1.53 | none |
+
+The row holds at every corner. The margin is smallest at ff_cold on the extracted ring, 0.43 deg.
+
+## What is left
+
+SPLIT_TEXT
+
+## Next step
+
+NEXT_TEXT
+
+## Repair
+
+The buffers' first stage is now 5/0.15 and 14/0.15 um and the ring's main-stage nfets 16/0.5 um with four
+fingers; the DAC diode went from 7 to 5 units to give back the range. On the extracted ring, bench quad over
+30 samples a corner read 2.80, 2.24 and 3.58 deg worst and 1.25, 1.14 and 1.53 deg mean at tt, ss_hot and
+ff_cold (CI's sign-off run on commit 6a7de7f), with no sample over 4 deg. The buffers took 1.37 mW for the four
+at tt, against 1.09 mW before.
