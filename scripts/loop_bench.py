@@ -573,15 +573,8 @@ def main(argv=None):
 def analyse(data, vdd, start_ns=5.0, folder=None):
     """Lock, slips and phase-step responses of the settling run."""
     require(data, ["time"] + SETTLING_SIGNALS)
-    t = data["time"]
     period = PERIOD_NS * 1e-9
-    enabled = measure.crossings(t, data["v(loop_en)"], vdd / 2)
-    if enabled.size != 1:
-        raise measure.MeasurementError(f"loop_en rose {enabled.size} times")
-    ref_edges = measure.crossings(t, data["v(xcore.ref_d)"], vdd / 2)
-    fb_edges = measure.crossings(t, data["v(fb)"], vdd / 2)
-    ref_edges, fb_edges = ref_edges[ref_edges > enabled[0]], fb_edges[fb_edges > enabled[0]]
-    times, errors = measure.phase_errors(ref_edges, fb_edges)
+    ref_edges, fb_edges, times, errors = paired_edges(data, vdd)
     step = int(np.searchsorted(times, edge_ns(STEP_CYCLE, STEP_CYCLE, start_ns) * 1e-9))
     if not 8 <= step <= errors.size - 8:
         raise measure.MeasurementError("the phase step does not fall inside the record")
@@ -628,6 +621,19 @@ def locked_vctrl(data):
     return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
 
+def paired_edges(data, vdd):
+    """ref_d and fb edges after loop_en rose, which must rise once, and their errors paired in order."""
+    t = data["time"]
+    enabled = measure.crossings(t, data["v(loop_en)"], vdd / 2)
+    if enabled.size != 1:
+        raise measure.MeasurementError(f"loop_en rose {enabled.size} times")
+    ref_edges = measure.crossings(t, data["v(xcore.ref_d)"], vdd / 2)
+    fb_edges = measure.crossings(t, data["v(fb)"], vdd / 2)
+    ref_edges, fb_edges = ref_edges[ref_edges > enabled[0]], fb_edges[fb_edges > enabled[0]]
+    times, errors = measure.phase_errors(ref_edges, fb_edges)
+    return ref_edges, fb_edges, times, errors
+
+
 def require(data, names):
     missing = [name for name in names if name not in data]
     if missing:
@@ -639,14 +645,8 @@ def check_figures(data, vdd, lock_error, kvco, pole, folder=None):
     require(data, ["time"] + CHECK_SIGNALS)
     t = data["time"]
     period = PERIOD_NS * 1e-9
-    enabled = measure.crossings(t, data["v(loop_en)"], vdd / 2)
-    if enabled.size != 1:
-        raise measure.MeasurementError(f"loop_en rose {enabled.size} times")
-    ref_edges = measure.crossings(t, data["v(xcore.ref_d)"], vdd / 2)
-    fb_edges = measure.crossings(t, data["v(fb)"], vdd / 2)
+    ref_edges, fb_edges, times, errors = paired_edges(data, vdd)
     clk_edges = measure.crossings(t, data["v(clk0)"], vdd / 2)
-    ref_edges, fb_edges = ref_edges[ref_edges > enabled[0]], fb_edges[fb_edges > enabled[0]]
-    times, errors = measure.phase_errors(ref_edges, fb_edges)
     if errors.size < CHECK_CYCLES:
         raise measure.MeasurementError(f"the lock check made {errors.size} comparisons, {CHECK_CYCLES} needed")
     up = pulse_widths(t, data["v(xcore.up)"], vdd, ref_edges[:CORRECTION_CYCLES])
