@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist loop model logic bench test clean ring-gds record datasheet sw sw-test bringup crossing flow
+.PHONY: all netlist loop model logic bench test clean ring-gds gds record datasheet sw sw-test bringup crossing flow
 
 all: netlist
 
@@ -40,6 +40,27 @@ build/extracted/magic/ring.spice: build/ring/ring.gds build/netlist/ring.spice
 
 build/extracted/ring_reduced.spice: build/extracted/magic/ring.spice scripts/reduce_extracted.py
 	python3 scripts/reduce_extracted.py $< --output $@
+
+# OTHER DRAWN BLOCKS
+# Each block's script writes its GDS in a folder of its own. signoff extract matches it with the schematic, and
+# the extraction is reduced to the schematic's device count as the ring's is.
+BLOCKS := cp_slice ugb sc_filter nonoverlap
+BLOCK_GDS := $(addprefix build/gds/,$(addsuffix .gds,$(BLOCKS)))
+BLOCK_EXTRACTED := $(addprefix build/extracted/,$(addsuffix _reduced.spice,$(BLOCKS)))
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds/$*
+	cd build/gds/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null
+	@test -s build/gds/$*/$*.gds || { echo "magic wrote no $*.gds" >&2; exit 1; }
+	cp build/gds/$*/$*.gds $@
+
+build/extracted/magic/%.spice: build/gds/%.gds build/netlist/%.spice
+	signoff extract signoff/$*.toml -D reduced= --out build/signoff/$*.extract --to build/extracted/magic $*
+
+build/extracted/%_reduced.spice: build/extracted/magic/%.spice scripts/reduce_extracted.py
+	python3 scripts/reduce_extracted.py $< --output $@
+
+gds: build/ring/ring.gds $(BLOCK_GDS)
 
 # KLayout's Python module renders the layout plot.
 PYTHON_EXE ?= python3
