@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-import loop_bench  # noqa: E402
+import decks  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 from model import blocks as model_blocks  # noqa: E402
@@ -16,87 +16,9 @@ from model import blocks as model_blocks  # noqa: E402
 ROOT = spicerun.ROOT
 N_DIV = 8
 STEPS_PER_CYCLE = 50
-LOGIC_OHMS = 500
-REFERENCE_OHMS = 200
-EDGE_NS = 0.1
 
 
-class MeasurementFailed(RuntimeError):
-    pass
-
-
-# SOURCES
-def supply():
-    return "vsupply vdd 0 {vdd}\nvground vss 0 0\n"
-
-
-def logic_pwl(name, points):
-    text = " ".join(f"{time_ns:.4f}n {level}" for time_ns, level in points)
-    return f"v{name}_src {name}_src 0 pwl({text})\nr{name} {name}_src {name} {LOGIC_OHMS}\n"
-
-
-def logic_level(name, high):
-    return f"v{name}_src {name}_src 0 {'{vdd}' if high else 0}\nr{name} {name}_src {name} {LOGIC_OHMS}\n"
-
-
-def logic_steps(name, levels):
-    """A logic input that takes a new level (0 or 1) at each given time, with real edges."""
-    points, previous = [], None
-    for time_ns, high in levels:
-        level = "{vdd}" if high else 0
-        if previous is None:
-            points.append((0.0, level))
-        elif level != previous:
-            points += [(time_ns, previous), (time_ns + EDGE_NS, level)]
-        previous = level
-    return logic_pwl(name, points)
-
-
-def reference_clock(fref_hz, name="ref", start_ns=5.0):
-    period_ns = 1e9 / fref_hz
-    high_ns = period_ns / 2 - EDGE_NS
-    pulse = f"pulse(0 {{vdd}} {start_ns}n {EDGE_NS}n {EDGE_NS}n {high_ns:.4f}n {period_ns:.4f}n)"
-    return f"v{name}_src {name}_src 0 {pulse}\nr{name} {name}_src {name} {REFERENCE_OHMS}\n"
-
-
-def reference_held():
-    return f"vref_src ref_src 0 0\nrref ref_src ref {REFERENCE_OHMS}\n"
-
-
-def cell_lines(cells, name):
-    """Lines of one subcircuit with continuations joined, its .subckt line first."""
-    lines, inside = [], False
-    for line in cells.replace("\n+", " ").splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name:
-            inside = True
-        elif inside and words[:1] and words[0].lower().startswith(".ends"):
-            return lines
-        if inside:
-            lines.append(line)
-    raise MeasurementFailed(f"no .subckt {name} in the cells")
-
-
-def cell_ports(cells, name):
-    return [word for word in cell_lines(cells, name)[0].split()[2:] if "=" not in word]
-
-
-def instance(cells, name, cell, **nets):
-    """An instance wired by port name: a port takes the net of its own name unless another is given."""
-    return f"{name} {' '.join(nets.get(port, port) for port in cell_ports(cells, cell))} {cell}\n"
-
-
-def control(analysis, saved, data_name, kept=""):
-    return f""".option method=trap
-.control
-set wr_singlescale
-set wr_vecnames
-save {saved} {kept}
-{analysis}
-wrdata {data_name} {saved}
-.endc
-.end
-"""
+MeasurementFailed = decks.MeasurementFailed
 
 
 def run_deck(folder, name, text):
@@ -126,7 +48,7 @@ START_LEVEL = (0.42, -0.46)   # mean phase level and buffer coupling voltage at 
 
 def coupled_node(cells):
     """The buffer's inner plate of its input coupling capacitor."""
-    for line in cell_lines(cells, "buffer")[1:]:
+    for line in decks.cell_lines(cells, "buffer")[1:]:
         words = line.split()
         if "cap_mim" in line and "in" in words[1:3]:
             return next(net for net in words[1:3] if net != "in")
@@ -163,7 +85,7 @@ class RingCurves:
 
 def band_levels(schedule, suffix=""):
     """Band inputs for a list of (time_ns, code)."""
-    return "".join(logic_steps(f"band{bit}{suffix}", [(time_ns, code >> bit & 1) for time_ns, code in schedule])
+    return "".join(decks.logic_steps(f"band{bit}{suffix}", [(time_ns, code >> bit & 1) for time_ns, code in schedule])
                    for bit in range(4))
 
 
@@ -172,7 +94,7 @@ def ring_loads(suffix, divider):
     Without the divider the TSPC stages are left out: they load the buffers' outputs, two inverters from the ring,
     and moved the fastest ring by less than 0.01% at tt, while they double the cost of a tuning run."""
     lines = []
-    for line in (loop_bench.CORE_RING_LOADS + loop_bench.OUTPUT_LOADS).splitlines():
+    for line in (decks.CORE_RING_LOADS + decks.OUTPUT_LOADS).splitlines():
         words = line.split()
         if not divider and ("tspc_div2" in words or "fb" in words or "div16" in words):
             continue
@@ -184,12 +106,12 @@ def ring_loads(suffix, divider):
 def ring_nets(cells, suffix="", ibias="ibias", divider=False):
     nets = {f"band{bit}": f"band{bit}{suffix}" for bit in range(4)}
     nets.update({f"p{phase}": f"p{phase}{suffix}" for phase in PHASES}, ibias=ibias)
-    text = instance(cells, f"xring{suffix}", "ring", **nets)
+    text = decks.instance(cells, f"xring{suffix}", "ring", **nets)
     for phase in PHASES:
         ports = {"in": f"p{phase}{suffix}", "out": f"clk{phase}{suffix}"}
-        text += instance(cells, f"xbuf{phase}{suffix}", "buffer", **ports)
+        text += decks.instance(cells, f"xbuf{phase}{suffix}", "buffer", **ports)
     if divider:
-        text += instance(cells, "xdiv", "divider", clk="clk0", rstb="div_rstb")
+        text += decks.instance(cells, "xdiv", "divider", clk="clk0", rstb="div_rstb")
     return text + ring_loads(suffix, divider)
 
 
@@ -199,8 +121,8 @@ def vtoi_deck(cells, points):
     return f"""DC transfer from vctrl to the ring's DAC reference
 .include header.spice
 .include cells.spice
-{supply()}{reference_held()}{logic_level("bias_en", 1)}{band_levels([(0, 0)])}vctrl vctrl 0 {points[0]:.4f}
-{instance(cells, "xbias", "bias", en="bias_en")}{instance(cells, "xring", "ring")}.control
+{decks.supply()}{decks.reference_held()}{decks.logic_level("bias_en", 1)}{band_levels([(0, 0)])}vctrl vctrl 0 {points[0]:.4f}
+{decks.instance(cells, "xbias", "bias", en="bias_en")}{decks.instance(cells, "xring", "ring")}.control
 {steps}
 .endc
 .end
@@ -239,8 +161,8 @@ def probe_deck(cells, tmax_ps, fb_rises):
     return f"""fastest ring into the divider
 .include header.spice
 .include cells.spice
-{supply()}{reference_held()}{logic_level("bias_en", 1)}{band_levels([(0, 15)])}vctrl vctrl 0 {{vdd}}
-{logic_steps("div_rstb", [(0, 0), (RELEASE_NS, 1)])}{instance(cells, "xbias", "bias", en="bias_en")}{ring_nets(cells, divider=True)}{counter("fb", "fb_count")}{ring_start(cells)}""" + control(
+{decks.supply()}{decks.reference_held()}{decks.logic_level("bias_en", 1)}{band_levels([(0, 15)])}vctrl vctrl 0 {{vdd}}
+{decks.logic_steps("div_rstb", [(0, 0), (RELEASE_NS, 1)])}{decks.instance(cells, "xbias", "bias", en="bias_en")}{ring_nets(cells, divider=True)}{counter("fb", "fb_count")}{ring_start(cells)}""" + decks.control(
         f"stop when v(fb_count) > {fb_rises - 0.05}\ntran {tmax_ps:.3f}p 1u 0 {tmax_ps:.3f}p",
         f"{saved} v(clk0) v(fb) v(fb_count)", "ring_probe.txt")
 
@@ -320,14 +242,14 @@ def sweep_deck(cells, codes, vctrl, tmax_ps, stop_ns, level=START_LEVEL):
     """Several rings side by side on one bias cell and one vctrl. The first ring takes ibias from the cell, the
     others from copies of the cell's own output device on vbn."""
     source = " ".join(f"{time_ns:.4f}n {level:.4f}" for time_ns, level in vctrl)
-    output = next((line for line in cell_lines(cells, "bias")[1:] if line.split()[1:2] == ["ibias"]), None)
+    output = next((line for line in decks.cell_lines(cells, "bias")[1:] if line.split()[1:2] == ["ibias"]), None)
     if output is None or output.split()[2:5] != ["vbn", "vss", "vss"]:
         raise MeasurementFailed("the bias cell's ibias output is not a device on vbn")
     text = f"""ring tuning, bands {' '.join(str(code) for code in codes)}
 .include header.spice
 .include cells.spice
-{supply()}{reference_held()}{logic_level("bias_en", 1)}vctrl vctrl 0 pwl({source})
-{instance(cells, "xbias", "bias", en="bias_en")}"""
+{decks.supply()}{decks.reference_held()}{decks.logic_level("bias_en", 1)}vctrl vctrl 0 pwl({source})
+{decks.instance(cells, "xbias", "bias", en="bias_en")}"""
     saved = []
     for index, code in enumerate(codes):
         suffix = f"_c{code}"
@@ -342,7 +264,7 @@ def sweep_deck(cells, codes, vctrl, tmax_ps, stop_ns, level=START_LEVEL):
     slowest = f"_c{codes[0]}"
     saved += [f"v(p{phase}{slowest})" for phase in PHASES if phase not in (0, 180)]
     saved += [f"v(xbuf{phase}{slowest}.{coupled_node(cells)})" for phase in PHASES]
-    return text + control(f"tran {tmax_ps:.3f}p {stop_ns:.3f}n 0 {tmax_ps:.3f}p", " ".join(saved), "ring_sweep.txt")
+    return text + decks.control(f"tran {tmax_ps:.3f}p {stop_ns:.3f}n 0 {tmax_ps:.3f}p", " ".join(saved), "ring_sweep.txt")
 
 
 def sweep_samples(data, suffix, first_ns):
@@ -434,8 +356,8 @@ class BiasSettling:
 
 def bias_nets(cells):
     """Ports and inner nets of the bias cell."""
-    ports, inner = cell_ports(cells, "bias"), []
-    for line in cell_lines(cells, "bias")[1:]:
+    ports, inner = decks.cell_ports(cells, "bias"), []
+    for line in decks.cell_lines(cells, "bias")[1:]:
         words = line.split()
         if words and words[0][0] in "xXmMrRcC":
             inner += [net for net in [word for word in words[1:] if "=" not in word][:-1]
@@ -445,7 +367,7 @@ def bias_nets(cells):
 
 def ring_diode(cells, node):
     """A copy of the ring's own diode on ibias, which terminates the bias cell's output."""
-    for line in cell_lines(cells, "ring")[1:]:
+    for line in decks.cell_lines(cells, "ring")[1:]:
         words = line.split()
         if len(words) > 4 and words[1] == "ibias" and words[2] == "ibias":
             return " ".join([words[0] + "_ring", node, node] + words[3:]) + "\n"
@@ -462,14 +384,14 @@ def settle_deck(cells, fref, stop_ns, state_ns, data_name):
     text = f"""pump reference settling after bias_en at {fref / 1e6:g} MHz
 .include header.spice
 .include cells.spice
-{supply()}{reference_clock(fref)}{logic_steps("bias_en", [(0, 0), (BIAS_EN_NS, 1)])}{instance(cells, "xbias", "bias", en="bias_en")}{ring_diode(cells, "ibias")}{loop_bench.mim("vmid_load", "vmid", 5)}vslice slice 0 {{vdd/2}}
+{decks.supply()}{decks.reference_clock(fref)}{decks.logic_steps("bias_en", [(0, 0), (BIAS_EN_NS, 1)])}{decks.instance(cells, "xbias", "bias", en="bias_en")}{ring_diode(cells, "ibias")}{decks.mim("vmid_load", "vmid", 5)}vslice slice 0 {{vdd/2}}
 vsource_meter source slice 0
 xsource source vbp_cp vdd vdd {SLICE_SOURCE}
 vsink_meter slice sink 0
 xsink sink vbn_cp vss vss {SLICE_SINK}
 """
     saved = "i(vsource_meter) i(vsink_meter) v(bias_en) v(vmid)"
-    return text + control(f"tran 1n {stop_ns:.1f}n 0 1n\n{measures}", saved, data_name, " ".join(probes)), nodes
+    return text + decks.control(f"tran 1n {stop_ns:.1f}n 0 1n\n{measures}", saved, data_name, " ".join(probes)), nodes
 
 
 def settle_figures(data, fref, stop_ns):
@@ -528,8 +450,8 @@ def filter_capacitors(cells):
     """MIM capacitors of sc_filter by role: Cp1 and Cp2 (between vctrl and vint, and between two inner plates) and
     Cint (from vint to ground). Wire loads and switch parasitics are left out."""
     roles = []
-    ports = cell_ports(cells, "sc_filter")
-    for line in cell_lines(cells, "sc_filter")[1:]:
+    ports = decks.cell_ports(cells, "sc_filter")
+    for line in decks.cell_lines(cells, "sc_filter")[1:]:
         words = line.split()
         if len(words) < 4 or "cap_mim" not in line:
             continue
@@ -555,7 +477,7 @@ def pump_deck(cells, state, points):
             runs += [f"alter vpump_en{index}_src dc = {'$&supply' if index == bit else 0}" for index in range(3)]
             runs += [f"dc vctrl {points[0]:.4f} {points[-1] + step / 2:.4f} {step:.4f}",
                      f"wrdata pump_{direction}{bit}.txt i(vctrl)"]
-    controls = "".join(logic_level(name, 0) for name in ("up", "upb", "dn", "dnb", "pump_en0", "pump_en1", "pump_en2"))
+    controls = "".join(decks.logic_level(name, 0) for name in ("up", "upb", "dn", "dnb", "pump_en0", "pump_en1", "pump_en2"))
     capacitors = ""
     runs.append("ac lin 1 1meg 1meg")
     for index, (_, w, l) in enumerate(filter_capacitors(cells)):
@@ -564,8 +486,8 @@ def pump_deck(cells, state, points):
     return f"""pump currents against vctrl, one pump_en bit at a time, and the filter's capacitors
 .include header.spice
 .include cells.spice
-{supply()}{held_bias(state)}{controls}vctrl vctrl 0 {points[0]:.4f}
-{instance(cells, "xcp", "charge_pump")}{capacitors}.csparam supply = {{vdd}}
+{decks.supply()}{held_bias(state)}{controls}vctrl vctrl 0 {points[0]:.4f}
+{decks.instance(cells, "xcp", "charge_pump")}{capacitors}.csparam supply = {{vdd}}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -649,25 +571,25 @@ def fb_source(errors_ps, ref_d_ns):
     period_ns = 1e9 / FREF
     points = [(0.0, 0)]
     for cycle, error in enumerate(errors_ps):
-        rise = ref_d_ns + cycle * period_ns + error / 1000 - EDGE_NS / 2
+        rise = ref_d_ns + cycle * period_ns + error / 1000 - decks.EDGE_NS / 2
         fall = rise + period_ns / 2
-        points += [(rise, 0), (rise + EDGE_NS, "{vdd}"), (fall, "{vdd}"), (fall + EDGE_NS, 0)]
+        points += [(rise, 0), (rise + decks.EDGE_NS, "{vdd}"), (fall, "{vdd}"), (fall + decks.EDGE_NS, 0)]
     text = " ".join(f"{time_ns:.4f}n {level}" for time_ns, level in points)
-    return f"vfb_src fb_src 0 pwl({text})\nrfb fb_src fb {REFERENCE_OHMS}\n"
+    return f"vfb_src fb_src 0 pwl({text})\nrfb fb_src fb {decks.REFERENCE_OHMS}\n"
 
 
 def pfd_deck(cells, state, errors_ps):
     """The pfd with ref_d and fb from sources, the pump's switch gates as capacitors on its outputs and the
     controller's input on lock_ok. The time step follows the edges (trtol) rather than a fixed bound."""
     period_ns = 1e9 / FREF
-    ref_d = (f"vref_d_src ref_d_src 0 pulse(0 {{vdd}} {5.0 - EDGE_NS / 2}n {EDGE_NS}n {EDGE_NS}n "
-             f"{period_ns / 2 - EDGE_NS}n {period_ns}n)\nrref_d ref_d_src ref_d {REFERENCE_OHMS}\n")
-    loads = "".join(loop_bench.mim(f"pump_{net}", net, PUMP_INPUT_UM) for net in ("up", "upb", "dn", "dnb"))
+    ref_d = (f"vref_d_src ref_d_src 0 pulse(0 {{vdd}} {5.0 - decks.EDGE_NS / 2}n {decks.EDGE_NS}n {decks.EDGE_NS}n "
+             f"{period_ns / 2 - decks.EDGE_NS}n {period_ns}n)\nrref_d ref_d_src ref_d {decks.REFERENCE_OHMS}\n")
+    loads = "".join(decks.mim(f"pump_{net}", net, PUMP_INPUT_UM) for net in ("up", "upb", "dn", "dnb"))
     stop_ns = 5.0 + len(errors_ps) * period_ns
     return f"""pfd timing and lock_ok with fb stepped through phase errors
 .include header.spice
 .include cells.spice
-{supply()}{held_bias(state)}{ref_d}{fb_source(errors_ps, 5.0)}{logic_level("loop_en", 1)}{instance(cells, "xpfd", "pfd", en="loop_en")}{core_wires(["ref_d", "fb", "up", "upb", "dn", "dnb"])}{loads}{loop_bench.mim("lock_input", "lock_ok", LOCK_LOAD_UM)}""" + control(
+{decks.supply()}{held_bias(state)}{ref_d}{fb_source(errors_ps, 5.0)}{decks.logic_level("loop_en", 1)}{decks.instance(cells, "xpfd", "pfd", en="loop_en")}{core_wires(["ref_d", "fb", "up", "upb", "dn", "dnb"])}{loads}{decks.mim("lock_input", "lock_ok", LOCK_LOAD_UM)}""" + decks.control(
         f".option trtol=1\ntran 100p {stop_ns:.1f}n 0 100p", "v(ref_d) v(fb) v(up) v(dn) v(lock_ok)", "pfd.txt")
 
 
@@ -750,17 +672,17 @@ def pfd_timing(folder, cells, state, vdd):
 def chain_deck(cells, state, errors_ps, pump_code, vctrl_v):
     """nonoverlap, pfd, charge_pump and sc_filter as in the core, the pump's output through a meter, and fb stepped
     through the given errors."""
-    logic = logic_level("loop_en", 1) + logic_level("hold", 0)
-    logic += "".join(logic_level(f"pump_en{bit}", pump_code >> bit & 1) for bit in range(3))
+    logic = decks.logic_level("loop_en", 1) + decks.logic_level("hold", 0)
+    logic += "".join(decks.logic_level(f"pump_en{bit}", pump_code >> bit & 1) for bit in range(3))
     nets = ["ref_d", "fb", "up", "upb", "dn", "dnb", "phi1", "phi1b", "phi2", "phi2b", "vctrl"]
     saved = "v(ref) v(ref_d) v(fb) v(vctrl) v(vint) i(vmeter)"
     stop_ns = 5.0 + len(errors_ps) * 1e9 / FREF
     return f"""pump events on the switched-capacitor filter, with fb stepped through phase errors
 .include header.spice
 .include cells.spice
-{supply()}{held_bias(state)}{reference_clock(FREF)}{fb_source(errors_ps, 5.0 + EDGE_NS / 2 + REF_D_GUESS_NS)}{logic}{instance(cells, "xnoc", "nonoverlap")}{instance(cells, "xpfd", "pfd", en="loop_en")}{instance(cells, "xcp", "charge_pump", vctrl="vctrl_cp")}vmeter vctrl_cp vctrl 0
-{instance(cells, "xfilter", "sc_filter")}{core_wires(nets)}{loop_bench.mim("ring_input", "vctrl", RING_INPUT_UM)}{loop_bench.mim("lock_input", "lock_ok", LOCK_LOAD_UM)}.ic v(vctrl)={vctrl_v:.4f} v(vint)={vctrl_v:.4f}
-""" + control(f".option trtol=1\ntran 100p {stop_ns:.1f}n 0 100p", saved, "chain.txt")
+{decks.supply()}{held_bias(state)}{decks.reference_clock(FREF)}{fb_source(errors_ps, 5.0 + decks.EDGE_NS / 2 + REF_D_GUESS_NS)}{logic}{decks.instance(cells, "xnoc", "nonoverlap")}{decks.instance(cells, "xpfd", "pfd", en="loop_en")}{decks.instance(cells, "xcp", "charge_pump", vctrl="vctrl_cp")}vmeter vctrl_cp vctrl 0
+{decks.instance(cells, "xfilter", "sc_filter")}{core_wires(nets)}{decks.mim("ring_input", "vctrl", RING_INPUT_UM)}{decks.mim("lock_input", "lock_ok", LOCK_LOAD_UM)}.ic v(vctrl)={vctrl_v:.4f} v(vint)={vctrl_v:.4f}
+""" + decks.control(f".option trtol=1\ntran 100p {stop_ns:.1f}n 0 100p", saved, "chain.txt")
 
 
 @dataclasses.dataclass

@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import blockmeas  # noqa: E402
+import decks  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 from model import blocks as model_blocks  # noqa: E402
@@ -48,21 +49,6 @@ WIDTH_FLOOR_S = 5e-12      # net UP or DN time below this, with vint still, is n
 VINT_FLOOR_V = 0.1e-3
 START_OFFSET_FLOOR_S = 50e-12  # the lock check's first error from the settled offset, for a sign to be read
 
-SUPPLY = """vsupply vdd 0 {vdd}
-vground vss 0 0
-"""
-
-
-def pwl(name, points):
-    """A logic input from a standard cell: levels at given times through the driver's resistance with real edges."""
-    text = " ".join(f"{time_ns:.4f}n {level}" for time_ns, level in points)
-    return f"v{name}_src {name}_src 0 pwl({text})\nr{name} {name}_src {name} 500\n"
-
-
-def logic(name, level):
-    return pwl(name, [(0, "{vdd}" if level else 0)])
-
-
 def edge_ns(cycle, step_cycle=None, start_ns=5.0):
     """Rising edge of a reference cycle; from step_cycle on, every edge comes STEP_NS later."""
     late = STEP_NS if step_cycle is not None and cycle >= step_cycle else 0.0
@@ -78,38 +64,6 @@ def reference(cycles, step_cycle=None, start_ns=5.0):
     text = " ".join(f"{time_ns:.4f}n {level}" for time_ns, level in points)
     return f"vref_src ref_src 0 pwl({text})\nrref ref_src ref 200\n"
 
-
-def band_inputs(code):
-    return "".join(logic(f"band{bit}", code >> bit & 1) for bit in range(4))
-
-
-def pump_inputs(code):
-    return "".join(logic(f"pump_en{bit}", code >> bit & 1) for bit in range(3))
-
-
-def mim(name, node, size_um):
-    return f"x{name} {node} vss sky130_fd_pr__cap_mim_m3_1 w={size_um} l={size_um}\n"
-
-
-# 50 fF on every clock output, 5 fF of standard-cell input on the slow outputs.
-OUTPUT_LOADS = "".join(mim(f"cload_{phase}", phase, 5) for phase in ("clk0", "clk90", "clk180", "clk270"))
-OUTPUT_LOADS += mim("cload_div16", "div16", 1.6)
-
-
-# The loads that sparrow_core puts on the ring and buffers, so that the open ring runs as it does in the loop.
-CORE_RING_LOADS = "".join(mim(f"wire_{phase}", phase, 1.5) for phase in ("p0", "p90", "p180", "p270"))
-CORE_RING_LOADS += "".join(mim(f"wire_{phase}", phase, 2) for phase in ("clk0", "clk90", "clk180", "clk270", "fb"))
-CORE_RING_LOADS += "".join(f"xdummy{phase} clk{phase} dummy{phase}_q dummy{phase}_qb vss vdd vss tspc_div2\n"
-                           for phase in (90, 180, 270))
-
-RING_CELLS = """xbias bias_en ref vbp_cp vbn_cp vbn ibias vmid vdd vss bias
-xring vctrl band0 band1 band2 band3 p0 p90 p180 p270 ibias vdd vss ring
-xbuf0 p0 clk0 vdd vss buffer
-xbuf90 p90 clk90 vdd vss buffer
-xbuf180 p180 clk180 vdd vss buffer
-xbuf270 p270 clk270 vdd vss buffer
-xdiv clk0 fb div16 div_rstb vdd vss divider
-"""
 
 # Cells of sparrow_core that the behavioural ring and divider stand for in the settling run
 RING_PATH = ("ring", "buffer", "divider", "tspc_div2")
@@ -142,8 +96,8 @@ def ring_probe_deck(band, vctrl):
     return f"""ring at one band and vctrl
 .include header.spice
 .include cells.spice
-{SUPPLY}{reference(5)}{band_inputs(band)}vctrl vctrl 0 {vctrl}
-{logic("bias_en", 1)}{logic("div_rstb", 1)}{RING_CELLS}{CORE_RING_LOADS}{OUTPUT_LOADS}.ic v(p0)=0 v(p180)={{vdd}}
+{decks.supply()}{reference(5)}{decks.band_inputs(band)}vctrl vctrl 0 {vctrl}
+{decks.logic_level("bias_en", 1)}{decks.logic_level("div_rstb", 1)}{decks.RING_CELLS}{decks.CORE_RING_LOADS}{decks.OUTPUT_LOADS}.ic v(p0)=0 v(p180)={{vdd}}
 * The operating point from this one forced pair failed every stepping method on the extracted ring at
 * ss_hot and hung the run; 100 pS of gmin on each node brings it in.
 .option method=trap gmin=1e-10
@@ -178,8 +132,8 @@ def ring_plateau_deck(cells, band, points, preset):
     return f"""ring at the operating band over a few vctrl plateaus
 .include header.spice
 .include cells.spice
-{SUPPLY}{reference(stop // 10 + 2)}{band_inputs(band)}vctrl vctrl 0 pwl({source})
-{logic("bias_en", 1)}{pwl("div_rstb", [(0, 0), (RELEASE_NS, 0), (RELEASE_NS + 0.1, "{vdd}")])}{RING_CELLS}{CORE_RING_LOADS}{OUTPUT_LOADS}{ring_start(cells, blockmeas.START_LEVEL)}.ic {preset}
+{decks.supply()}{reference(stop // 10 + 2)}{decks.band_inputs(band)}vctrl vctrl 0 pwl({source})
+{decks.logic_level("bias_en", 1)}{decks.logic_pwl("div_rstb", [(0, 0), (RELEASE_NS, 0), (RELEASE_NS + 0.1, "{vdd}")])}{decks.RING_CELLS}{decks.CORE_RING_LOADS}{decks.OUTPUT_LOADS}{ring_start(cells, blockmeas.START_LEVEL)}.ic {preset}
 .option method=trap
 .save v(clk0) v(fb) v(div_rstb) v(vctrl) {levels}
 .tran {STEP_PS}p {stop}n 0 {STEP_PS}p
@@ -228,7 +182,7 @@ def tuning_deck(band, vctrl, ibias_v):
     return f"""tuning path of the ring at the operating band
 .include header.spice
 .include cells.spice
-{SUPPLY}{band_inputs(band)}vctrl_src vctrl_src 0 dc {vctrl:.4f} ac 1
+{decks.supply()}{decks.band_inputs(band)}vctrl_src vctrl_src 0 dc {vctrl:.4f} ac 1
 rvctrl vctrl_src vctrl 1k
 vibias ibias 0 {ibias_v:.5f}
 xring vctrl band0 band1 band2 band3 p0 p90 p180 p270 ibias vdd vss ring
@@ -264,7 +218,7 @@ def bias_preset(state, ports, top="xcore."):
 def enable_input(cycle, start_ns=5.0):
     """loop_en as the controller raises it, on the reference's falling edge of the given cycle."""
     enable = edge_ns(cycle, start_ns=start_ns) + PERIOD_NS / 2 + CLOCK_TO_Q_NS
-    return pwl("loop_en", [(0, 0), (enable, 0), (enable + 0.1, "{vdd}")]), enable
+    return decks.logic_pwl("loop_en", [(0, 0), (enable, 0), (enable + 0.1, "{vdd}")]), enable
 
 
 def vco_parameters(points, frequencies, vctrl, pole_hz, load_f, rise_s):
@@ -289,7 +243,7 @@ def settling_start(reference_delay_s):
 def settling_core(cells, parameters):
     """sparrow_core with the ring, buffers and divider taken out: the behavioural ring and divider drive fb, a copy
     of the ring's diode takes the bias cell's ibias, and the wire loads stay on the nets that remain."""
-    header, *body = blockmeas.cell_lines(cells, "sparrow_core")
+    header, *body = decks.cell_lines(cells, "sparrow_core")
     kept, wires = [], []
     used = {"vctrl", "fb", "ibias", "vdd", "vss"}
     for line in body:
@@ -322,8 +276,8 @@ def settling_deck(cells, code, vctrl, preset, parameters, start_ns, state_names,
 .include header.spice
 .include cells.spice
 .include {BEHAVIOURAL / "vco_divider.spice"}
-{core}{SUPPLY}{reference(RUN_CYCLES + 1, STEP_CYCLE, start_ns)}{pump_inputs(code)}{enable}{logic("hold", 0)}{logic("bias_en", 1)}xcore {" ".join(ports)} sparrow_core_settling
-{mim("cload_lock", "lock_ok", 1.6)}.ic v(xcore.vctrl)={vctrl:.4f} v(xcore.vint)={vctrl:.4f}
+{core}{decks.supply()}{reference(RUN_CYCLES + 1, STEP_CYCLE, start_ns)}{decks.pump_inputs(code)}{enable}{decks.logic_level("hold", 0)}{decks.logic_level("bias_en", 1)}xcore {" ".join(ports)} sparrow_core_settling
+{decks.mim("cload_lock", "lock_ok", 1.6)}.ic v(xcore.vctrl)={vctrl:.4f} v(xcore.vint)={vctrl:.4f}
 .ic {preset}
 .option method=trap klu
 .save {saved} {" ".join(probes)}
@@ -346,8 +300,8 @@ def ring_start_deck(cells, band, vctrl, preset, level, edges):
     return f"""ring and divider from the start of the lock check
 .include header.spice
 .include cells.spice
-{SUPPLY}{reference(round(stop_ns / PERIOD_NS) + 1)}{band_inputs(band)}vctrl vctrl 0 {vctrl:.5f}
-{logic("bias_en", 1)}{release_input()}{RING_CELLS}{CORE_RING_LOADS}{OUTPUT_LOADS}{blockmeas.counter("fb", "fb_count")}{ring_start(cells, level)}.ic {preset}
+{decks.supply()}{reference(round(stop_ns / PERIOD_NS) + 1)}{decks.band_inputs(band)}vctrl vctrl 0 {vctrl:.5f}
+{decks.logic_level("bias_en", 1)}{release_input()}{decks.RING_CELLS}{decks.CORE_RING_LOADS}{decks.OUTPUT_LOADS}{blockmeas.counter("fb", "fb_count")}{ring_start(cells, level)}.ic {preset}
 .option method=trap klu
 .control
 set wr_singlescale
@@ -362,7 +316,7 @@ wrdata ring_start.txt v(clk0) v(fb)
 
 
 def release_input():
-    return pwl("div_rstb", [(0, 0), (CHECK_RELEASE_NS, 0), (CHECK_RELEASE_NS + 0.1, "{vdd}")])
+    return decks.logic_pwl("div_rstb", [(0, 0), (CHECK_RELEASE_NS, 0), (CHECK_RELEASE_NS + 0.1, "{vdd}")])
 
 
 def check_timing(fb_edges_s, reference_delay_s):
@@ -383,14 +337,14 @@ def check_timing(fb_edges_s, reference_delay_s):
 def check_deck(cells, band, code, vint, preset, level, start_ns, cycles, enable_ns, stop_ns):
     """The whole transistor loop from the settling run's state, the ring from its start and the loop enabled
     just before the first compared edge."""
-    enable = pwl("loop_en", [(0, 0), (enable_ns, 0), (enable_ns + 0.1, "{vdd}")])
+    enable = decks.logic_pwl("loop_en", [(0, 0), (enable_ns, 0), (enable_ns + 0.1, "{vdd}")])
     saved = " ".join(CHECK_SIGNALS)
     return f"""whole transistor loop for ten reference cycles from lock
 .include header.spice
 .include cells.spice
-{SUPPLY}{reference(cycles, start_ns=start_ns)}{band_inputs(band)}{pump_inputs(code)}{release_input()}{enable}{logic("hold", 0)}{logic("bias_en", 1)}xcore ref band0 band1 band2 band3 pump_en0 pump_en1 pump_en2 loop_en div_rstb hold bias_en
+{decks.supply()}{reference(cycles, start_ns=start_ns)}{decks.band_inputs(band)}{decks.pump_inputs(code)}{release_input()}{enable}{decks.logic_level("hold", 0)}{decks.logic_level("bias_en", 1)}xcore ref band0 band1 band2 band3 pump_en0 pump_en1 pump_en2 loop_en div_rstb hold bias_en
 + clk0 clk90 clk180 clk270 fb div16 lock_ok vdd vss sparrow_core
-{OUTPUT_LOADS}{mim("cload_lock", "lock_ok", 1.6)}.ic v(xcore.vctrl)={vint:.5f} v(xcore.vint)={vint:.5f}
+{decks.OUTPUT_LOADS}{decks.mim("cload_lock", "lock_ok", 1.6)}.ic v(xcore.vctrl)={vint:.5f} v(xcore.vint)={vint:.5f}
 {ring_start(cells, level, top="xcore.")}.ic {preset}
 .option method=trap klu
 .save {saved}
@@ -455,7 +409,9 @@ def main(argv=None):
         cells = (folder / "cells.spice").read_text()
         models = "\n".join((BEHAVIOURAL / f"{name}.spice").read_text() for name in behavioural)
         (folder / "cells.spice").write_text(_without(cells, behavioural) + "\n" + models)
-    vdd = float(spicerun.corners()[args.corner]["vdd"]) if not header else float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    settings = spicerun.corner_settings(args.corner)
+    print(spicerun.describe(settings), flush=True)
+    vdd = float(settings["vdd"])
     started = cpu_now()
 
     # OPERATING POINT
@@ -465,7 +421,7 @@ def main(argv=None):
     band = probe_band(PROBE_BANDS, probes, TARGET)
     cells = (folder / "cells.spice").read_text()
     state = settled_bias(folder, cells)
-    ports = blockmeas.cell_ports(cells, "bias")
+    ports = decks.cell_ports(cells, "bias")
     # Plateaus about vmid, where the probed band puts the operating point; the steps stay inside them.
     points = [vdd / 2, vdd / 2 - 0.15, vdd / 2 + 0.15]
     spicerun.run(folder, "ring_plateaus.sp", ring_plateau_deck(cells, band, points, bias_preset(state, ports, top="")))

@@ -12,7 +12,7 @@ from model import blocks as model_blocks  # noqa: E402
 from model import trim  # noqa: E402
 
 ROOT = spicerun.ROOT
-CORNERS = {"tt": "tt", "ss": "ss_hot", "ff": "ff_cold", "ss_hot": "ss_hot", "ff_cold": "ff_cold"}
+CORNER_ALIASES = {"ss": "ss_hot", "ff": "ff_cold"}
 FREF = 100e6
 TARGET_HZ = 800e6
 
@@ -44,14 +44,16 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
-    if args.corner not in CORNERS:
-        raise SystemExit(f"unknown corner {args.corner!r}; use one of {', '.join(CORNERS)}")
-    corner = CORNERS[args.corner]
+    corner = CORNER_ALIASES.get(args.corner, args.corner)
+    try:
+        settings = spicerun.corner_settings(corner)
+    except spicerun.SimulationFailed as error:
+        raise SystemExit(str(error))
+    print(spicerun.describe(settings), flush=True)
     folder = pathlib.Path(args.folder or ROOT / "build" / "runs" / "model" / corner)
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if bool(header) != bool(netlist):
         raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST come together")
-    settings = spicerun.corners()[corner]
     rows, timer = Rows(), blockmeas.Timer()
 
     # BLOCKS

@@ -37,6 +37,30 @@ def corners(extra=None):
 
 
 CORNER_KEYS = {"name", "process", "vdd", "temp", "res", "cap"}
+SIGNOFF_KEYS = ("PROCESS", "VDD", "TEMP")
+
+
+def corner_settings(name, extra=None):
+    """Process, supply and temperature of a corner. While the sign-off runs that corner they come from its own
+    variables, so a corner of any name in a configuration runs as it is defined there; otherwise from the locked
+    corners and an extra corner file."""
+    given = {key: os.environ.get(f"SIGNOFF_{key}") for key in SIGNOFF_KEYS}
+    if os.environ.get("SIGNOFF_CORNER") == name and any(given.values()):
+        absent = [f"SIGNOFF_{key}" for key, value in given.items() if not value]
+        if absent:
+            raise SimulationFailed(f"corner {name!r}: the sign-off set some of its variables but not {', '.join(absent)}")
+        try:
+            return {"name": name, "process": given["PROCESS"], "vdd": float(given["VDD"]), "temp": float(given["TEMP"])}
+        except ValueError as error:
+            raise SimulationFailed(f"corner {name!r}: unreadable sign-off variable: {error}") from error
+    table = corners(extra)
+    if name not in table:
+        raise SimulationFailed(f"unknown corner {name!r}; known: {', '.join(table)}")
+    return dict(table[name])
+
+
+def describe(settings):
+    return f"corner {settings['name']}: process {settings['process']}, {settings['vdd']:g} V, {settings['temp']:g} C"
 
 
 def extra_corners(path, locked):

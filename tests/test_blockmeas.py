@@ -11,6 +11,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import blockmeas  # noqa: E402
+import decks  # noqa: E402
 import spicerun  # noqa: E402
 sys.path.insert(0, str(ROOT))
 from model import trim  # noqa: E402
@@ -333,10 +334,10 @@ def test_logged_figure_must_be_there_and_a_number():
 
 def test_instances_follow_the_cell_ports():
     cells = ".subckt pfd ref_d fb en up\n+ lock_ok vbn_cp vdd vss\n.ends\n"
-    wired = blockmeas.instance(cells, "xpfd", "pfd", en="loop_en")
+    wired = decks.instance(cells, "xpfd", "pfd", en="loop_en")
     assert wired == "xpfd ref_d fb loop_en up lock_ok vbn_cp vdd vss pfd\n"
     with pytest.raises(blockmeas.MeasurementFailed):
-        blockmeas.instance(cells, "xcp", "charge_pump")
+        decks.instance(cells, "xcp", "charge_pump")
 
 
 def test_filter_capacitors_by_role():

@@ -37,7 +37,8 @@ def test_loop_bench_fails_on_a_netlist_that_does_not_simulate(tmp_path):
     (tmp_path / "cells.spice").write_text(broken)
     (tmp_path / "header.spice").write_text(spicerun.corner_header("tt"))
     env = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
-               SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8")
+               SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt",
+               SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27")
     done = subprocess.run([sys.executable, str(ROOT / "scripts" / "loop_bench.py")], env=env, cwd=ROOT,
                           capture_output=True, text=True, timeout=600)
     assert done.returncode != 0
@@ -386,3 +387,24 @@ def test_running_level_reads_the_window_before_its_end():
         data[f"v(xbuf{phase}.a)"] = np.where(t < 10e-9, 0.88, 1.2) + wave
     mean, coupling = loop_bench.running_level(data, "a", 10e-9)
     assert mean == pytest.approx(0.42, abs=2e-3) and coupling == pytest.approx(-0.46, abs=2e-3)
+
+
+def test_benches_run_a_corner_of_another_name_at_its_supply(tmp_path):
+    # The header is the sign-off's for a corner that no table of the project holds; the loop bench's first deck
+    # must take its supply, and the model bench must not stop on the name. A broken device ends both early.
+    cells = "\n".join(path.read_text() for path in sorted((ROOT / "build" / "netlist").glob("*.spice")))
+    broken, count = re.subn(r"(sky130_fd_pr__nfet_01v8_lvt\s+L=\S+\s+W=)\S+", r"\g<1>0.3", cells, count=1, flags=re.I)
+    assert count == 1
+    (tmp_path / "cells.spice").write_text(broken)
+    header = spicerun.corner_header("ss_hot").replace(".param vdd=1.71", ".param vdd=1.65").replace(".temp 125", ".temp 85")
+    (tmp_path / "header.spice").write_text(header)
+    for script, run in (("loop_bench.py", "loop"), ("model_bench.py", "model")):
+        env = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
+                   SIGNOFF_DIR=str(tmp_path / run), SIGNOFF_CORNER="integrator_hot", SIGNOFF_PROCESS="ss",
+                   SIGNOFF_VDD="1.65", SIGNOFF_TEMP="85")
+        done = subprocess.run([sys.executable, str(ROOT / "scripts" / script)], env=env, cwd=ROOT,
+                              capture_output=True, text=True, timeout=600)
+        assert done.returncode != 0
+        assert "unknown corner" not in done.stdout + done.stderr
+        assert "corner integrator_hot: process ss, 1.65 V, 85 C" in done.stdout
+    assert re.search(r"^vctrl vctrl 0 0\.825$", (tmp_path / "loop" / "ring_probe_4.sp").read_text(), re.M)

@@ -145,3 +145,48 @@ def test_crossings_reach_the_simulator(tmp_path):
     # 400 um2 of MIM at about 2 fF/um2 with the kit's low and high capacitor corners on either side
     assert 600 < low["cap_ff"] < 1000 and 600 < high["cap_ff"] < 1000
     assert high["cap_ff"] > 1.05 * low["cap_ff"]
+
+
+# CORNERS FROM THE SIGN-OFF'S VARIABLES
+OTHER_CORNER = dict(SIGNOFF_CORNER="integrator_hot", SIGNOFF_PROCESS="ss", SIGNOFF_VDD="1.65", SIGNOFF_TEMP="85")
+
+
+def test_signoff_variables_define_a_corner_of_any_name(monkeypatch):
+    for key, value in OTHER_CORNER.items():
+        monkeypatch.setenv(key, value)
+    assert spicerun.corner_settings("integrator_hot") == {"name": "integrator_hot", "process": "ss", "vdd": 1.65,
+                                                           "temp": 85.0}
+
+
+def test_signoff_variables_override_a_locked_corner_of_the_same_name(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.75")
+    monkeypatch.setenv("SIGNOFF_TEMP", "40")
+    assert spicerun.corner_settings("tt")["vdd"] == 1.75
+    assert spicerun.corner_settings("ss_hot")["vdd"] == 1.71
+
+
+def test_locked_table_serves_outside_the_signoff(monkeypatch):
+    for key in OTHER_CORNER:
+        monkeypatch.delenv(key, raising=False)
+    assert spicerun.corner_settings("ff_cold")["temp"] == -40
+    with pytest.raises(spicerun.SimulationFailed, match="unknown corner"):
+        spicerun.corner_settings("integrator_hot")
+
+
+@pytest.mark.parametrize("absent", ["SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_PROCESS"])
+def test_partial_signoff_variables_fail(monkeypatch, absent):
+    for key, value in OTHER_CORNER.items():
+        monkeypatch.setenv(key, value)
+    monkeypatch.delenv(absent)
+    with pytest.raises(spicerun.SimulationFailed, match=absent):
+        spicerun.corner_settings("integrator_hot")
+
+
+def test_garbled_signoff_supply_fails(monkeypatch):
+    for key, value in OTHER_CORNER.items():
+        monkeypatch.setenv(key, value)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.65V")
+    with pytest.raises(spicerun.SimulationFailed, match="unreadable"):
+        spicerun.corner_settings("integrator_hot")
