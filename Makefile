@@ -76,12 +76,17 @@ ring-gds: netlist build/extracted/ring_reduced.spice $(PYTHON)
 	signoff sim signoff/sparrow.toml loop --corner $(CORNER)
 
 # CLOSED LOOP ON TRANSISTORS
-loop: netlist $(PYTHON)
-	$(PYTHON) scripts/loop_bench.py --corner $(CORNER)
+# The loop and model targets run the sign-off's own benches through signoff sim, on the netlists that the
+# sign-off simulates (every drawn block extracted), so they print what the sign-off prints at that corner.
+CORNER_NAME := $(or $(if $(filter ss,$(CORNER)),ss_hot),$(if $(filter ff,$(CORNER)),ff_cold),$(CORNER))
+DRAWN := netlist build/extracted/ring_reduced.spice $(BLOCK_EXTRACTED)
+
+loop: $(DRAWN) $(PYTHON)
+	signoff sim signoff/sparrow.toml loop --corner $(CORNER_NAME) -j 1 --out build/signoff/loop_$(CORNER_NAME)
 
 # BLOCK BENCHES AND THE MODEL (make model CORNER=ss)
-model: netlist $(PYTHON)
-	$(PYTHON) scripts/model_bench.py --corner $(CORNER)
+model: $(DRAWN) $(PYTHON)
+	signoff sim signoff/sparrow.toml model --corner $(CORNER_NAME) -j 1 --out build/signoff/model_$(CORNER_NAME)
 
 # CONTROLLER BENCH
 logic: $(PYTHON)
@@ -130,16 +135,23 @@ datasheet: $(PYTHON)
 	$(PYTHON) scripts/datasheet.py build
 
 # TESTS AND SIGN-OFF
-# The unit tests run beside the two sign-off runs, which they never write to, to keep CI within its wall time.
-test: netlist build/extracted/ring_reduced.spice $(PYTHON)
-	@mkdir -p build
-	@$(PYTHON) -m pytest -q tests > build/unit_tests.log 2>&1 & unit=$$!; \
-	signoff run signoff/ring.toml; ring=$$?; \
+# The unit tests and the drawn blocks' own sign-off runs go beside the IP's, which they never write to, to keep
+# CI within its wall time; their logs are printed after it.
+BLOCK_CONFIGS := signoff/ring.toml $(addprefix signoff/,$(addsuffix .toml,$(BLOCKS)))
+
+test: $(DRAWN) $(PYTHON)
+	@mkdir -p build/logs
+	@$(PYTHON) -m pytest -q tests > build/logs/unit_tests.log 2>&1 & unit=$$!; \
+	( status=0; for config in $(BLOCK_CONFIGS); do \
+	    signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 || status=1; done; \
+	  exit $$status ) & blocks=$$!; \
 	signoff run signoff/sparrow.toml; sparrow=$$?; \
+	wait $$blocks; drawn=$$?; \
 	wait $$unit; tests=$$?; \
-	echo "unit tests:"; cat build/unit_tests.log; \
+	for config in $(BLOCK_CONFIGS); do echo "signoff run $$config:"; cat build/logs/$$(basename $$config .toml).log; done; \
+	echo "unit tests:"; cat build/logs/unit_tests.log; \
 	echo "signoff/pending:"; cat signoff/pending; \
-	test $$tests -eq 0 && test $$ring -eq 0 && test $$sparrow -eq 0
+	test $$tests -eq 0 && test $$drawn -eq 0 && test $$sparrow -eq 0
 
 clean:
 	rm -rf build

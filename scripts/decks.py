@@ -71,6 +71,37 @@ def cell_lines(cells, name):
     raise MeasurementFailed(f"no .subckt {name} in the cells")
 
 
+def netlist_sources(cells, names):
+    """Whether each named cell of a netlist is extracted, behavioural or its schematic, from the comment lines that
+    the sign-off and the project's reduced extractions put above an extracted cell's .subckt, and that the
+    behavioural models open with."""
+    lines = cells.splitlines()
+    sources = {}
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() in names:
+            above = [previous.strip().lower() for previous in lines[max(0, index - 3):index]]
+            if any(text.startswith(f"* {words[1].lower()}, extracted by") for text in above):
+                sources[words[1].lower()] = "extracted"
+            elif above and above[-1].startswith("* behavioural"):
+                sources[words[1].lower()] = "behavioural"
+            else:
+                sources[words[1].lower()] = "schematic"
+    absent = [name for name in names if name not in sources]
+    if absent:
+        raise MeasurementFailed(f"no .subckt {', '.join(absent)} in the cells")
+    return sources
+
+
+def sources_line(cells, levels):
+    """One printed line naming each leaf's netlist; the levels above the leaves are hand-written and left out."""
+    names = [line.split()[1].lower() for line in cells.splitlines()
+             if len(line.split()) > 1 and line.split()[0].lower() == ".subckt"]
+    leaves = sorted(name for name in set(names) if name not in levels)
+    sources = netlist_sources(cells, leaves)
+    return "netlists: " + ", ".join(f"{name} {sources[name]}" for name in leaves)
+
+
 def cell_ports(cells, name):
     return [word for word in cell_lines(cells, name)[0].split()[2:] if "=" not in word]
 

@@ -411,6 +411,7 @@ def main(argv=None):
         (folder / "cells.spice").write_text(_without(cells, behavioural) + "\n" + models)
     settings = spicerun.corner_settings(args.corner)
     print(spicerun.describe(settings), flush=True)
+    print(decks.sources_line((folder / "cells.spice").read_text(), spicerun.LEVELS), flush=True)
     vdd = float(settings["vdd"])
     started = cpu_now()
 

@@ -7,6 +7,7 @@ import traceback
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import blockmeas  # noqa: E402
+import decks  # noqa: E402
 import spicerun  # noqa: E402
 from model import blocks as model_blocks  # noqa: E402
 from model import trim  # noqa: E402
@@ -58,6 +59,7 @@ def main(argv=None):
 
     # BLOCKS
     spicerun.prepare(folder, corner, header, netlist)
+    print(decks.sources_line((folder / "cells.spice").read_text(), spicerun.LEVELS), flush=True)
     try:
         blocks, details = blockmeas.measure_blocks(folder, corner, float(settings["vdd"]), float(settings["temp"]))
     except (spicerun.SimulationFailed, blockmeas.MeasurementFailed, model_blocks.BlocksError) as error:

@@ -9,6 +9,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "sparrow.limits.toml"
+CONFIGURATION = ROOT / "signoff" / "sparrow.toml"
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -120,14 +121,28 @@ def corner_header(name, extra=None):
     return "\n".join(lines) + "\n"
 
 
+def drawn_cells():
+    """The extracted netlist of each drawn leaf, as the sign-off's configuration of the IP names it."""
+    with open(CONFIGURATION, "rb") as handle:
+        tables = tomllib.load(handle).get("cell", [])
+    return {table["name"]: ROOT / table["extracted"] for table in tables if table.get("extracted")}
+
+
+def leaf_sources():
+    """Each leaf's netlist outside the sign-off: the extracted one where the block is drawn, else its schematic."""
+    schematics = sorted((ROOT / "build" / "netlist").glob("*.spice"))
+    if not schematics:
+        raise SimulationFailed("no netlisted leaf cells in build/netlist; run make netlist")
+    drawn = drawn_cells()
+    missing = [str(path) for path in drawn.values() if not path.is_file()]
+    if missing:
+        raise SimulationFailed(f"no extracted netlist {', '.join(missing)}; run make gds and the extraction")
+    return [drawn.get(path.stem, path) for path in schematics]
+
+
 def cell_text(netlist=None):
-    """Leaf cells (the sign-off netlist, or every netlisted schematic) and the SPICE levels above them."""
-    if netlist:
-        sources = [pathlib.Path(netlist)]
-    else:
-        sources = sorted((ROOT / "build" / "netlist").glob("*.spice"))
-        if not sources:
-            raise SimulationFailed("no netlisted leaf cells in build/netlist; run make netlist")
+    """Leaf cells (the sign-off netlist, or leaf_sources) and the SPICE levels above them."""
+    sources = [pathlib.Path(netlist)] if netlist else leaf_sources()
     sources += [ROOT / "spice" / f"{level}.spice" for level in LEVELS if (ROOT / "spice" / f"{level}.spice").exists()]
     return "\n".join(source.read_text() for source in sources)
 

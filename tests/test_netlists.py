@@ -58,3 +58,62 @@ def test_levels_above_hold_cells_and_wire_loads_only(level):
         model = [word for word in words[1:] if "=" not in word][-1]
         assert model in cells or model == "sky130_fd_pr__cap_mim_m3_1", f"{level}: {words[0]} instantiates {model}"
         assert not any(word.lower().startswith("m=") for word in words), f"{level}: {words[0]} has m="
+
+
+# NETLISTS OF THE MAKE TARGETS
+import subprocess  # noqa: E402
+import sys  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "scripts"))
+import decks  # noqa: E402
+import spicerun  # noqa: E402
+
+
+def drawn_in_configuration():
+    with open(ROOT / "signoff" / "sparrow.toml", "rb") as handle:
+        return {table["name"] for table in tomllib.load(handle).get("cell", []) if table.get("extracted")}
+
+
+@pytest.mark.parametrize("target, bench, corner, name", [("loop", "loop", "ss", "ss_hot"), ("model", "model", "ff", "ff_cold"),
+                                                         ("loop", "loop", "tt", "tt"), ("model", "model", "ss_hot", "ss_hot")])
+def test_loop_and_model_targets_run_the_signoff_bench(target, bench, corner, name):
+    done = subprocess.run(["make", "-n", target, f"CORNER={corner}"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert re.search(rf"^signoff sim signoff/sparrow\.toml {bench} --corner {name}\b", done.stdout, re.M)
+
+
+def test_outside_the_signoff_every_drawn_block_is_its_extraction():
+    drawn = drawn_in_configuration()
+    assert "ring" in drawn
+    sources = {path.stem.removesuffix("_reduced"): path for path in spicerun.leaf_sources()}
+    assert set(sources) == set(configured_cells())
+    for cell, path in sources.items():
+        assert path.parent.name == ("extracted" if cell in drawn else "netlist"), f"{cell}: {path}"
+    found = decks.netlist_sources(spicerun.cell_text(), configured_cells())
+    assert {cell for cell, source in found.items() if source == "extracted"} == drawn
+
+
+def test_signoff_netlist_of_the_pump_holds_its_drawn_blocks(tmp_path):
+    # The pump bench holds the slice and the dump buffer, so its netlist shows both as the sign-off runs them.
+    done = subprocess.run(["signoff", "sim", "signoff/sparrow.toml", "pump_code", "--corner", "tt", "-j", "1",
+                           "--out", str(tmp_path / "sim")], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stdout + done.stderr
+    cells = (tmp_path / "sim" / "spec" / "pump_code" / "tt" / "cells.spice").read_text()
+    found = decks.netlist_sources(cells, ["cp_slice", "ugb"])
+    drawn = drawn_in_configuration()
+    assert found == {cell: "extracted" if cell in drawn else "schematic" for cell in ("cp_slice", "ugb")}
+
+
+def test_sources_of_a_netlist():
+    cells = ("* ring, extracted by the project\n* ring\n.subckt ring a b\n.ends\n"
+             "* pfd\n.subckt pfd a b\n.ends\n"
+             "* Behavioural ring and divide-by-8\n.subckt vco_divider a b\n.ends\n"
+             "* cp_slice, extracted by Magic\n.subckt cp_slice a b\n.ends\n")
+    assert decks.netlist_sources(cells, ["ring", "pfd", "vco_divider", "cp_slice"]) == {
+        "ring": "extracted", "pfd": "schematic", "vco_divider": "behavioural", "cp_slice": "extracted"}
+    assert decks.sources_line(cells, ["pfd"]) == "netlists: cp_slice extracted, ring extracted, vco_divider behavioural"
+
+
+def test_sources_of_a_netlist_without_the_cell_fail():
+    with pytest.raises(decks.MeasurementFailed, match="ugb"):
+        decks.netlist_sources("* pfd\n.subckt pfd a b\n.ends\n", ["pfd", "ugb"])
