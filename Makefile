@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist loop model logic bench test clean ring-gds gds record datasheet sw sw-test bringup crossing flow
+.PHONY: all netlist loop loop-full record-loop-full model logic bench test clean ring-gds gds record datasheet sw sw-test bringup crossing flow
 
 all: netlist
 
@@ -83,6 +83,15 @@ DRAWN := netlist build/extracted/ring_reduced.spice $(BLOCK_EXTRACTED)
 
 loop: $(DRAWN) $(PYTHON)
 	signoff sim signoff/sparrow.toml loop --corner $(CORNER_NAME) -j 1 --out build/signoff/loop_$(CORNER_NAME)
+
+# The whole loop on transistors from a 1 ns phase error, too long for CI; make record-loop-full keeps its result.
+loop-full: $(DRAWN) $(PYTHON)
+	$(PYTHON) scripts/loop_full.py --corner $(CORNER_NAME)
+
+record-loop-full:
+	@test -s build/runs/loop_full/$(CORNER_NAME)/result.json || { echo "run make loop-full CORNER=$(CORNER) first" >&2; exit 1; }
+	@mkdir -p doc/record
+	cp build/runs/loop_full/$(CORNER_NAME)/result.json doc/record/loop_full_$(CORNER_NAME).json
 
 # BLOCK BENCHES AND THE MODEL (make model CORNER=ss)
 model: $(DRAWN) $(PYTHON)

@@ -9,6 +9,7 @@ closed loop of behavioural blocks, band 9, 100 MHz reference
 .include bench/behavioural/buffer.spice
 .include bench/behavioural/tspc_div2.spice
 .include bench/behavioural/bias.spice
+.include bench/behavioural/duty_mon.spice
 .include spice/charge_pump.spice
 .include spice/divider.spice
 .include spice/sparrow_core.spice
@@ -39,7 +40,7 @@ rbias_en bias_en_src bias_en 500
 vrst_src div_rstb_src 0 pwl(0 0 20.4n 0 20.5n {vdd})
 rdiv_rstb div_rstb_src div_rstb 500
 xcore ref band0 band1 band2 band3 pump_en0 pump_en1 pump_en2 loop_en div_rstb hold bias_en
-+ clk0 clk90 clk180 clk270 fb div16 lock_ok vdd vss sparrow_core
++ clk0 clk90 clk180 clk270 fb div16 lock_ok vss vss vss vdd vss sparrow_core
 xcload_clk0 clk0 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcload_clk90 clk90 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcload_clk180 clk180 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5

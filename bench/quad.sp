@@ -47,6 +47,8 @@ xw_clk0 clk0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xw_clk90 clk90 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xw_clk180 clk180 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xw_clk270 clk270 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* The duty monitor is disabled in operation, so each phase sees its first filter resistor and gate junctions.
+xduty vdd vss vss vss clk0 clk90 clk180 clk270 high0 high90 duty_mon
 
 * OUTPUT LOADS
 xload0 clk0 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5

@@ -133,6 +133,9 @@ def mim(name, node, size_um):
 OUTPUT_LOADS = "".join(mim(f"cload_{phase}", phase, 5) for phase in ("clk0", "clk90", "clk180", "clk270"))
 OUTPUT_LOADS += mim("cload_div16", "div16", 1.6)
 
+# The controller's inputs on the core's status outputs
+CONTROLLER_LOADS = "".join(mim(f"cload_{name}", name, 1.6) for name in ("lock_ok", "high0", "high90"))
+
 
 # The loads that sparrow_core puts on the ring and buffers, so that the open ring runs as it does in the loop.
 CORE_RING_LOADS = "".join(mim(f"wire_{phase}", phase, 1.5) for phase in ("p0", "p90", "p180", "p270"))

@@ -1,5 +1,6 @@
 """Closed-loop bench: block figures at the operating point, the settling run and the lock check."""
 import argparse
+import dataclasses
 import math
 import os
 import pathlib
@@ -28,9 +29,11 @@ STEP_PS = 25               # 50 steps a ring period at 800 MHz
 LOCK_TOLERANCE = 0.02 / FREF
 CLOCK_TO_Q_NS = 0.35       # reference edge to a controller output
 ACQUIRE_CYCLE = 1          # reference cycle in which ACQUIRE starts
-STEP_CYCLE = 16            # reference cycle whose edge and all later ones are delayed by STEP_NS
-STEP_NS = 1.0
-RUN_CYCLES = 60
+# Phase steps of the settling run: from each cycle on, every reference edge comes this much later. The first is
+# the specification's step; the small ones follow once the slow tail has died away.
+STEPS = ((16, 1.0), (60, 0.1), (85, -0.1))
+STEP_NAMES = ("late", "early", "small_early", "small_late")   # fb against the reference after each step
+RUN_CYCLES = 110
 FINAL_CYCLES = 5           # the last cycles, for the static offset; the loop's slow tail still drifts before them
 FIRST_ERROR_NS = 1.0
 SETTLE_FRACTION = 0.35      # above the largest overshoot seen in either loop (28%); see response()
@@ -38,8 +41,10 @@ PROBE_STEP_PS = 50         # the probe only picks the band
 PUMP_SPAN_V = 0.05         # pump points either side of the operating vctrl
 RESET_S = 0.15e-9          # PFD reset delay; UP and DN overlap for it at every comparison, so it barely moves the response
 SETTLING_STEP_PS = 1000    # the settling run has no ring, and its edges come at the reference rate
-CHECK_CYCLES = 10
-CHECK_ERROR_NS = 0.15      # fb late at the first comparison of the lock check
+CHECK_CYCLES = {"late": 16, "early": 6}   # comparisons of each lock check; the late one goes on into lock
+CHECK_ERROR_NS = 0.15      # fb off the settled offset at the first comparison, late in one check and early in the other
+SPUR_CYCLES = 10           # the late check's last comparisons, locked, whose clk0 spectrum gives the spur
+FREQUENCY_PERIODS = 4      # fb periods at the end of the ring's start run that give its frequency at vint
 CHECK_RELEASE_NS = 3.0
 CHECK_LEAD = 1             # fb edges before the first compared one
 EARLIEST_REFERENCE_NS = 2.0
@@ -49,24 +54,25 @@ WIDTH_FLOOR_S = 5e-12      # net UP or DN time below this, with vint still, is n
 VINT_FLOOR_V = 0.1e-3
 START_OFFSET_FLOOR_S = 50e-12  # the lock check's first error from the settled offset, for a sign to be read
 
-def edge_ns(cycle, step_cycle=None, start_ns=5.0):
-    """Rising edge of a reference cycle; from step_cycle on, every edge comes STEP_NS later."""
-    late = STEP_NS if step_cycle is not None and cycle >= step_cycle else 0.0
+def edge_ns(cycle, steps=(), start_ns=5.0):
+    """Rising edge of a reference cycle, later by every step whose cycle it has reached."""
+    late = sum(step_ns for step_cycle, step_ns in steps if cycle >= step_cycle)
     return start_ns + cycle * PERIOD_NS + late
 
 
-def reference(cycles, step_cycle=None, start_ns=5.0):
-    """The reference through its source resistance, with 100 ps edges and a phase step."""
+def reference(cycles, steps=(), start_ns=5.0):
+    """The reference through its source resistance, with 100 ps edges and phase steps."""
     points = [(0.0, 0)]
     for cycle in range(cycles):
-        rise = edge_ns(cycle, step_cycle, start_ns)
+        rise = edge_ns(cycle, steps, start_ns)
         points += [(rise, 0), (rise + 0.1, "{vdd}"), (rise + PERIOD_NS / 2, "{vdd}"), (rise + PERIOD_NS / 2 + 0.1, 0)]
     text = " ".join(f"{time_ns:.4f}n {level}" for time_ns, level in points)
     return f"vref_src ref_src 0 pwl({text})\nrref ref_src ref 200\n"
 
 
-# Cells of sparrow_core that the behavioural ring and divider stand for in the settling run
-RING_PATH = ("ring", "buffer", "divider", "tspc_div2")
+# Cells of sparrow_core that the behavioural ring and divider stand for in the settling run, with the duty
+# monitor, which hangs on the phases alone
+RING_PATH = ("ring", "buffer", "divider", "tspc_div2", "duty_mon")
 SETTLING_SIGNALS = ["v(loop_en)", "v(xcore.ref_d)", "v(fb)", "v(xcore.vctrl)", "v(xcore.vint)"]
 CHECK_SIGNALS = SETTLING_SIGNALS + ["v(clk0)", "v(xcore.up)", "v(xcore.dn)", "i(vsupply)"]
 
@@ -264,19 +270,19 @@ def settling_core(cells, parameters):
 
 
 def settling_deck(cells, code, vctrl, preset, parameters, start_ns, state_names, state_ns):
-    """The loop with the behavioural ring and divider from a preset control voltage, with a phase step part way.
+    """The loop with the behavioural ring and divider from a preset control voltage, with phase steps part way.
     The bias cell's nets and vint are read at state_ns for the lock check."""
     core, ports = settling_core(cells, parameters)
-    stop = edge_ns(RUN_CYCLES, STEP_CYCLE, start_ns)
+    stop = edge_ns(RUN_CYCLES, STEPS, start_ns)
     enable, _ = enable_input(ACQUIRE_CYCLE, start_ns)
     probes = [f"v(xcore.{name})" for name in state_names]
     measures = "\n".join(f"meas tran state_{index} find {probe} at={state_ns:.4f}n" for index, probe in enumerate(probes))
     saved = " ".join(SETTLING_SIGNALS)
-    return f"""closed loop with the behavioural ring and divider, from a preset vctrl with a phase step
+    return f"""closed loop with the behavioural ring and divider, from a preset vctrl with phase steps
 .include header.spice
 .include cells.spice
 .include {BEHAVIOURAL / "vco_divider.spice"}
-{core}{decks.supply()}{reference(RUN_CYCLES + 1, STEP_CYCLE, start_ns)}{decks.pump_inputs(code)}{enable}{decks.logic_level("hold", 0)}{decks.logic_level("bias_en", 1)}xcore {" ".join(ports)} sparrow_core_settling
+{core}{decks.supply()}{reference(RUN_CYCLES + 1, STEPS, start_ns)}{decks.pump_inputs(code)}{enable}{decks.logic_level("hold", 0)}{decks.logic_level("bias_en", 1)}xcore {" ".join(ports)} sparrow_core_settling
 {decks.mim("cload_lock", "lock_ok", 1.6)}.ic v(xcore.vctrl)={vctrl:.4f} v(xcore.vint)={vctrl:.4f}
 .ic {preset}
 .option method=trap klu
@@ -319,32 +325,40 @@ def release_input():
     return decks.logic_pwl("div_rstb", [(0, 0), (CHECK_RELEASE_NS, 0), (CHECK_RELEASE_NS + 0.1, "{vdd}")])
 
 
-def check_timing(fb_edges_s, reference_delay_s):
-    """Reference start, cycles before the first compared edge, loop_en and stop of the lock check, so that the
-    first compared reference edge comes CHECK_ERROR_NS before fb edge CHECK_LEAD of the ring's start run. loop_en
-    rises on the reference's falling edge before it, as the controller raises it."""
+def check_timing(fb_edges_s, reference_delay_s, error_ns, cycles):
+    """Reference start, cycles before the first compared edge, loop_en and stop of a lock check, so that fb edge
+    CHECK_LEAD of the ring's start run comes error_ns after the first compared reference edge (early when
+    negative). loop_en rises on the reference's falling edge before it, as the controller raises it."""
     fb = np.asarray(fb_edges_s) * 1e9
     if fb.size <= CHECK_LEAD:
         raise measure.MeasurementError(f"the ring's start run gave {fb.size} fb edges, {CHECK_LEAD + 1} needed")
-    compared = fb[CHECK_LEAD] - CHECK_ERROR_NS - reference_delay_s * 1e9
+    compared = fb[CHECK_LEAD] - error_ns - reference_delay_s * 1e9
     before = math.floor((compared - EARLIEST_REFERENCE_NS) / PERIOD_NS)
     enable = compared - PERIOD_NS / 2 + CLOCK_TO_Q_NS
     if before < 1 or enable < fb[CHECK_LEAD - 1] + 1.0:
         raise measure.MeasurementError("loop_en cannot rise between the fb edges before the first comparison")
-    return compared - before * PERIOD_NS, before, enable, compared + CHECK_CYCLES * PERIOD_NS + 1.0
+    return compared - before * PERIOD_NS, before, enable, compared + cycles * PERIOD_NS + 1.0
 
 
-def check_deck(cells, band, code, vint, preset, level, start_ns, cycles, enable_ns, stop_ns):
+def ring_frequency(fb_edges_s, periods=FREQUENCY_PERIODS):
+    """The ring's frequency from the last fb periods of its start run."""
+    fb = np.asarray(fb_edges_s, float)
+    if fb.size < periods + 1:
+        raise measure.MeasurementError(f"the ring's start run gave {fb.size} fb edges, {periods + 1} needed")
+    return N * periods / float(fb[-1] - fb[-periods - 1])
+
+
+def check_deck(cells, band, code, vint, preset, level, start_ns, cycles, enable_ns, stop_ns, data_name):
     """The whole transistor loop from the settling run's state, the ring from its start and the loop enabled
     just before the first compared edge."""
     enable = decks.logic_pwl("loop_en", [(0, 0), (enable_ns, 0), (enable_ns + 0.1, "{vdd}")])
     saved = " ".join(CHECK_SIGNALS)
-    return f"""whole transistor loop for ten reference cycles from lock
+    return f"""whole transistor loop from near lock
 .include header.spice
 .include cells.spice
 {decks.supply()}{reference(cycles, start_ns=start_ns)}{decks.band_inputs(band)}{decks.pump_inputs(code)}{release_input()}{enable}{decks.logic_level("hold", 0)}{decks.logic_level("bias_en", 1)}xcore ref band0 band1 band2 band3 pump_en0 pump_en1 pump_en2 loop_en div_rstb hold bias_en
-+ clk0 clk90 clk180 clk270 fb div16 lock_ok vdd vss sparrow_core
-{decks.OUTPUT_LOADS}{decks.mim("cload_lock", "lock_ok", 1.6)}.ic v(xcore.vctrl)={vint:.5f} v(xcore.vint)={vint:.5f}
++ clk0 clk90 clk180 clk270 fb div16 lock_ok duty_en high0 high90 vdd vss sparrow_core
+{decks.logic_level("duty_en", 0)}{decks.OUTPUT_LOADS}{decks.CONTROLLER_LOADS}.ic v(xcore.vctrl)={vint:.5f} v(xcore.vint)={vint:.5f}
 {ring_start(cells, level, top="xcore.")}.ic {preset}
 .option method=trap klu
 .save {saved}
@@ -353,7 +367,7 @@ def check_deck(cells, band, code, vint, preset, level, start_ns, cycles, enable_
 set wr_singlescale
 set wr_vecnames
 run
-wrdata lock_check.txt {saved}
+wrdata {data_name} {saved}
 .endc
 .end
 """
@@ -388,6 +402,49 @@ def measured(text, name):
     raise spicerun.SimulationFailed(f"measure {name} missing from the log")
 
 
+@dataclasses.dataclass
+class OperatingRing:
+    band: int
+    state: dict              # the bias cell's settled nets
+    ports: list              # the bias cell's ports
+    points: list             # plateau vctrl, rising
+    frequencies: list        # ring frequency on each plateau
+    latency: float           # divider latency
+    level: tuple             # running level of the phases and the buffers' coupling
+    fb_rise: float
+    vctrl: float             # where the band gives the target
+    parabola: np.ndarray
+    kvco: float
+    pole: float              # tuning pole of the V-to-I
+    load: float              # capacitance that the ring puts on vctrl
+
+
+def operating_ring(folder, vdd):
+    """The band whose frequency at vmid lies nearest the target, interpolated between two probed bands; the bias
+    settled; the band's plateaus about vmid, its operating vctrl, Kvco and tuning pole."""
+    probes = [measured(spicerun.run(folder, f"ring_probe_{code}.sp", ring_probe_deck(code, vdd / 2)), "freq_hz")
+              for code in PROBE_BANDS]
+    band = probe_band(PROBE_BANDS, probes, TARGET)
+    cells = (pathlib.Path(folder) / "cells.spice").read_text()
+    state = settled_bias(folder, cells)
+    ports = decks.cell_ports(cells, "bias")
+    # The steps stay inside the plateaus, which the probed band centres on vmid.
+    points = [vdd / 2, vdd / 2 - 0.15, vdd / 2 + 0.15]
+    spicerun.run(folder, "ring_plateaus.sp", ring_plateau_deck(cells, band, points, bias_preset(state, ports, top="")))
+    plateaus = measure.read_wrdata(pathlib.Path(folder) / "plateaus.txt")
+    frequencies, latency = plateau_figures(plateaus, points, vdd)
+    level = running_level(plateaus, blockmeas.coupled_node(cells), (LEAD_NS + PLATEAU_NS) * 1e-9)
+    fb_rise = rise_time(plateaus["time"], plateaus["v(fb)"], vdd)
+    order = np.argsort(points)
+    points, frequencies = list(np.array(points)[order]), list(np.array(frequencies)[order])
+    vctrl = operating_point(points, frequencies, TARGET)
+    parabola = np.polyfit(points, frequencies, 2)
+    kvco = float(np.polyval(np.polyder(parabola), vctrl))
+    text = spicerun.run(folder, "ring_tuning.sp", tuning_deck(band, vctrl, state["ibias"]))
+    return OperatingRing(band, state, ports, points, frequencies, latency, level, fb_rise, vctrl, parabola, kvco,
+                         measured(text, "pole_hz"), measured(text, "load_f"))
+
+
 def cpu_now():
     usage = os.times()
     return usage.user + usage.system + usage.children_user + usage.children_system
@@ -416,27 +473,11 @@ def main(argv=None):
     started = cpu_now()
 
     # OPERATING POINT
-    # The band whose frequency at vmid lies nearest the target, interpolated between two probed bands.
-    probes = [measured(spicerun.run(folder, f"ring_probe_{code}.sp", ring_probe_deck(code, vdd / 2)), "freq_hz")
-              for code in PROBE_BANDS]
-    band = probe_band(PROBE_BANDS, probes, TARGET)
+    ring = operating_ring(folder, vdd)
+    band, state, ports, points, frequencies = ring.band, ring.state, ring.ports, ring.points, ring.frequencies
+    latency, level, fb_rise, vctrl0, kvco = ring.latency, ring.level, ring.fb_rise, ring.vctrl, ring.kvco
+    parabola, pole, load = ring.parabola, ring.pole, ring.load
     cells = (folder / "cells.spice").read_text()
-    state = settled_bias(folder, cells)
-    ports = decks.cell_ports(cells, "bias")
-    # Plateaus about vmid, where the probed band puts the operating point; the steps stay inside them.
-    points = [vdd / 2, vdd / 2 - 0.15, vdd / 2 + 0.15]
-    spicerun.run(folder, "ring_plateaus.sp", ring_plateau_deck(cells, band, points, bias_preset(state, ports, top="")))
-    plateaus = measure.read_wrdata(folder / "plateaus.txt")
-    frequencies, latency = plateau_figures(plateaus, points, vdd)
-    level = running_level(plateaus, blockmeas.coupled_node(cells), (LEAD_NS + PLATEAU_NS) * 1e-9)
-    fb_rise = rise_time(plateaus["time"], plateaus["v(fb)"], vdd)
-    order = np.argsort(points)
-    points, frequencies = list(np.array(points)[order]), list(np.array(frequencies)[order])
-    vctrl0 = operating_point(points, frequencies, TARGET)
-    parabola = np.polyfit(points, frequencies, 2)
-    kvco = float(np.polyval(np.polyder(parabola), vctrl0))
-    text = spicerun.run(folder, "ring_tuning.sp", tuning_deck(band, vctrl0, state["ibias"]))
-    pole, load = measured(text, "pole_hz"), measured(text, "load_f")
 
     # BIAS, PUMP AND FILTER
     # The pump code is the controller's reset trim for the band, as after a cold start.
@@ -455,12 +496,12 @@ def main(argv=None):
     start_ns = settling_start(REFERENCE_EDGE_S + events.ref_d_s)
     parameters = vco_parameters(points, frequencies, vctrl0, pole, load, fb_rise)
     names = [f"xbias.{node}" if node not in ports else node for node in state if node != "ibias"] + ["vint"]
-    state_ns = edge_ns(RUN_CYCLES, STEP_CYCLE, start_ns) - 1.0
+    state_ns = edge_ns(RUN_CYCLES, STEPS, start_ns) - 1.0
     text = spicerun.run(folder, "loop.sp", settling_deck(cells, code, vctrl0, preset, parameters, start_ns, names,
                                                          state_ns), timeout=3 * 3600)
     handoff = {name: blockmeas.logged(text, f"state_{index}") for index, name in enumerate(names)}
     data = measure.read_wrdata(folder / "loop.txt")
-    figures, errors, step = analyse(data, vdd, start_ns, folder)
+    figures, errors, marks = analyse(data, vdd, start_ns, folder)
     delay = reference_delay(data, vdd, start_ns)
     settling_cpu = cpu_now() - mark
 
@@ -477,28 +518,44 @@ def main(argv=None):
     figures["model_curve_scale_pct"] = 100 * (scale - 1)
     blocks = operating_blocks(args.corner, vdd, band, curve_v, curve_hz, pump_v, up, down, capacitance, events,
                               state["vmid"])
-    model_errors = model_response(blocks, band, code, vctrl0, errors[0], errors.size, step)
-    figures.update(agreement(errors, model_errors, step))
+    steps = [(mark, step_ns) for mark, (_, step_ns) in zip(marks, STEPS)]
+    model_errors = model_response(blocks, band, code, vctrl0, errors[0], errors.size, steps)
+    bounds = [0, *marks, None]
+    large = agreement(errors, model_errors, [(bounds[0], bounds[1]), (bounds[1], bounds[2])])
+    small = agreement(errors, model_errors, [(bounds[2], bounds[3]), (bounds[3], bounds[4])])
+    figures.update(large)
+    figures.update({f"agree_small_{key.removeprefix('agree_')}": value for key, value in small.items()
+                    if key.startswith("agree_")})
+    figures["model_small_settled"] = small["model_settled"]
     np.savetxt(folder / "model_error.txt", model_errors, header="error_s, one a reference cycle")
 
-    # LOCK CHECK
+    # LOCK CHECKS
     # vctrl and vint start at the settling run's last vint, where the filter brings vctrl between pump events,
     # and the bias where that run left it. The ring starts from the running level of the first plateau and the
-    # divider from reset. The fb edges of a run of their own place the reference, so that fb comes
-    # CHECK_ERROR_NS late at the first comparison.
+    # divider from reset. The fb edges of a run of their own give the ring's frequency at that vint and place
+    # the reference, so that fb comes CHECK_ERROR_NS late of the settled offset at the first comparison of one
+    # check and as much early in the other.
     mark = cpu_now()
     vint = handoff.pop("vint")
     bias_state = {name.split(".")[-1]: value for name, value in handoff.items()}
+    lock_error = figures["final_error_ps"] * 1e-12
     spicerun.run(folder, "ring_start.sp", ring_start_deck(cells, band, vint, bias_preset(bias_state, ports, top=""),
-                                                          level, CHECK_LEAD + 1))
+                                                          level, CHECK_LEAD + 1 + FREQUENCY_PERIODS))
     start = measure.read_wrdata(folder / "ring_start.txt")
     fb_edges = measure.crossings(start["time"], start["v(fb)"], vdd / 2)
-    reference_start, before, enable, stop = check_timing(fb_edges[fb_edges > CHECK_RELEASE_NS * 1e-9], delay)
-    deck = check_deck(cells, band, code, vint, bias_preset(bias_state, ports), level, reference_start,
-                      before + CHECK_CYCLES + 2, enable, stop)
-    spicerun.run(folder, "lock_check.sp", deck, timeout=3 * 3600)
-    check = check_figures(measure.read_wrdata(folder / "lock_check.txt"), vdd, figures["final_error_ps"] * 1e-12,
-                          kvco, pole, folder)
+    fb_edges = fb_edges[fb_edges > CHECK_RELEASE_NS * 1e-9]
+    ring_vint = ring_frequency(fb_edges)
+    checks = {}
+    for name, sign in (("late", 1), ("early", -1)):
+        cycles = CHECK_CYCLES[name]
+        reference_start, before, enable, stop = check_timing(fb_edges, delay, lock_error * 1e9 + sign * CHECK_ERROR_NS,
+                                                             cycles)
+        deck = check_deck(cells, band, code, vint, bias_preset(bias_state, ports), level, reference_start,
+                          before + cycles + 2, enable, stop, f"lock_check_{name}.txt")
+        spicerun.run(folder, f"lock_check_{name}.sp", deck, timeout=3 * 3600)
+        checks[name] = measure.read_wrdata(folder / f"lock_check_{name}.txt")
+    check = {"ring_vint_mhz": ring_vint / 1e6, "ring_vint_error_pct": 100 * (ring_vint / TARGET - 1)}
+    check.update(check_figures(checks, vdd, lock_error, kvco, pole, folder))
     check_cpu = cpu_now() - mark
 
     # FIGURES
@@ -519,7 +576,7 @@ def main(argv=None):
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     print(f"settling_cpu_s = {settling_cpu:.0f}")
-    print("run: lock check (whole loop on transistors, ten reference cycles from lock)")
+    print("run: lock checks (whole loop on transistors from the settled state, fb late and early of the offset)")
     for name, value in check.items():
         print(f"{name} = {value:.4g}")
     print(f"check_cpu_s = {check_cpu:.0f}")
@@ -532,34 +589,35 @@ def analyse(data, vdd, start_ns=5.0, folder=None):
     require(data, ["time"] + SETTLING_SIGNALS)
     period = PERIOD_NS * 1e-9
     ref_edges, fb_edges, times, errors = paired_edges(data, vdd)
-    step = int(np.searchsorted(times, edge_ns(STEP_CYCLE, STEP_CYCLE, start_ns) * 1e-9))
-    if not 8 <= step <= errors.size - 8:
-        raise measure.MeasurementError("the phase step does not fall inside the record")
-    # Both responses settle to the same static offset, which the end of the run gives.
+    marks = [int(np.searchsorted(times, edge_ns(cycle, STEPS, start_ns) * 1e-9)) for cycle, _ in STEPS]
+    bounds = [0, *marks, errors.size]
+    if any(stop - begin < 8 for begin, stop in zip(bounds[:-1], bounds[1:])):
+        raise measure.MeasurementError("a phase step does not fall inside the record with 8 cycles either side")
+    # Every response settles to the same static offset, which the end of the run gives.
     final = final_error(errors)
-    first_peak, first_settle = response(errors[:step], final)
-    second_peak, second_settle = response(errors[step:], final)
     figures = {
         "initial_error_ns": errors[0] * 1e9,
-        "step_error_ns": errors[step] * 1e9,
+        "step_error_ns": errors[marks[0]] * 1e9,
+        "small_early_error_ps": errors[marks[1]] * 1e12,
+        "small_late_error_ps": errors[marks[2]] * 1e12,
         "slips": measure.slips(errors, period),
         "final_error_ps": final * 1e12,
         "vctrl_final_v": float(data["v(xcore.vctrl)"][-1]),
-        "late_peak": first_peak,
-        "late_settle_ns": first_settle * 1e9,
-        "early_peak": second_peak,
-        "early_settle_ns": second_settle * 1e9,
-        "locked_cycles": measure.locked_cycles(ref_edges, fb_edges, period, LOCK_TOLERANCE),
     }
+    for name, begin, stop in zip(STEP_NAMES, bounds[:-1], bounds[1:]):
+        peak, settle = response(errors[begin:stop], final)
+        figures[f"{name}_peak"] = peak
+        figures[f"{name}_settle_ns"] = settle * 1e9
+    figures["locked_cycles"] = measure.locked_cycles(ref_edges, fb_edges, period, LOCK_TOLERANCE)
     if folder:
         np.savetxt(pathlib.Path(folder) / "phase_error.txt", np.column_stack([times, errors]), header="time_s error_s")
-    return figures, errors, step
+    return figures, errors, marks
 
 
 def reference_delay(data, vdd, start_ns=5.0):
     """Median delay from the reference source's edge to ref_d in the settling run."""
     ref_d = measure.crossings(data["time"], data["v(xcore.ref_d)"], vdd / 2)
-    sources = np.array([edge_ns(cycle, STEP_CYCLE, start_ns) for cycle in range(RUN_CYCLES + 1)]) * 1e-9
+    sources = np.array([edge_ns(cycle, STEPS, start_ns) for cycle in range(RUN_CYCLES + 1)]) * 1e-9
     delays = [edge - sources[sources < edge][-1] for edge in ref_d if np.any(sources < edge)]
     if not delays or not 0 < np.median(delays) < 1e-9:
         raise measure.MeasurementError("no ref_d edge within a nanosecond of the reference")
@@ -597,35 +655,70 @@ def require(data, names):
         raise measure.MeasurementError(f"the run's data lack {', '.join(missing)}")
 
 
-def check_figures(data, vdd, lock_error, kvco, pole, folder=None):
-    """Count, correction, spur and power of the lock check."""
+def correction_figures(data, vdd, lock_error, cycles):
+    """Count and correction of one lock check, and the edges that its locked window is read from."""
     require(data, ["time"] + CHECK_SIGNALS)
     t = data["time"]
-    period = PERIOD_NS * 1e-9
     ref_edges, fb_edges, times, errors = paired_edges(data, vdd)
     clk_edges = measure.crossings(t, data["v(clk0)"], vdd / 2)
-    if errors.size < CHECK_CYCLES:
-        raise measure.MeasurementError(f"the lock check made {errors.size} comparisons, {CHECK_CYCLES} needed")
+    if errors.size < cycles:
+        raise measure.MeasurementError(f"the lock check made {errors.size} comparisons, {cycles} needed")
     up = pulse_widths(t, data["v(xcore.up)"], vdd, ref_edges[:CORRECTION_CYCLES])
     down = pulse_widths(t, data["v(xcore.dn)"], vdd, ref_edges[:CORRECTION_CYCLES])
     vint = np.interp([ref_edges[0] - 1e-9, ref_edges[CORRECTION_CYCLES] - 1e-9], t, data["v(xcore.vint)"])
-    window = (ref_edges[0], ref_edges[0] + CHECK_CYCLES * period)
-    inside = clk_edges[(clk_edges >= window[0]) & (clk_edges < window[1])]
-    # Periods for the control ripple start a nanosecond before each compared ref_d edge, ahead of its pump pulse.
-    periods = ref_edges[:CHECK_CYCLES + 1] - 1e-9
     figures = {
         "ring_cycles_per_ref": ring_cycles_per_ref(fb_edges, clk_edges),
         "correction_sign": correction_sign(errors, up - down, vint[1] - vint[0], lock_error),
-        "check_first_error_ps": errors[0] * 1e12,
-        "check_last_error_ps": errors[-1] * 1e12,
-        "check_up_minus_dn_ps": float(np.sum(up - down)) * 1e12,
-        "check_vint_rise_mv": (vint[1] - vint[0]) * 1e3,
-        "spur_dbc": locked_spur_dbc(t, data["v(xcore.vctrl)"], periods, errors - lock_error, kvco, pole),
-        "spur_window_dbc": measure.spur_dbc(inside, FREF),
+        "first_error_ps": errors[0] * 1e12,
+        "last_error_ps": errors[cycles - 1] * 1e12,
+        "up_minus_dn_ps": float(np.sum(up - down)) * 1e12,
+        "vint_rise_mv": (vint[1] - vint[0]) * 1e3,
+    }
+    return figures, ref_edges[:cycles], clk_edges, times[:cycles], errors[:cycles]
+
+
+def locked_window(data, vdd, lock_error, ref_edges, clk_edges, errors, kvco, pole):
+    """Spur and power over the last SPUR_CYCLES comparisons of a check, which must hold within the lock tolerance
+    of the settled offset. The spur is clk0's tone at the reference; the tone of vctrl, fitted over the whole
+    check and taken at the offset, is the second figure."""
+    t, period = data["time"], PERIOD_NS * 1e-9
+    if errors.size < SPUR_CYCLES + CORRECTION_CYCLES:
+        raise measure.MeasurementError(f"{errors.size} comparisons leave no locked window of {SPUR_CYCLES}")
+    deviation = np.abs(errors[-SPUR_CYCLES:] - lock_error)
+    if np.max(deviation) > LOCK_TOLERANCE:
+        raise measure.MeasurementError(f"the check is {np.max(deviation) * 1e12:.0f} ps off the settled offset in "
+                                       f"its last {SPUR_CYCLES} cycles, outside the lock tolerance")
+    window = (ref_edges[-SPUR_CYCLES], ref_edges[-SPUR_CYCLES] + SPUR_CYCLES * period)
+    inside = clk_edges[(clk_edges >= window[0]) & (clk_edges < window[1])]
+    # Periods for the control ripple start a nanosecond before each compared ref_d edge, ahead of its pump pulse.
+    periods = np.append(ref_edges, ref_edges[-1] + period) - 1e-9
+    return {
+        "spur_dbc": measure.spur_dbc(inside, FREF),
+        "spur_vctrl_dbc": locked_spur_dbc(t, data["v(xcore.vctrl)"], periods, errors - lock_error, kvco, pole),
+        "spur_window_error_ps": float(np.max(deviation)) * 1e12,
         "power_mw": 1e3 * measure.mean_power(t, np.full_like(t, vdd), -data["i(vsupply)"], *window),
     }
-    if folder:
-        np.savetxt(pathlib.Path(folder) / "check_error.txt", np.column_stack([times, errors]), header="time_s error_s")
+
+
+def check_figures(checks, vdd, lock_error, kvco, pole, folder=None):
+    """Count and correction of both lock checks, which must both converge on the settled offset, and the spur
+    and power of the late one's locked window."""
+    for data in checks.values():
+        require(data, ["time"] + CHECK_SIGNALS)
+    figures, counts, signs = {}, [], []
+    for name in ("late", "early"):
+        own, ref_edges, clk_edges, times, errors = correction_figures(checks[name], vdd, lock_error,
+                                                                      CHECK_CYCLES[name])
+        counts.append(own["ring_cycles_per_ref"])
+        signs.append(own["correction_sign"])
+        figures.update({f"check_{name}_{key}": value for key, value in own.items()})
+        if name == "late":
+            figures.update(locked_window(checks[name], vdd, lock_error, ref_edges, clk_edges, errors, kvco, pole))
+        if folder:
+            np.savetxt(pathlib.Path(folder) / f"check_{name}_error.txt", np.column_stack([times, errors]),
+                       header="time_s error_s")
+    figures["ring_cycles_per_ref"] = max(counts, key=lambda count: abs(count - N))
+    figures["correction_sign"] = min(signs)
     return figures
 
 
@@ -720,14 +813,15 @@ def operating_blocks(corner, vdd, band, points, frequencies, pump_v, up, down, c
         source="loop bench operating point")
 
 
-def model_response(blocks, band, code, vctrl, first_error, count, step):
-    """Phase error of the event model, one a reference cycle, from the settling run's start and with its step."""
+def model_response(blocks, band, code, vctrl, first_error, count, steps):
+    """Phase error of the event model, one a reference cycle, from the settling run's start and with its steps,
+    each an index of the record and a delay of the reference in ns."""
     loop = event.Loop(blocks, FREF, vctrl_v=vctrl, vint_v=vctrl, error_s=first_error)
     controls = {"bias_en": 1, "band": band, "pump_code": code, "hold": 0, "loop_en": 1, "div_rstb": 1}
     errors = []
     for cycle in range(count):
-        # The period that ends at the step's reference edge is the one made longer.
-        period = (PERIOD_NS + (STEP_NS if cycle == step - 1 else 0.0)) * 1e-9
+        # The period that ends at a step's reference edge is the one made longer.
+        period = (PERIOD_NS + sum(step_ns for index, step_ns in steps if cycle == index - 1)) * 1e-9
         result = loop.step(controls, period)
         if result.error_s is None:
             raise measure.MeasurementError(f"the model made no comparison in cycle {cycle}")
@@ -744,13 +838,14 @@ def response(errors, final):
     return measure.step_response(errors, PERIOD_NS * 1e-9, SETTLE_FRACTION, final)
 
 
-def agreement(errors, model_errors, step):
-    """Model against the settling run on both steps: peak excursion and settling time, the worse sign of each."""
+def agreement(errors, model_errors, parts):
+    """Model against the settling run on the responses between the given (start, stop) indices: peak excursion
+    and settling time, the worse of the parts."""
     period = PERIOD_NS * 1e-9
     final, model_final = final_error(errors), final_error(model_errors)
     peak, settle = [], []
     settled = 1
-    for part in (slice(0, step), slice(step, None)):
+    for part in (slice(begin, stop) for begin, stop in parts):
         ours = response(errors[part], final)
         try:
             theirs = response(model_errors[part], model_final)

@@ -1,6 +1,6 @@
 * sparrow_core: the analog loop
 .subckt sparrow_core ref band0 band1 band2 band3 pump_en0 pump_en1 pump_en2 loop_en div_rstb hold bias_en
-+ clk0 clk90 clk180 clk270 fb div16 lock_ok vdd vss
++ clk0 clk90 clk180 clk270 fb div16 lock_ok duty_en high0 high90 vdd vss
 
 * REFERENCE PATH
 xnoc ref phi1 phi1b phi2 phi2b ref_d vdd vss nonoverlap
@@ -23,6 +23,9 @@ xdiv clk0 fb div16 div_rstb vdd vss divider
 xdummy90 clk90 dummy90_q dummy90_qb vss vdd vss tspc_div2
 xdummy180 clk180 dummy180_q dummy180_qb vss vdd vss tspc_div2
 xdummy270 clk270 dummy270_q dummy270_qb vss vdd vss tspc_div2
+
+* DUTY-CYCLE MONITOR
+xduty vdd vss duty_en ref clk0 clk90 clk180 clk270 high0 high90 duty_mon
 
 * BIAS
 xbias bias_en ref vbp_cp vbn_cp vbn ibias vmid vdd vss bias

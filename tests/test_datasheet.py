@@ -85,7 +85,35 @@ def test_summary_gives_the_worst_corner_in_both_orders():
             {"name": "bandwidth", "figure": "model.bandwidth_mhz", "min": 4, "max": 7, "unit": "MHz",
              "about": "bandwidth"}]
     lines = datasheet.summary(rows, "sparrow", data, {})
-    assert lines[2] == "| spur | at most -35 | -40 dBc | ss_hot | transistors, extracted ring, other blocks schematic | met |"
+    assert lines[2] == f"| spur | at most -35 | -40 dBc | ss_hot | {datasheet.source('loop.spur_dbc')} | met |"
     assert lines[3].startswith("| bandwidth | at least 4, at most 7 | 3.9 MHz | ff_cold |")
     data["values"].reverse()
     assert datasheet.summary(rows, "sparrow", data, {})[2:] == lines[2:]
+
+
+# SOURCES OF THE LOOP BENCH'S TWO RUNS
+CONFIGURATION = {
+    "cell": [{"name": "ring", "extracted": "r.spice"}, {"name": "sc_filter", "extracted": "f.spice"}],
+    "bench": [{"name": "loop", "cell": ["pfd", "sc_filter", "ring", "buffer", "tspc_div2", "duty_mon"]},
+              {"name": "quad", "deck": "q.sp", "cell": ["ring", "buffer"]}],
+}
+
+
+@pytest.mark.parametrize("figure", ["loop.locked_cycles", "loop.agree_peak_pct", "loop.agree_small_settle_pct"])
+def test_settling_figures_name_their_behavioural_ring(figure):
+    text = datasheet.source(figure, CONFIGURATION)
+    assert text.startswith("settling run") and "ring and divide-by-8 behavioural" in text
+    assert "sc_filter extracted" in text and "pfd schematic" in text
+    assert "ring extracted" not in text and "buffer" not in text
+
+
+@pytest.mark.parametrize("figure", ["loop.spur_dbc", "loop.power_mw", "loop.correction_sign"])
+def test_lock_check_figures_are_the_whole_transistor_loop(figure):
+    text = datasheet.source(figure, CONFIGURATION)
+    assert text.startswith("lock checks") and "behavioural" not in text
+    assert "ring, sc_filter extracted" in text and "buffer, duty_mon, pfd, tspc_div2 schematic" in text
+
+
+def test_a_bench_without_drawn_cells_is_schematic():
+    assert datasheet.source("quad.spacing_error_deg", {"bench": CONFIGURATION["bench"]}) == \
+        "transistors, buffer, ring schematic"

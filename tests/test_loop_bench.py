@@ -76,7 +76,7 @@ def _response(step_at, count=60, scale=1.0, late=1e-9):
 def test_identical_responses_agree_exactly():
     import loop_bench
     errors = _response(20)
-    figures = loop_bench.agreement(errors, errors.copy(), 20)
+    figures = loop_bench.agreement(errors, errors.copy(), [(0, 20), (20, None)])
     assert figures["agree_peak_pct"] == pytest.approx(0.0, abs=1e-9)
     assert figures["agree_settle_pct"] == pytest.approx(0.0, abs=1e-9)
 
@@ -85,9 +85,9 @@ def test_a_slower_model_shows_in_the_settling_figure():
     import loop_bench
     errors = _response(30, count=90)
     slow = np.concatenate([errors[:30], _response(0, count=60, scale=2.0)])
-    figures = loop_bench.agreement(errors, slow, 30)
+    figures = loop_bench.agreement(errors, slow, [(0, 30), (30, None)])
     assert figures["agree_settle_pct"] == pytest.approx(100, rel=0.25)
-    swapped = loop_bench.agreement(slow, errors, 30)
+    swapped = loop_bench.agreement(slow, errors, [(0, 30), (30, None)])
     assert swapped["agree_settle_pct"] == pytest.approx(50, rel=0.25)
 
 
@@ -96,7 +96,7 @@ def test_model_response_follows_the_step():
     from model import blocks as model_blocks
     blocks = model_blocks.load(ROOT / "tests" / "cases" / "blocks_synthetic.json")
     vctrl = 0.9 + (800 / 840 - 1) / 0.43
-    errors = loop_bench.model_response(blocks, 8, 5, vctrl, 1e-9, 60, 30)
+    errors = loop_bench.model_response(blocks, 8, 5, vctrl, 1e-9, 60, [(30, 1.0)])
     assert errors[0] == pytest.approx(1e-9, rel=0.05)
     assert abs(errors[29]) < 0.1e-9
     assert errors[30] == pytest.approx(-1e-9, abs=0.1e-9)
@@ -108,7 +108,7 @@ def test_a_model_that_never_settles_gives_a_lower_bound():
     errors = _response(30, count=90)
     stuck = errors.copy()
     stuck[30:] = np.linspace(-1e-9, -0.6e-9, 60)
-    figures = loop_bench.agreement(errors, stuck, 30)
+    figures = loop_bench.agreement(errors, stuck, [(0, 30), (30, None)])
     assert figures["model_settled"] == 0 and figures["agree_settle_pct"] > 100
 
 
@@ -240,13 +240,22 @@ def test_check_timing_places_the_first_compared_edge():
     import loop_bench
     fb = np.array([3.7, 13.7, 23.7]) * 1e-9
     lead = loop_bench.CHECK_LEAD
-    start, before, enable, stop = loop_bench.check_timing(fb, 0.275e-9)
-    compared = start + before * loop_bench.PERIOD_NS
-    assert compared + 0.275 + loop_bench.CHECK_ERROR_NS == pytest.approx(fb[lead] * 1e9)
-    assert 2.0 <= start < 12.0 and fb[lead - 1] * 1e9 + 1.0 < enable < compared
-    assert stop == pytest.approx(compared + 101.0)
+    for error in (0.17, -0.13):
+        start, before, enable, stop = loop_bench.check_timing(fb, 0.275e-9, error, 10)
+        compared = start + before * loop_bench.PERIOD_NS
+        assert compared + 0.275 + error == pytest.approx(fb[lead] * 1e9)
+        assert 2.0 <= start < 12.0 and fb[lead - 1] * 1e9 + 1.0 < enable < compared
+        assert stop == pytest.approx(compared + 101.0)
     with pytest.raises(loop_bench.measure.MeasurementError):
-        loop_bench.check_timing(fb[:lead], 0.275e-9)
+        loop_bench.check_timing(fb[:lead], 0.275e-9, 0.15, 10)
+
+
+def test_ring_frequency_from_the_last_fb_periods():
+    import loop_bench
+    fb = np.concatenate([[3.0e-9, 12.0e-9], 14.0e-9 + np.arange(5) * 10.05e-9])
+    assert loop_bench.ring_frequency(fb) == pytest.approx(8 / 10.05e-9)
+    with pytest.raises(loop_bench.measure.MeasurementError):
+        loop_bench.ring_frequency(fb[:4])
 
 
 def _ripple(lock_tone, slope, deviations):
@@ -280,9 +289,11 @@ def test_check_figures_need_every_signal():
     t = np.linspace(0, 200e-9, 2001)
     data = {name: 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * 100e6 * t)) for name in loop_bench.CHECK_SIGNALS}
     data["time"] = t
+    early = dict(data)
     del data["v(xcore.dn)"]
-    with pytest.raises(loop_bench.measure.MeasurementError, match="xcore.dn"):
-        loop_bench.check_figures(data, 1.8, -30e-12, 350e6, 128e6)
+    for checks in ({"late": data, "early": early}, {"late": early, "early": data}):
+        with pytest.raises(loop_bench.measure.MeasurementError, match="xcore.dn"):
+            loop_bench.check_figures(checks, 1.8, -30e-12, 350e6, 128e6)
 
 
 # SETTLING RUN
@@ -292,7 +303,8 @@ def test_settling_core_keeps_every_block_but_the_ring_path():
     core, ports = loop_bench.settling_core(cells, "f0=8e8")
     instances = [line.split()[-1] for line in core.splitlines() if line[:1] in "xX" and "=" not in line.split()[-1]]
     assert sorted(instances) == ["bias", "charge_pump", "nonoverlap", "pfd", "sc_filter"]
-    assert "vco_divider f0=8e8" in core and "XMPB_ring ibias ibias" in core
+    assert "vco_divider f0=8e8" in core
+    assert re.search(r"^X\w+_ring ibias ibias vdd vdd sky130_fd_pr__pfet_01v8", core, re.M | re.I)
     assert "fb" in ports and not {"clk0", "band0", "div16", "div_rstb"} & set(ports)
     assert not any(word in core.split() for word in ("p0", "clk0"))
 
@@ -408,3 +420,24 @@ def test_benches_run_a_corner_of_another_name_at_its_supply(tmp_path):
         assert "unknown corner" not in done.stdout + done.stderr
         assert "corner integrator_hot: process ss, 1.65 V, 85 C" in done.stdout
     assert re.search(r"^vctrl vctrl 0 0\.825$", (tmp_path / "loop" / "ring_probe_4.sp").read_text(), re.M)
+
+
+def test_reference_edges_carry_every_step_reached():
+    import loop_bench
+    steps = ((16, 1.0), (60, 0.1), (85, -0.1))
+    assert loop_bench.edge_ns(15, steps, 5.0) == pytest.approx(155.0)
+    assert loop_bench.edge_ns(16, steps, 5.0) == pytest.approx(166.0)
+    assert loop_bench.edge_ns(60, steps, 5.0) == pytest.approx(606.1)
+    assert loop_bench.edge_ns(85, steps, 5.0) == pytest.approx(856.0)
+
+
+def test_model_response_follows_small_steps_of_either_sign():
+    import loop_bench
+    from model import blocks as model_blocks
+    blocks = model_blocks.load(ROOT / "tests" / "cases" / "blocks_synthetic.json")
+    vctrl = 0.9 + (800 / 840 - 1) / 0.43
+    errors = loop_bench.model_response(blocks, 8, 5, vctrl, 1e-9, 90, [(30, 1.0), (60, 0.1), (75, -0.1)])
+    # Each step is the jump against the trend of the two errors before it.
+    for index, step in ((60, -0.1e-9), (75, 0.1e-9)):
+        trend = 2 * errors[index - 1] - errors[index - 2]
+        assert errors[index] - trend == pytest.approx(step, abs=0.02e-9)
