@@ -182,28 +182,13 @@ def rise_time(time, signal, vdd):
     return float(np.median(rises))
 
 
-def tuning_deck(band, vctrl, ibias_v):
-    """The ring alone at its DC point, with ibias held at the settled bias's voltage: the response from vctrl to
-    the DAC reference, and the load on vctrl."""
-    return f"""tuning path of the ring at the operating band
-.include header.spice
-.include cells.spice
-{decks.supply()}{decks.band_inputs(band)}vctrl_src vctrl_src 0 dc {vctrl:.4f} ac 1
-rvctrl vctrl_src vctrl 1k
-vibias ibias 0 {ibias_v:.5f}
-xring vctrl band0 band1 band2 band3 p0 p90 p180 p270 ibias vdd vss ring
-.control
-ac dec 20 1e5 1e10
-let gain = abs(v(xring.vref_p)/v(vctrl))
-let corner = gain[0]/sqrt(2)
-meas ac pole when gain=$&corner fall=1
-let load = imag(-i(vctrl_src)/v(vctrl))/(2*pi*frequency)
-meas ac cin find load at=1e6
-echo "pole_hz = $&pole"
-echo "load_f = $&cin"
-.endc
-.end
-"""
+TUNING_DECK = ROOT / "bench" / "ring_tuning_pole.sp"
+
+
+def tuning_point(band, vctrl, ibias_v):
+    """Parameters of the tuning-pole deck: the ring alone at its DC point, with ibias held at the settled bias's
+    voltage."""
+    return f".param band_code={band} vctrl_dc={vctrl:.4f} ibias_v={ibias_v:.5f}\n"
 
 
 def settled_bias(folder, cells):
@@ -440,7 +425,8 @@ def operating_ring(folder, vdd):
     vctrl = operating_point(points, frequencies, TARGET)
     parabola = np.polyfit(points, frequencies, 2)
     kvco = float(np.polyval(np.polyder(parabola), vctrl))
-    text = spicerun.run(folder, "ring_tuning.sp", tuning_deck(band, vctrl, state["ibias"]))
+    (pathlib.Path(folder) / "tuning_point.spice").write_text(tuning_point(band, vctrl, state["ibias"]))
+    text = spicerun.run(folder, "ring_tuning.sp", TUNING_DECK.read_text())
     return OperatingRing(band, state, ports, points, frequencies, latency, level, fb_rise, vctrl, parabola, kvco,
                          measured(text, "pole_hz"), measured(text, "load_f"))
 
@@ -520,9 +506,11 @@ def main(argv=None):
                               state["vmid"])
     steps = [(mark, step_ns) for mark, (_, step_ns) in zip(marks, STEPS)]
     model_errors = model_response(blocks, band, code, vctrl0, errors[0], errors.size, steps)
-    bounds = [0, *marks, None]
-    large = agreement(errors, model_errors, [(bounds[0], bounds[1]), (bounds[1], bounds[2])])
-    small = agreement(errors, model_errors, [(bounds[2], bounds[3]), (bounds[3], bounds[4])])
+    bounds = [0, *marks, errors.size]
+    parts = list(zip(bounds[:-1], bounds[1:]))
+    finals = list(zip(part_finals(errors, bounds), part_finals(model_errors, bounds)))
+    large = agreement(errors, model_errors, parts[:2], finals[:2])
+    small = agreement(errors, model_errors, parts[2:], finals[2:])
     figures.update(large)
     figures.update({f"agree_small_{key.removeprefix('agree_')}": value for key, value in small.items()
                     if key.startswith("agree_")})
@@ -593,8 +581,8 @@ def analyse(data, vdd, start_ns=5.0, folder=None):
     bounds = [0, *marks, errors.size]
     if any(stop - begin < 8 for begin, stop in zip(bounds[:-1], bounds[1:])):
         raise measure.MeasurementError("a phase step does not fall inside the record with 8 cycles either side")
-    # Every response settles to the same static offset, which the end of the run gives.
     final = final_error(errors)
+    finals = part_finals(errors, bounds)
     figures = {
         "initial_error_ns": errors[0] * 1e9,
         "step_error_ns": errors[marks[0]] * 1e9,
@@ -602,10 +590,11 @@ def analyse(data, vdd, start_ns=5.0, folder=None):
         "small_late_error_ps": errors[marks[2]] * 1e12,
         "slips": measure.slips(errors, period),
         "final_error_ps": final * 1e12,
+        "step_offset_ps": finals[0] * 1e12,
         "vctrl_final_v": float(data["v(xcore.vctrl)"][-1]),
     }
-    for name, begin, stop in zip(STEP_NAMES, bounds[:-1], bounds[1:]):
-        peak, settle = response(errors[begin:stop], final)
+    for name, begin, stop, settled in zip(STEP_NAMES, bounds[:-1], bounds[1:], finals):
+        peak, settle = response(errors[begin:stop], settled)
         figures[f"{name}_peak"] = peak
         figures[f"{name}_settle_ns"] = settle * 1e9
     figures["locked_cycles"] = measure.locked_cycles(ref_edges, fb_edges, period, LOCK_TOLERANCE)
@@ -625,8 +614,16 @@ def reference_delay(data, vdd, start_ns=5.0):
 
 
 def final_error(errors):
-    """The static offset that both steps settle to: the mean error of the run's last FINAL_CYCLES."""
+    """The static offset that a response settles to: the mean error of its record's last FINAL_CYCLES."""
     return float(np.mean(errors[-FINAL_CYCLES:]))
+
+
+def part_finals(errors, bounds):
+    """The settled error that each response is read against. The large steps share the offset of the cycles
+    before the first small step. Each small step is read against its own end, because the loop comes to rest
+    up to about 30 ps apart depending on the side it approaches from, and 35% of a 100 ps step is inside that."""
+    large = final_error(errors[:bounds[2]])
+    return [large, large] + [final_error(errors[begin:stop]) for begin, stop in zip(bounds[2:-1], bounds[3:])]
 
 
 def locked_vctrl(data):
@@ -838,14 +835,16 @@ def response(errors, final):
     return measure.step_response(errors, PERIOD_NS * 1e-9, SETTLE_FRACTION, final)
 
 
-def agreement(errors, model_errors, parts):
+def agreement(errors, model_errors, parts, finals=None):
     """Model against the settling run on the responses between the given (start, stop) indices: peak excursion
-    and settling time, the worse of the parts."""
+    and settling time, the worse of the parts. finals gives each part's settled error, of the run and of the
+    model; by default both records' ends."""
     period = PERIOD_NS * 1e-9
-    final, model_final = final_error(errors), final_error(model_errors)
+    finals = finals or [(final_error(errors), final_error(model_errors))] * len(parts)
     peak, settle = [], []
     settled = 1
-    for part in (slice(begin, stop) for begin, stop in parts):
+    for (begin, stop), (final, model_final) in zip(parts, finals):
+        part = slice(begin, stop)
         ours = response(errors[part], final)
         try:
             theirs = response(model_errors[part], model_final)
@@ -858,7 +857,7 @@ def agreement(errors, model_errors, parts):
             settled = 0
         peak.append(100 * abs(theirs[0] - ours[0]) / ours[0])
         settle.append(100 * abs(theirs[1] - ours[1]) / ours[1])
-    return {"model_final_error_ps": model_final * 1e12, "model_settled": settled,
+    return {"model_final_error_ps": final_error(model_errors) * 1e12, "model_settled": settled,
             "agree_peak_pct": max(peak), "agree_settle_pct": max(settle)}
 
 

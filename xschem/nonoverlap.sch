@@ -54,12 +54,12 @@ C {devices/lab_pin.sym} 1420 -30 0 0 {name=l29 lab=ref_d}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l30 lab=rdx}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M9 L=0.8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M9 L=0.9 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l33 lab=q1}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l34 lab=rbuf}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l36 lab=vdd}
-T {weak long pmos sets the phi2 pulse} 1540 45 0 0 0.2 0.2 {}
+T {weak long pmos sets the phi2 pulse, L 0.9 so that the drawn cell gives 0.65 ns at ff_cold} 1540 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l37 lab=q1}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l38 lab=rbuf}
@@ -76,11 +76,12 @@ C {devices/lab_pin.sym} 2220 -30 0 0 {name=l45 lab=q2}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l46 lab=q1}
 C {devices/lab_pin.sym} 2220 30 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 2220 0 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M13 L=0.8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M13 L=0.9 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l49 lab=q3}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l50 lab=q2}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l52 lab=vdd}
+T {same length as M9} -60 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l53 lab=q3}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l54 lab=q2}
@@ -260,87 +261,3 @@ C {devices/lab_pin.sym} 2220 570 0 0 {name=l189 lab=phi2b}
 C {devices/lab_pin.sym} 2180 600 0 0 {name=l190 lab=m2}
 C {devices/lab_pin.sym} 2220 630 0 0 {name=l191 lab=vss}
 C {devices/lab_pin.sym} 2220 600 0 0 {name=l192 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=C1 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 770 0 0 {name=l193 lab=rb}
-C {devices/lab_pin.sym} 0 830 0 0 {name=l194 lab=vss}
-T {wire load estimate} -60 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 800 0 0 {name=C2 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 770 0 0 {name=l195 lab=rbuf}
-C {devices/lab_pin.sym} 200 830 0 0 {name=l196 lab=vss}
-T {wire load estimate} 140 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 800 0 0 {name=C3 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 770 0 0 {name=l197 lab=rdx}
-C {devices/lab_pin.sym} 400 830 0 0 {name=l198 lab=vss}
-T {wire load estimate} 340 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 800 0 0 {name=C4 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 770 0 0 {name=l199 lab=q1}
-C {devices/lab_pin.sym} 600 830 0 0 {name=l200 lab=vss}
-T {wire load estimate} 540 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 800 0 0 {name=C5 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 770 0 0 {name=l201 lab=q2}
-C {devices/lab_pin.sym} 800 830 0 0 {name=l202 lab=vss}
-T {wire load estimate} 740 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 800 0 0 {name=C6 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 770 0 0 {name=l203 lab=q3}
-C {devices/lab_pin.sym} 1000 830 0 0 {name=l204 lab=vss}
-T {wire load estimate} 940 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 800 0 0 {name=C7 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 770 0 0 {name=l205 lab=pulse}
-C {devices/lab_pin.sym} 1200 830 0 0 {name=l206 lab=vss}
-T {wire load estimate} 1140 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 800 0 0 {name=C8 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 770 0 0 {name=l207 lab=pulseb}
-C {devices/lab_pin.sym} 1400 830 0 0 {name=l208 lab=vss}
-T {wire load estimate} 1340 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 800 0 0 {name=C9 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 770 0 0 {name=l209 lab=g1}
-C {devices/lab_pin.sym} 1600 830 0 0 {name=l210 lab=vss}
-T {wire load estimate} 1540 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 800 0 0 {name=C10 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 770 0 0 {name=l211 lab=g2}
-C {devices/lab_pin.sym} 1800 830 0 0 {name=l212 lab=vss}
-T {wire load estimate} 1740 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 800 0 0 {name=C11 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2000 770 0 0 {name=l213 lab=h1}
-C {devices/lab_pin.sym} 2000 830 0 0 {name=l214 lab=vss}
-T {wire load estimate} 1940 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 800 0 0 {name=C12 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2200 770 0 0 {name=l215 lab=h2}
-C {devices/lab_pin.sym} 2200 830 0 0 {name=l216 lab=vss}
-T {wire load estimate} 2140 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=C13 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 970 0 0 {name=l217 lab=t1}
-C {devices/lab_pin.sym} 0 1030 0 0 {name=l218 lab=vss}
-T {wire load estimate} -60 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1000 0 0 {name=C14 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 970 0 0 {name=l219 lab=t2}
-C {devices/lab_pin.sym} 200 1030 0 0 {name=l220 lab=vss}
-T {wire load estimate} 140 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1000 0 0 {name=C15 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 970 0 0 {name=l221 lab=m1}
-C {devices/lab_pin.sym} 400 1030 0 0 {name=l222 lab=vss}
-T {wire load estimate} 340 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1000 0 0 {name=C16 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 970 0 0 {name=l223 lab=m2}
-C {devices/lab_pin.sym} 600 1030 0 0 {name=l224 lab=vss}
-T {wire load estimate} 540 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1000 0 0 {name=C17 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 970 0 0 {name=l225 lab=ref_d}
-C {devices/lab_pin.sym} 800 1030 0 0 {name=l226 lab=vss}
-T {wire load estimate} 740 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1000 0 0 {name=C18 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 970 0 0 {name=l227 lab=phi1}
-C {devices/lab_pin.sym} 1000 1030 0 0 {name=l228 lab=vss}
-T {wire load estimate} 940 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1000 0 0 {name=C19 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 970 0 0 {name=l229 lab=phi1b}
-C {devices/lab_pin.sym} 1200 1030 0 0 {name=l230 lab=vss}
-T {wire load estimate} 1140 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1000 0 0 {name=C20 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 970 0 0 {name=l231 lab=phi2}
-C {devices/lab_pin.sym} 1400 1030 0 0 {name=l232 lab=vss}
-T {wire load estimate} 1340 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1000 0 0 {name=C21 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 970 0 0 {name=l233 lab=phi2b}
-C {devices/lab_pin.sym} 1600 1030 0 0 {name=l234 lab=vss}
-T {wire load estimate} 1540 1045 0 0 0.2 0.2 {}
