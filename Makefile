@@ -67,6 +67,11 @@ PYTHON_EXE ?= python3
 doc/plots/ring_layout.png: build/ring/ring.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< --cell ring --output $@ --width 1000 --height 420
 
+# The drawn blocks of the charge path in a row: clock generator, filter, pump slice and dump buffer.
+CHARGE_PATH_GDS := build/gds/nonoverlap.gds build/gds/sc_filter.gds build/gds/cp_slice.gds build/gds/ugb.gds
+doc/plots/charge_path_layout.png: $(CHARGE_PATH_GDS) scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $(CHARGE_PATH_GDS) --output $@ --width 1200 --height 420
+
 doc/plots/ring_tuning.png: model/measured/*.json model/measured/schematic/*.json scripts/plot_tuning.py
 	$(PYTHON) scripts/plot_tuning.py model/measured/tt.json model/measured/ss_hot.json model/measured/ff_cold.json \
 		--schematic $(wildcard model/measured/schematic/*.json) --output $@

@@ -34,8 +34,11 @@ def full_figures(data, vdd, cycles):
     loop_bench.require(data, ["time"] + loop_bench.CHECK_SIGNALS)
     t, period = data["time"], loop_bench.PERIOD_NS * 1e-9
     ref_edges, fb_edges, times, errors = loop_bench.paired_edges(data, vdd)
-    if errors.size < cycles - 1:
-        raise measure.MeasurementError(f"the run made {errors.size} comparisons, {cycles - 1} expected")
+    # A loop that slips leaves reference edges without their fb edge, which locked_cycles counts as unlocked; a
+    # record short of reference edges is a run that stopped early.
+    if ref_edges.size < cycles - 1 or errors.size <= FINAL_CYCLES:
+        raise measure.MeasurementError(f"the run holds {ref_edges.size} reference edges and {errors.size} "
+                                       f"comparisons, {cycles - 1} expected")
     locked = measure.locked_cycles(ref_edges, fb_edges, period, loop_bench.LOCK_TOLERANCE)
     figures = {
         "first_error_ns": errors[0] * 1e9,
