@@ -54,12 +54,12 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=l37 lab=gp}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l38 lab=vdd}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l39 lab=vdd}
 T {quarter unit copy} 60 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M8 L=4 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 770 0 0 {name=l40 lab=vcn}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l41 lab=vcn}
-C {devices/lab_pin.sym} 20 830 0 0 {name=l42 lab=vss}
-C {devices/lab_pin.sym} 20 800 0 0 {name=l43 lab=vss}
-T {sets the sink drain near 0.4 V, tracks the standard threshold} 60 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=M8 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 830 0 0 {name=l40 lab=vss}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l41 lab=gp}
+C {devices/lab_pin.sym} 20 770 0 0 {name=l42 lab=vcn}
+C {devices/lab_pin.sym} 20 800 0 0 {name=l43 lab=vcn}
+T {vcn is vbp_cp plus one lvt Vsg from this follower in its own well, which keeps the sink drain on the copy's drain over the corners} 60 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=M9 L=1 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 770 0 0 {name=l44 lab=vcp}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l45 lab=gn}
@@ -78,8 +78,9 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l53 lab=gp}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l54 lab=vdd}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l55 lab=vdd}
 T {copy of the vbp_cp reference} 1260 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=M12 L=0.5 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=M12 L=0.5 W=24 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l56 lab=xp}
+T {W = 24 keeps sp low enough for the source to stay flat at ss_hot} 1260 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l57 lab=vcp}
 C {devices/lab_pin.sym} 1220 170 0 0 {name=l58 lab=sp}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l59 lab=vdd}
@@ -130,64 +131,9 @@ C {devices/lab_pin.sym} 1220 970 0 0 {name=l92 lab=xn}
 C {devices/lab_pin.sym} 1180 1000 0 0 {name=l93 lab=vcn}
 C {devices/lab_pin.sym} 1220 1030 0 0 {name=l94 lab=sn}
 C {devices/lab_pin.sym} 1220 1000 0 0 {name=l95 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M22 L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M22 L=1 W=2.06 nf=1 mult=1 ad=0.5974 as=0.5974 pd=4.7 ps=4.7 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1170 0 0 {name=l96 lab=sn}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l97 lab=gn}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l98 lab=vss}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l99 lab=vss}
-T {copy of the vbn_cp reference} 1260 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1600 0 0 {name=C1 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1570 0 0 {name=l100 lab=enb}
-C {devices/lab_pin.sym} 0 1630 0 0 {name=l101 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1600 0 0 {name=C2 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 1570 0 0 {name=l102 lab=gp}
-C {devices/lab_pin.sym} 200 1630 0 0 {name=l103 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1600 0 0 {name=C3 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 1570 0 0 {name=l104 lab=gn}
-C {devices/lab_pin.sym} 400 1630 0 0 {name=l105 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1600 0 0 {name=C4 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 1570 0 0 {name=l106 lab=vcp}
-C {devices/lab_pin.sym} 600 1630 0 0 {name=l107 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1600 0 0 {name=C5 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 1570 0 0 {name=l108 lab=vcn}
-C {devices/lab_pin.sym} 800 1630 0 0 {name=l109 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1600 0 0 {name=C6 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 1570 0 0 {name=l110 lab=sp}
-C {devices/lab_pin.sym} 1000 1630 0 0 {name=l111 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1600 0 0 {name=C7 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 1570 0 0 {name=l112 lab=sn}
-C {devices/lab_pin.sym} 1200 1630 0 0 {name=l113 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1600 0 0 {name=C8 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 1570 0 0 {name=l114 lab=xp}
-C {devices/lab_pin.sym} 1400 1630 0 0 {name=l115 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1600 0 0 {name=C9 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 1570 0 0 {name=l116 lab=xn}
-C {devices/lab_pin.sym} 1600 1630 0 0 {name=l117 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1600 0 0 {name=C10 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 1570 0 0 {name=l118 lab=up}
-C {devices/lab_pin.sym} 1800 1630 0 0 {name=l119 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1600 0 0 {name=C11 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2000 1570 0 0 {name=l120 lab=upb}
-C {devices/lab_pin.sym} 2000 1630 0 0 {name=l121 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1600 0 0 {name=C12 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2200 1570 0 0 {name=l122 lab=dn}
-C {devices/lab_pin.sym} 2200 1630 0 0 {name=l123 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1600 0 0 {name=C13 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 1570 0 0 {name=l124 lab=dnb}
-C {devices/lab_pin.sym} 2400 1630 0 0 {name=l125 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 1600 0 0 {name=C14 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2600 1570 0 0 {name=l126 lab=en}
-C {devices/lab_pin.sym} 2600 1630 0 0 {name=l127 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1600 0 0 {name=C15 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2800 1570 0 0 {name=l128 lab=vbp}
-C {devices/lab_pin.sym} 2800 1630 0 0 {name=l129 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 1600 0 0 {name=C16 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3000 1570 0 0 {name=l130 lab=vbn}
-C {devices/lab_pin.sym} 3000 1630 0 0 {name=l131 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 1600 0 0 {name=C17 model=cap_mim_m3_1 W=1.4 L=1.4 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3200 1570 0 0 {name=l132 lab=vctrl}
-C {devices/lab_pin.sym} 3200 1630 0 0 {name=l133 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 1600 0 0 {name=C18 model=cap_mim_m3_1 W=1.4 L=1.4 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3400 1570 0 0 {name=l134 lab=vdump}
-C {devices/lab_pin.sym} 3400 1630 0 0 {name=l135 lab=vss}
-T {wire load estimate} 0 1500 0 0 0.2 0.2 {}
+T {copy of the vbn_cp reference, 3% wide for the up path's copy and source mirror, which lose that much at their low drain voltages} 1260 1180 0 0 0.2 0.2 {}
