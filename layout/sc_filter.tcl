@@ -129,8 +129,8 @@ proc draw_sc_filter {} {
     global n_top p_bottom n_mcon p_mcon n_tracks p_tracks gate_tracks
     new_cell sc_filter
 
-    set cp1_w 10.25           ;# Cp2 - Cp1 is the load on vctrl, as in the schematic
-    set cp2_w 8.98            ;# each half
+    set cp1_w 9.43            ;# Cp2 - Cp1 is the load on vctrl, as in the schematic
+    set cp2_w 8.5             ;# each half
     set unit_w 19.2
     set unit_pitch_x [expr {$unit_w + 1.86}]   ;# bottom plates abut
     set unit_pitch_y [expr {$unit_w + 1.4}]

@@ -23,6 +23,8 @@ class Pump:
     up_a: list             # one list a pump_en bit (weights 1, 2 and 4), current into vctrl with UP held
     down_a: list           # one list a pump_en bit, current out of vctrl with DN held, positive
     unit_ratio_75: float   # unit current at 75 MHz over that at fref_hz, settled
+    charge_error_s: list = dataclasses.field(default_factory=list)   # phase errors (fb minus ref_d) of the pump events
+    charge_ratio: list = dataclasses.field(default_factory=list)     # their net charge over the DC current times the error
 
 
 @dataclasses.dataclass
@@ -41,6 +43,9 @@ class Filter:
     cp_f: float            # Cp1 + Cp2
     cvctrl_f: float        # what else vctrl carries (pump switches, ring input, wires)
     vmid_v: float          # where hold parks vctrl and vint
+    residual: float = 0.0  # share of the held step above the lasting one that stays on vctrl through phi2
+    phi2_s: float = 0.0    # phi2 width, from the end of the hold
+    hold_duty: float = 0.5 # reference duty at which the hold was measured
 
 
 @dataclasses.dataclass
@@ -92,6 +97,34 @@ class Blocks:
         if math.isclose(fref_hz, 75e6, rel_tol=0.03):
             return self.pump.unit_ratio_75 * fref_hz / 75e6
         raise BlocksError(f"no pump unit measured near {fref_hz / 1e6:.1f} MHz")
+
+    def effective_error(self, error_s):
+        """Phase error at which the DC currents would give the measured charge of a pump event with this error.
+
+        The charge is linear between the measured errors, through zero, and beyond the last one on each side it
+        follows that side's last segment. Without measured events the DC currents stand."""
+        points = zip(self.pump.charge_error_s, self.pump.charge_ratio)
+        side = sorted((abs(error), abs(error) * ratio) for error, ratio in points if (error > 0) == (error_s > 0))
+        if not side:
+            return float(error_s)
+        errors, charges = [0.0] + [error for error, _ in side], [0.0] + [charge for _, charge in side]
+        size = abs(error_s)
+        if size <= errors[-1]:
+            charge = _interp(size, errors, charges)
+        else:
+            slope = (charges[-1] - charges[-2]) / (errors[-1] - errors[-2])
+            charge = charges[-1] + slope * (size - errors[-1])
+        return math.copysign(charge, error_s)
+
+    def pump_slope(self):
+        """Charge per unit of small phase error over the DC current: the chord between the measured events
+        nearest zero on either side, which a misplaced zero of the charge does not move."""
+        if not self.pump.charge_error_s:
+            return 1.0
+        events = list(zip(self.pump.charge_error_s, self.pump.charge_ratio))
+        late = min((event for event in events if event[0] > 0), key=lambda event: event[0])
+        early = max((event for event in events if event[0] < 0), key=lambda event: event[0])
+        return (late[0] * late[1] - early[0] * early[1]) / (late[0] - early[0])
 
     def settling_at(self, fref_hz):
         best = min(self.settling, key=lambda item: abs(item.fref_hz - fref_hz))
@@ -165,6 +198,12 @@ def from_dict(data):
         for row in table:
             _finite(f"pump.{name}", row)
     _finite("pump", [blocks.pump.fref_hz, blocks.pump.unit_ratio_75])
+    _finite("pump.charge_error_s", blocks.pump.charge_error_s)
+    _finite("pump.charge_ratio", blocks.pump.charge_ratio)
+    errors = blocks.pump.charge_error_s
+    if len(blocks.pump.charge_ratio) != len(errors) or 0 in errors or len(set(errors)) != len(errors) \
+            or errors and not (min(errors) < 0 < max(errors)) or any(ratio <= 0 for ratio in blocks.pump.charge_ratio):
+        raise BlocksError("pump.charge_error_s: distinct non-zero errors of both signs, one positive ratio each")
     for item in blocks.settling:
         _rising("settling.time_s", item.time_s)
         _finite("settling.fraction", item.fraction + [item.fref_hz])
@@ -177,6 +216,8 @@ def from_dict(data):
         raise BlocksError("timing.lock_window_s: expected [early, late] with early below late")
     if blocks.filter.hold_s <= 0 or blocks.filter.prop_v_per_c <= 0 or blocks.filter.int_v_per_c <= 0:
         raise BlocksError("filter: hold and steps must be positive")
+    if not 0 <= blocks.filter.residual < 1 or blocks.filter.phi2_s < 0 or not 0 < blocks.filter.hold_duty < 1:
+        raise BlocksError("filter: residual from 0 to below 1, phi2 width of at least 0, hold duty between 0 and 1")
     _finite("vdd, temp, n_div", [blocks.vdd, blocks.temp, blocks.n_div])
     return blocks
 

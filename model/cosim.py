@@ -3,6 +3,7 @@ import json
 import math
 import os
 import pathlib
+import random
 import re
 import shutil
 import subprocess
@@ -31,6 +32,7 @@ PUMP_WAIT_S = 1.28e-6      # reset value of PUMP_WAIT (128 cycles) at 100 MHz
 SETTLED = 0.02             # phase error within 2% of Tref counts as settled
 COLD_CYCLES = 1500
 AFTER_LOCK_CYCLES = 100
+SEEDS = tuple(range(1, 9))  # div16 phases of the seeded cold starts
 
 SW = ROOT / "sw"
 LIBRARY_FLAGS = ["-std=c99", "-pedantic", "-O2", "-Wall", "-Wextra", "-Werror"]
@@ -92,7 +94,8 @@ def run(runner, folder, module, testcases=None, env=None):
 
 
 def _job(kind, blocks, fref_hz, folder, **extra):
-    folder = pathlib.Path(folder)
+    # The simulation runs in the folder, so every path in the job is absolute.
+    folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     blocks_module.save(blocks, folder / "blocks.json")
     job = folder / f"{kind}.json"
@@ -106,8 +109,27 @@ def _job(kind, blocks, fref_hz, folder, **extra):
     return json.loads((folder / f"{kind}_result.json").read_text())
 
 
-def cold_start(blocks, fref_hz, folder):
-    return _job("cold_start", blocks, fref_hz, folder)
+def cold_start(blocks, fref_hz, folder, **loop_options):
+    """One cold start; loop_options go to event.Loop (duty, div16_phase, ring_phase)."""
+    return _job("cold_start", blocks, fref_hz, folder, loop=loop_options)
+
+
+def seeded_phases(seed):
+    """div16's phase at the divider's first release and the ring's phase at the start, each a share of its
+    period, drawn from one seed."""
+    draw = random.Random(seed)
+    return {"div16_phase": draw.random(), "ring_phase": draw.random()}
+
+
+def cold_starts(blocks, fref_hz, folder, seeds=SEEDS):
+    """One cold start for each seed, in a folder of its own; each result carries its seed and phases."""
+    results = []
+    for seed in seeds:
+        phases = seeded_phases(seed)
+        result = cold_start(blocks, fref_hz, pathlib.Path(folder) / f"seed_{seed}", **phases)
+        result.update(seed=seed, **phases)
+        results.append(result)
+    return results
 
 
 def relock(blocks, fref_hz, folder):
@@ -598,7 +620,7 @@ def _load_job():
 @cocotb.test()
 async def cosim_cold_start(dut):
     job, blocks = _load_job()
-    bench = Bench(dut, blocks, job["fref_hz"])
+    bench = Bench(dut, blocks, job["fref_hz"], **job.get("loop", {}))
     await bench.start()
     result = await bench.bring_up()
     pathlib.Path(job["result"]).write_text(json.dumps(result, indent=1))

@@ -25,9 +25,11 @@ CONTROLS = ("bias_en", "band", "pump_code", "hold", "loop_en", "div_rstb")
 class Loop:
     def __init__(self, blocks, fref_hz, *, ring_dead=False, ring_ratio=None, band_scale=1.0,
                  extra_offset_c=0.0, pump_mismatch=0.0, vctrl_v=None, vint_v=None, error_s=None,
-                 substep_s=0.5e-9):
+                 substep_s=0.5e-9, duty=0.5, div16_phase=0.0, ring_phase=0.0):
         self.blocks = blocks
         self.fref_hz = fref_hz
+        self.duty = duty
+        self.div16_phase = div16_phase
         self.ring_dead = ring_dead
         self.ring_ratio = ring_ratio
         self.band_scale = band_scale
@@ -36,6 +38,8 @@ class Loop:
         self.substep_s = substep_s
         if band_scale <= 0 or substep_s <= 0:
             raise BlocksError("band_scale and substep_s must be positive")
+        if not 0 < duty < 1 or not 0 <= div16_phase < 1 or not 0 <= ring_phase < 1:
+            raise BlocksError("duty must lie between 0 and 1, div16_phase and ring_phase from 0 to below 1")
 
         # Fail now rather than mid-run when the reference has no measured pump unit or settling.
         self.unit_scale = blocks.unit_scale(fref_hz)
@@ -44,16 +48,19 @@ class Loop:
         loop_filter = blocks.filter
         self.prop = loop_filter.prop_v_per_c
         self.integral = loop_filter.int_v_per_c
+        self.residual = loop_filter.residual
+        self.phi2_s = loop_filter.phi2_s
         self.vmid = loop_filter.vmid_v
 
         # STATE
         self.time = 0.0
-        self.phase = 0.0               # ring cycles
+        self.phase = ring_phase        # ring cycles
         self.vint = 0.0
         self.prop_v = 0.0              # vctrl minus vint while a proportional step is held
         self.bias_since = None
         self.hold = False
         self.divider_on = False
+        self.released = False          # the divider has been released once
         self.divider_base = 0.0        # ring phase of edge 0 after the divider's release
         self.fb_count = 0
         self.div16 = 0
@@ -89,6 +96,14 @@ class Loop:
         if self.bias_since == -math.inf:
             return 1.0
         return _interp(time - self.bias_since, self.settling.time_s, self.settling.fraction)
+
+    def exclusive_charge(self, amps, since, start, end):
+        """Charge of UP or DN alone from start to end, the pulse's first edge at since. The current at a time
+        tau after that edge is the DC current times the slope of the measured charge against phase error, so
+        a whole pulse of width e gives the DC current times blocks.effective_error(e)."""
+        sign = 1.0 if amps >= 0 else -1.0
+        effective = self.blocks.effective_error
+        return abs(amps) * (effective(sign * (end - since)) - effective(sign * (start - since)))
 
     def pump_amps(self, code, vctrl, time):
         scale = self.unit_scale * self.settled_fraction(time)
@@ -165,8 +180,13 @@ class Loop:
             self.fb_count = 0
             self.fb_times.clear()
         elif not self.divider_on:
+            # The first release starts div16 late by div16_phase of its period, which stands for the phase
+            # that the ring's start and the bias wait leave and that the model does not follow.
             self.divider_on = True
             self.divider_base = math.floor(self.phase)
+            if not self.released:
+                self.divider_base += 2 * self.blocks.n_div * self.div16_phase
+            self.released = True
             self.fb_count = 0
             self.fb_times.clear()
 
@@ -183,11 +203,14 @@ class Loop:
         if self.first_edge_s is not None:
             self._place_first_edge(band)
 
-        # The proportional step ends at phi2, which follows the reference's falling edge, so the
-        # hold measured at the pump's reference moves by half of any change in the period.
+        # The held step ends at phi2, which follows the reference's falling edge, so the hold measured
+        # at the pump's reference moves with the high time. The residual share stays until phi2 ends.
         timing = self.blocks.timing
+        loop_filter = self.blocks.filter
         ref_d_at = start + timing.ref_d_s if self.pfd_on else None
-        phi2_at = start + timing.ref_d_s + self.blocks.filter.hold_s + (period_s - 1 / self.blocks.pump.fref_hz) / 2
+        phi2_at = (start + timing.ref_d_s + loop_filter.hold_s + self.duty * period_s
+                   - loop_filter.hold_duty / self.blocks.pump.fref_hz)
+        phi2_end_at = min(phi2_at + self.phi2_s, end) if self.residual and self.phi2_s else None
         now = start
 
         # EVENTS WITHIN THE PERIOD
@@ -200,7 +223,7 @@ class Loop:
                 target = self.divider_base + self.blocks.n_div * self.fb_count + 1
                 next_fb = now + max(target - self.phase, 0.0) / frequency
                 candidates.append(next_fb)
-            for moment in (ref_d_at, self.reset_at, phi2_at):
+            for moment in (ref_d_at, self.reset_at, phi2_at, phi2_end_at):
                 if moment is not None:
                     candidates.append(moment)
             if self.up or self.down:
@@ -211,7 +234,14 @@ class Loop:
             span = moment - now
             if span > 0:
                 up_amps, down_amps = self.pump_amps(code, vctrl, now) if (self.up or self.down) else (0.0, 0.0)
-                packet = (up_amps if self.up else 0.0) * span - (down_amps if self.down else 0.0) * span
+                if self.up and self.down:
+                    packet = (up_amps - down_amps) * span
+                elif self.up:
+                    packet = self.exclusive_charge(up_amps, self.up_since, now, moment)
+                elif self.down:
+                    packet = self.exclusive_charge(-down_amps, self.down_since, now, moment)
+                else:
+                    packet = 0.0
                 up_time += span if self.up else 0.0
                 down_time += span if self.down else 0.0
                 self.phase += frequency * span
@@ -263,6 +293,10 @@ class Loop:
 
             if phi2_at is not None and now >= phi2_at:
                 phi2_at = None
+                self.prop_v *= self.residual if phi2_end_at is not None else 0.0
+
+            if phi2_end_at is not None and phi2_at is None and now >= phi2_end_at:
+                phi2_end_at = None
                 self.prop_v = 0.0
 
         self.time = end

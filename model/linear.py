@@ -19,8 +19,10 @@ LOWEST_FRACTION = 1e-5     # grid start as a share of the reference
 class SampledLoop:
     """Charge pump loop sampled at the reference edges, with the filter's held proportional step.
 
-    A charge packet Q at a pump event raises vctrl by Q x prop_v_per_c for hold_s, after which vctrl
-    sits Q x int_v_per_c above where it started. delay_s shifts that response after the pump event."""
+    A charge packet Q at a pump event raises vctrl by Q x prop_v_per_c for hold_s. Through phi2, which lasts
+    phi2_s, the share residual of the held step above the lasting one stays, and after phi2 vctrl sits
+    Q x int_v_per_c above where it started. delay_s shifts that response after the pump event. icp_a is the
+    pump's charge per unit of phase error near lock, per second of error."""
     icp_a: float
     kvco_hz_per_v: float
     prop_v_per_c: float
@@ -29,21 +31,29 @@ class SampledLoop:
     period_s: float
     n_div: int
     delay_s: float = 0.0
+    residual: float = 0.0
+    phi2_s: float = 0.0
 
     def __post_init__(self):
         values = [self.icp_a, self.kvco_hz_per_v, self.prop_v_per_c, self.int_v_per_c, self.hold_s,
-                  self.period_s, self.n_div, self.delay_s]
+                  self.period_s, self.n_div, self.delay_s, self.residual, self.phi2_s]
         if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
             raise LinearError(f"loop values must be finite numbers: {values}")
         if min(self.icp_a, self.kvco_hz_per_v, self.prop_v_per_c, self.int_v_per_c, self.hold_s,
                self.period_s, self.n_div) <= 0 or self.delay_s < 0:
             raise LinearError("pump current, gain, filter steps, hold, period and divider must be positive")
+        if not 0 <= self.residual < 1 or self.phi2_s < 0:
+            raise LinearError("the residual must be from 0 to below 1 and phi2 at least 0 long")
         if self.prop_v_per_c <= self.int_v_per_c:
             raise LinearError("the held step must exceed the lasting step, or the loop has no zero")
 
     @property
+    def phi2_v_per_c(self):
+        return self.int_v_per_c + self.residual * (self.prop_v_per_c - self.int_v_per_c)
+
+    @property
     def r_eq_ohm(self):
-        return (self.prop_v_per_c - self.int_v_per_c) * self.hold_s
+        return (self.prop_v_per_c - self.int_v_per_c) * (self.hold_s + self.residual * self.phi2_s)
 
     @property
     def zero_hz(self):
@@ -65,18 +75,20 @@ class SampledLoop:
 
     def _samples(self):
         """fb phase per radian of error at the edges after a pump event: a few samples, then a ramp a + b n."""
-        end = self.delay_s + self.hold_s
+        end = self.delay_s + self.hold_s + self.phi2_s
         first_tail = max(2, math.ceil(end / self.period_s) + 1)
         factor = self._scale / self.n_div
         samples = [factor * self._area(index * self.period_s) for index in range(1, first_tail)]
-        a = factor * (self.prop_v_per_c * self.hold_s - self.int_v_per_c * end)
+        a = factor * (self.prop_v_per_c * self.hold_s + self.phi2_v_per_c * self.phi2_s - self.int_v_per_c * end)
         b = factor * self.int_v_per_c * self.period_s
         return samples, first_tail, a, b
 
     def _area(self, t):
-        held = min(max(t - self.delay_s, 0.0), self.hold_s)
-        after = max(t - self.delay_s - self.hold_s, 0.0)
-        return self.prop_v_per_c * held + self.int_v_per_c * after
+        since = t - self.delay_s
+        held = min(max(since, 0.0), self.hold_s)
+        phi2 = min(max(since - self.hold_s, 0.0), self.phi2_s)
+        after = max(since - self.hold_s - self.phi2_s, 0.0)
+        return self.prop_v_per_c * held + self.phi2_v_per_c * phi2 + self.int_v_per_c * after
 
     def stable(self):
         """Every closed-loop pole inside the unit circle: roots in w = 1/z of (1 - w)^2 + P(w) outside it."""
@@ -92,8 +104,11 @@ class SampledLoop:
     def output_response(self, freq_hz):
         """Output phase per radian of sampled error, as a continuous spectrum (the held pulse's own shape)."""
         s = 2j * np.pi * np.asarray(freq_hz, dtype=float)
-        start, end = np.exp(-s * self.delay_s), np.exp(-s * (self.delay_s + self.hold_s))
-        return self._scale * (self.prop_v_per_c * (start - end) + self.int_v_per_c * end) / s ** 2
+        start = np.exp(-s * self.delay_s)
+        phi2 = np.exp(-s * (self.delay_s + self.hold_s))
+        end = np.exp(-s * (self.delay_s + self.hold_s + self.phi2_s))
+        shape = self.prop_v_per_c * (start - phi2) + self.phi2_v_per_c * (phi2 - end) + self.int_v_per_c * end
+        return self._scale * shape / s ** 2
 
     def closed_loop(self, freq_hz):
         """Output phase over reference phase, N at low frequency."""
@@ -139,9 +154,13 @@ class SampledLoop:
 
 
 # OPERATING POINT
-def hold_at(blocks, fref_hz):
-    """The hold ends on the reference's falling edge, so it moves by half the change of period."""
-    hold = blocks.filter.hold_s + 0.5 * (1 / fref_hz - 1 / blocks.pump.fref_hz)
+DUTY = 0.5                 # reference high time over its period
+
+
+def hold_at(blocks, fref_hz, duty=DUTY):
+    """The hold ends at phi2, which the reference's falling edge launches, so it follows the high time."""
+    loop_filter = blocks.filter
+    hold = loop_filter.hold_s + duty / fref_hz - loop_filter.hold_duty / blocks.pump.fref_hz
     if not 0 < hold < 1 / fref_hz:
         raise LinearError(f"hold of {hold * 1e9:.2f} ns does not fit a {1e9 / fref_hz:.2f} ns period")
     return hold
@@ -170,35 +189,40 @@ def local_kvco(blocks, band, vctrl):
     return slope
 
 
-def _check_codes(band, pump_code, fref_hz):
+def _check_codes(band, pump_code, fref_hz, duty=DUTY):
     if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band <= 15:
         raise LinearError(f"band must be an integer 0 to 15, not {band!r}")
     if isinstance(pump_code, bool) or not isinstance(pump_code, int) or not 1 <= pump_code <= 7:
         raise LinearError(f"pump code must be an integer 1 to 7, not {pump_code!r}")
     if not isinstance(fref_hz, (int, float)) or not math.isfinite(fref_hz) or fref_hz <= 0:
         raise LinearError(f"reference must be a positive frequency, not {fref_hz!r}")
+    if not isinstance(duty, (int, float)) or not 0 < duty < 1:
+        raise LinearError(f"reference duty must lie between 0 and 1, not {duty!r}")
 
 
-def loop_at(blocks, band, pump_code, fref_hz=100e6, vctrl_v=None):
-    """The sampled loop at one operating point, and the vctrl it sits at."""
-    _check_codes(band, pump_code, fref_hz)
+def loop_at(blocks, band, pump_code, fref_hz=100e6, vctrl_v=None, duty=DUTY):
+    """The sampled loop at one operating point, and the vctrl it sits at. The pump's DC currents are scaled by
+    the measured charge per unit of small phase error."""
+    _check_codes(band, pump_code, fref_hz, duty)
     vctrl = lock_vctrl(blocks, band, fref_hz) if vctrl_v is None else float(vctrl_v)
     try:
         up = blocks.pump_current(pump_code, vctrl, fref_hz, up=True)
         down = blocks.pump_current(pump_code, vctrl, fref_hz, up=False)
     except BlocksError as error:
         raise LinearError(str(error)) from error
-    loop = SampledLoop(icp_a=0.5 * (up + down), kvco_hz_per_v=local_kvco(blocks, band, vctrl),
-                       prop_v_per_c=blocks.filter.prop_v_per_c, int_v_per_c=blocks.filter.int_v_per_c,
-                       hold_s=hold_at(blocks, fref_hz), period_s=1 / fref_hz, n_div=blocks.n_div)
+    loop_filter = blocks.filter
+    loop = SampledLoop(icp_a=0.5 * (up + down) * blocks.pump_slope(), kvco_hz_per_v=local_kvco(blocks, band, vctrl),
+                       prop_v_per_c=loop_filter.prop_v_per_c, int_v_per_c=loop_filter.int_v_per_c,
+                       hold_s=hold_at(blocks, fref_hz, duty), period_s=1 / fref_hz, n_div=blocks.n_div,
+                       residual=loop_filter.residual, phi2_s=loop_filter.phi2_s)
     return loop, vctrl
 
 
-def figures(blocks, band, pump_code, fref_hz=100e6, vctrl_v=None):
+def figures(blocks, band, pump_code, fref_hz=100e6, vctrl_v=None, duty=DUTY):
     """Bandwidth, phase margin and the loop's parts at the band's lock point (or at vctrl_v when given)."""
-    loop, vctrl = loop_at(blocks, band, pump_code, fref_hz, vctrl_v)
+    loop, vctrl = loop_at(blocks, band, pump_code, fref_hz, vctrl_v, duty)
     result = loop.figures()
-    result.update(kvco_hz_per_v=loop.kvco_hz_per_v, icp_a=loop.icp_a, vctrl_v=vctrl)
+    result.update(kvco_hz_per_v=loop.kvco_hz_per_v, icp_a=loop.icp_a, vctrl_v=vctrl, hold_s=loop.hold_s)
     return result
 
 
@@ -216,9 +240,9 @@ def textbook(icp_a, kvco_hz_per_v, r_ohm, c_f, n_div):
             "r_eq_ohm": r_ohm, "zero_hz": 1 / (2 * math.pi * r_ohm * c_f)}
 
 
-def continuous_figures(blocks, band, pump_code, fref_hz=100e6, vctrl_v=None):
+def continuous_figures(blocks, band, pump_code, fref_hz=100e6, vctrl_v=None, duty=DUTY):
     """The textbook loop from the capacitor values, R_eq = hold / (Cp1 + Cp2), for comparison only."""
-    loop, vctrl = loop_at(blocks, band, pump_code, fref_hz, vctrl_v)
+    loop, vctrl = loop_at(blocks, band, pump_code, fref_hz, vctrl_v, duty)
     result = textbook(loop.icp_a, loop.kvco_hz_per_v, loop.hold_s / blocks.filter.cp_f, blocks.filter.cint_f,
                       blocks.n_div)
     result.update(kvco_hz_per_v=loop.kvco_hz_per_v, icp_a=loop.icp_a, vctrl_v=vctrl)

@@ -554,9 +554,10 @@ PUMP_INPUT_UM = 5.0        # MIM standing for the switch gates of seven slices o
 RING_INPUT_UM = 4.4        # MIM standing for the V-to-I gate on vctrl (8 x 0.5 um lvt, about 38 fF)
 LOCK_LOAD_UM = 1.6         # the controller's input on lock_ok
 WINDOW_STAGES = ((100, 500), (25, 100), (8, 25))   # (step, span) of each search for the lock_ok window's edges
-CHAIN_ERRORS_PS = (0, 0, 0, 500, -500)
-PACKET_CYCLES = (3, 4)
-QUIET_CYCLES = (1, 2)      # cycle 0 starts the flip-flops and the filter
+CHAIN_ERRORS_PS = (0, 0, 100, 0, -100, 0, 500, -500, 1000, -1000)
+PACKET_CYCLES = (6, 7)
+SMALL_CYCLES = (2, 4)      # the pump's slope near lock, each after a quiet cycle
+QUIET_CYCLES = (1, 3, 5)   # cycle 0 starts the flip-flops and the filter
 
 
 def core_wires(nets):
@@ -675,7 +676,7 @@ def chain_deck(cells, state, errors_ps, pump_code, vctrl_v):
     logic = decks.logic_level("loop_en", 1) + decks.logic_level("hold", 0)
     logic += "".join(decks.logic_level(f"pump_en{bit}", pump_code >> bit & 1) for bit in range(3))
     nets = ["ref_d", "fb", "up", "upb", "dn", "dnb", "phi1", "phi1b", "phi2", "phi2b", "vctrl"]
-    saved = "v(ref) v(ref_d) v(fb) v(vctrl) v(vint) i(vmeter)"
+    saved = "v(ref) v(ref_d) v(fb) v(phi2) v(vctrl) v(vint) i(vmeter)"
     stop_ns = 5.0 + len(errors_ps) * 1e9 / FREF
     return f"""pump events on the switched-capacitor filter, with fb stepped through phase errors
 .include header.spice
@@ -688,15 +689,21 @@ def chain_deck(cells, state, errors_ps, pump_code, vctrl_v):
 @dataclasses.dataclass
 class ChainFigures:
     ref_d_s: float
-    prop_v_per_c: float
-    int_v_per_c: float
+    prop_v_per_c: float        # held vctrl step
+    int_v_per_c: float         # lasting vint step
     hold_s: float
     offset_charge_c: float
     pump_charge_c: float       # the pump's own share of the offset, through the meter
-    slope_a: float             # charge a cycle against phase error, the pump's mean current
+    slope_a: float             # charge a cycle against phase error, from the 500 ps packets
+    small_slope_a: float       # the same from the 100 ps packets
+    residual: float            # share of the held step above the lasting one left on vctrl through phi2
+    phi2_s: float
+    difference_v_per_c: float  # held step of vctrl less vint
+    event_error_s: list        # phase error of every packet cycle
+    event_charge_c: list       # its charge through the meter, less the pump's own offset
 
 
-def chain_figures(data, vdd, errors_ps, packets=PACKET_CYCLES, quiet=QUIET_CYCLES):
+def chain_figures(data, vdd, errors_ps, packets=PACKET_CYCLES, small=SMALL_CYCLES, quiet=QUIET_CYCLES):
     time = data["time"]
     ref = measure.crossings(time, data["v(ref)"], vdd / 2)
     ref_d = measure.crossings(time, data["v(ref_d)"], vdd / 2)
@@ -706,7 +713,8 @@ def chain_figures(data, vdd, errors_ps, packets=PACKET_CYCLES, quiet=QUIET_CYCLE
     ref, ref_d = ref[:len(errors_ps)], ref_d[:len(errors_ps)]
     current = data["i(vmeter)"]
     charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
-    difference = data["v(vctrl)"] - data["v(vint)"]
+    vctrl = data["v(vctrl)"]
+    difference = vctrl - data["v(vint)"]
     period = 1 / FREF
 
     def at(values, moment):
@@ -714,37 +722,81 @@ def chain_figures(data, vdd, errors_ps, packets=PACKET_CYCLES, quiet=QUIET_CYCLE
             raise MeasurementFailed(f"the run ends before {moment * 1e9:.2f} ns")
         return float(np.interp(moment, time, values))
 
+    def signed(pair):
+        plus, minus = pair
+        if not (error[plus] > 0 > error[minus]) or packet[plus] <= 0 <= packet[minus]:
+            raise MeasurementFailed("the packets do not have the signs of their phase errors")
+        return plus, minus
+
+    def pair_slope(pair, values):
+        plus, minus = signed(pair)
+        return (values[plus] - values[minus]) / (packet[plus] - packet[minus])
+
+    def charge_slope(pair):
+        plus, minus = signed(pair)
+        return (packet[plus] - packet[minus]) / (error[plus] - error[minus])
+
+    # Each packet's window holds the whole of its own phi2, whose plate exchange moves charge through the meter
+    # and back, up to a 60% reference duty at the slow corner, and none of the neighbouring packets.
     error = np.array([fb[np.argmin(np.abs(fb - edge))] - edge for edge in ref_d])
-    packet = np.array([at(charge, edge + 0.7 * period) - at(charge, edge - 0.3 * period) for edge in ref_d])
+    packet = np.array([at(charge, edge + 0.85 * period) - at(charge, edge - 0.15 * period) for edge in ref_d])
     before = [edge - 1e-9 for edge in ref_d]
     after = before[1:] + [ref_d[-1] + 0.9 * period]
     vint_step = np.array([at(data["v(vint)"], end) - at(data["v(vint)"], start) for start, end in zip(before, after)])
-    held = np.array([at(difference, edge + 2e-9) - at(difference, edge - 1e-9) for edge in ref_d])
+    held = np.array([at(vctrl, edge + 2e-9) - at(vctrl, edge - 1e-9) for edge in ref_d])
+    held_difference = np.array([at(difference, edge + 2e-9) - at(difference, edge - 1e-9) for edge in ref_d])
 
-    plus, minus = packets
-    if not (error[plus] > 0 > error[minus]) or packet[plus] <= 0 <= packet[minus]:
-        raise MeasurementFailed("the packets do not have the signs of their phase errors")
-    spread = packet[plus] - packet[minus]
-    prop = (held[plus] - held[minus]) / spread
-    integral = (vint_step[plus] - vint_step[minus]) / spread
-    slope = spread / (error[plus] - error[minus])
+    # PHI2
+    rises = measure.crossings(time, data["v(phi2)"], vdd / 2)
+    falls = measure.crossings(time, data["v(phi2)"], vdd / 2, rising=False)
+    widths, middles = [], []
+    for edge in ref_d:
+        rise = rises[(rises > edge) & (rises < edge + period)]
+        if rise.size == 0 or not np.any(falls > rise[0]):
+            raise MeasurementFailed(f"no phi2 pulse after ref_d at {edge * 1e9:.2f} ns")
+        widths.append(falls[falls > rise[0]][0] - rise[0])
+        middles.append(rise[0] + widths[-1] / 2)
+    during = np.array([at(vctrl, middle) - at(vctrl, edge - 1e-9) for middle, edge in zip(middles, ref_d)])
+
+    # STEPS AND SLOPES
+    prop = pair_slope(packets, held)
+    integral = pair_slope(packets, vint_step)
+    residual = (pair_slope(packets, during) - integral) / (prop - integral)
+    slope = charge_slope(packets)
+    signed(small)
+
+    # Near lock the charge is a straight line in the error through the quiet and small cycles, whose errors
+    # sit about the offset of the guessed ref_d rather than about zero.
+    near = list(quiet) + list(small)
+    small_slope, pump_offset = np.polyfit(error[near], packet[near], 1)
     holds = []
     for index in packets:
         base = at(difference, ref_d[index] - 1e-9)
         inside = (time > ref_d[index] + 1e-9) & (time < ref_d[index] + 0.9 * period)
-        ends = measure.crossings(time[inside], np.abs(difference[inside] - base), abs(held[index]) / 2, rising=False)
+        ends = measure.crossings(time[inside], np.abs(difference[inside] - base), abs(held_difference[index]) / 2,
+                                 rising=False)
         if ends.size == 0:
             raise MeasurementFailed("the proportional step does not end within its cycle")
         holds.append(ends[0] - ref_d[index])
-    total = [vint_step[index] / integral - error[index] * slope for index in quiet]
-    pump = [packet[index] - error[index] * slope for index in quiet]
+    total = [vint_step[index] / integral - error[index] * small_slope for index in quiet]
+    events = [index for index in range(len(errors_ps)) if errors_ps[index] and index not in quiet and index > 0]
     return ChainFigures(float(np.mean(ref_d - ref)), float(prop), float(integral), float(np.mean(holds)),
-                        float(np.mean(total)), float(np.mean(pump)), float(slope))
+                        float(np.mean(total)), float(pump_offset), float(slope), float(small_slope),
+                        float(residual), float(np.mean(widths)), float(pair_slope(packets, held_difference)),
+                        [float(error[index]) for index in events],
+                        [float(packet[index] - pump_offset) for index in events])
 
 
 def pump_events(folder, cells, state, vdd, pump_code, vctrl_v):
     data = run_deck(folder, "chain.sp", chain_deck(cells, state, CHAIN_ERRORS_PS, pump_code, vctrl_v))
     return chain_figures(data, vdd, CHAIN_ERRORS_PS)
+
+
+def charge_ratios(events, pump_v, up, down, pump_code, vctrl_v):
+    """The code's mean DC current at vctrl_v, and each pump event's charge over that current times its error."""
+    direct = 0.5 * sum(float(np.interp(vctrl_v, pump_v, table[bit])) for table in (up, down) for bit in range(3)
+                       if pump_code >> bit & 1)
+    return direct, [charge / (direct * error) for error, charge in zip(events.event_error_s, events.event_charge_c)]
 
 
 # ALL BLOCKS AT ONE CORNER
@@ -818,21 +870,25 @@ def measure_blocks(folder, corner, vdd, temp):
     candidates = [(abs(v - bias.vmid_v), v) for v in operating if v is not None]
     vctrl = min(candidates)[1] if candidates else bias.vmid_v
     events = pump_events(folder, cells, bias.state, vdd, NOMINAL_PUMP_CODE, vctrl)
+    direct, ratios = charge_ratios(events, pump_v, up, down, NOMINAL_PUMP_CODE, vctrl)
     timer.mark("events")
 
     blocks = model_blocks.Blocks(
         corner=corner, vdd=vdd, temp=temp, n_div=N_DIV, window_v=list(window),
         bands=[model_blocks.Band(code, list(ring_v), rings.freq_hz[code]) for code in range(16)],
-        pump=model_blocks.Pump(FREF, pump_v, up, down, bias.unit_ratio_75),
+        pump=model_blocks.Pump(FREF, pump_v, up, down, bias.unit_ratio_75, events.event_error_s, ratios),
         settling=bias.settling,
         filter=model_blocks.Filter(events.prop_v_per_c, events.int_v_per_c, events.hold_s, capacitance["cint"],
-                                   capacitance["cp"], 1 / events.prop_v_per_c - capacitance["cp"], bias.vmid_v),
+                                   capacitance["cp"], 1 / events.difference_v_per_c - capacitance["cp"], bias.vmid_v,
+                                   events.residual, events.phi2_s),
         timing=model_blocks.Timing(events.ref_d_s, reset, [early[0], late[0]], events.offset_charge_c),
         divider=model_blocks.Divider(max_ring_hz, divider_ok),
         source=f"block benches at {corner} (scripts/blockmeas.py)")
     details = {"divider_counts": counts, "ring_fit_residual": rings.residual, "vtoi_vref_v": rings.vref_v,
                "band15_at_vdd_hz": rings.freq_hz[15][-1],
                "offset_vctrl_v": vctrl, "pump_charge_c": events.pump_charge_c, "event_slope_a": events.slope_a,
+               "event_small_slope_a": events.small_slope_a, "pump_dc_a": direct,
+               "difference_v_per_c": events.difference_v_per_c,
                "window_low_edge_s": early[1], "window_high_edge_s": late[1], "cpu_s": timer.parts}
     return blocks, details
 

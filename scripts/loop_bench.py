@@ -503,7 +503,7 @@ def main(argv=None):
     figures["vctrl_locked_v"] = locked_v
     figures["model_curve_scale_pct"] = 100 * (scale - 1)
     blocks = operating_blocks(args.corner, vdd, band, curve_v, curve_hz, pump_v, up, down, capacitance, events,
-                              state["vmid"])
+                              state["vmid"], code, vctrl0)
     steps = [(mark, step_ns) for mark, (_, step_ns) in zip(marks, STEPS)]
     model_errors = model_response(blocks, band, code, vctrl0, errors[0], errors.size, steps)
     bounds = [0, *marks, errors.size]
@@ -794,17 +794,19 @@ def locked_spur_dbc(time, vctrl, edges, deviations, kvco, pole):
     return 20 * math.log10(max(beta / 2, 1e-12))
 
 
-def operating_blocks(corner, vdd, band, points, frequencies, pump_v, up, down, capacitance, events, vmid):
+def operating_blocks(corner, vdd, band, points, frequencies, pump_v, up, down, capacitance, events, vmid, code,
+                     vctrl):
     """The model's block figures at the operating point alone: the band held, the pump and filter as measured
     here, and the bias settled before the run starts."""
     cp = capacitance["cp"]
+    _, ratios = blockmeas.charge_ratios(events, pump_v, up, down, code, vctrl)
     return model_blocks.Blocks(
         corner=corner, vdd=vdd, temp=0.0, n_div=N, window_v=[points[0], points[-1]],
         bands=[model_blocks.Band(band, [float(v) for v in points], [float(f) for f in frequencies])],
-        pump=model_blocks.Pump(FREF, pump_v, up, down, 1.0),
+        pump=model_blocks.Pump(FREF, pump_v, up, down, 1.0, events.event_error_s, ratios),
         settling=[model_blocks.Settling(FREF, [0.0, 1e-6], [1.0, 1.0])],
         filter=model_blocks.Filter(events.prop_v_per_c, events.int_v_per_c, events.hold_s, capacitance["cint"], cp,
-                                   1 / events.prop_v_per_c - cp, vmid),
+                                   1 / events.difference_v_per_c - cp, vmid, events.residual, events.phi2_s),
         timing=model_blocks.Timing(events.ref_d_s, RESET_S, [-LOCK_TOLERANCE, LOCK_TOLERANCE], events.offset_charge_c),
         divider=model_blocks.Divider(max(frequencies), True),
         source="loop bench operating point")

@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import pathlib
 import sys
@@ -15,7 +16,8 @@ from model import trim  # noqa: E402
 ROOT = spicerun.ROOT
 CORNER_ALIASES = {"ss": "ss_hot", "ff": "ff_cold"}
 FREF = 100e6
-TARGET_HZ = 800e6
+REFERENCES = ((75e6, 75), (FREF, 100))
+DUTIES = ((0.4, 40), (0.6, 60))
 
 
 class Rows:
@@ -82,19 +84,33 @@ def main(argv=None):
         rows.fail("divider", f"wrong count at the fastest ring: {details['divider_counts']}")
 
     # LOCK AND RELOCK
+    # Every seed starts div16 at another phase. The locked rows take the worst seed, and the loop's dynamics
+    # are those of the band and code that the worst 100 MHz start ended on, locked or not.
     chosen = None
+    ended = {}
     try:
         from model import cosim
-        for fref, name in ((75e6, "lock_75_us"), (FREF, "lock_100_us")):
-            result = cosim.cold_start(blocks, fref, folder / f"cold_{round(fref / 1e6)}")
-            if result.get("lock_us") is None:
-                rows.missing(name, f"the cold start at {fref / 1e6:.0f} MHz ended in {result.get('state')} "
-                                   f"({result.get('cause')}) without lock")
+        for fref, mhz in REFERENCES:
+            results = cosim.cold_starts(blocks, fref, folder / f"cold_{mhz}")
+            ended[fref] = {result["band"] for result in results if result.get("search_us") is not None}
+            for result in results:
+                name = f"lock_{mhz}_seed{result['seed']}"
+                if result.get("search_us") is not None:
+                    rows.put(f"{name}_band", result["band"], 2)
+                if result.get("lock_us") is None:
+                    rows.missing(f"{name}_us", f"the cold start ended in {result.get('state')} ({result.get('cause')}) "
+                                              "without lock")
+                else:
+                    rows.put(f"{name}_us", result["lock_us"])
+            unlocked = [result["seed"] for result in results if result.get("lock_us") is None]
+            if unlocked:
+                rows.missing(f"lock_{mhz}_us", f"seeds {unlocked} at {mhz} MHz did not lock")
             else:
-                rows.put(name, result["lock_us"])
-            # The loop's dynamics are those of the band and code that the search ended on, locked or not.
-            if fref == FREF and result.get("search_us") is not None:
-                chosen = (result["band"], result["pump_code"])
+                rows.put(f"lock_{mhz}_us", max(result["lock_us"] for result in results))
+            searched = [result for result in results if result.get("search_us") is not None]
+            if fref == FREF and searched:
+                worst = max(searched, key=lambda item: math.inf if item.get("lock_us") is None else item["lock_us"])
+                chosen = (worst["band"], worst["pump_code"])
         result = cosim.relock(blocks, FREF, folder / "relock")
         if not result.get("locked"):
             rows.missing("relock_us", f"no lock before the reference step: {result.get('state')}, {result.get('cause')}")
@@ -117,13 +133,47 @@ def main(argv=None):
         rows.put("pump_code", code, 1)
         rows.put("bandwidth_mhz", figures["bandwidth_hz"] / 1e6)
         rows.put("phase_margin_deg", figures["phase_margin_deg"])
-        trims = trim.read_svh()
-        for other in trim.candidate_bands(blocks, TARGET_HZ):
-            rows.put(f"band_{other}_trim", trims[other], 1)
-            bandwidth = linear.figures(blocks, other, trims[other], FREF)["bandwidth_hz"]
-            rows.put(f"band_{other}_bandwidth_mhz", bandwidth / 1e6)
+        for duty, percent in DUTIES:
+            figures = linear.figures(blocks, band, code, FREF, duty=duty)
+            rows.put(f"bandwidth_duty{percent}_mhz", figures["bandwidth_hz"] / 1e6)
+            rows.put(f"phase_margin_duty{percent}_deg", figures["phase_margin_deg"])
     except Exception as error:
         rows.fail("linear", f"{type(error).__name__}: {error}")
+
+    # REACHABLE BANDS
+    # The trim table's code for every band that the search can end on, at each reference.
+    try:
+        from model import linear
+        trims = trim.read_svh()
+        printed = set()
+        for fref, mhz in REFERENCES:
+            reachable = trim.reachable_bands(blocks, fref)
+            if not reachable:
+                raise ValueError(f"no band ends the search within reach at {mhz} MHz")
+            missed = sorted(ended.get(fref, set()) - set(reachable))
+            if missed:
+                rows.fail("reach", f"the search ended on band {missed} at {mhz} MHz, outside the reachable {reachable}")
+            bandwidths, margins = [], []
+            for other in reachable:
+                figures = linear.figures(blocks, other, trims[other], fref)
+                bandwidths.append(figures["bandwidth_hz"] / 1e6)
+                margins.append(figures["phase_margin_deg"])
+                if other not in printed:
+                    rows.put(f"band_{other}_trim", trims[other], 1)
+                    printed.add(other)
+                rows.put(f"band_{other}_bandwidth_{mhz}_mhz", bandwidths[-1])
+                rows.put(f"band_{other}_phase_margin_{mhz}_deg", margins[-1])
+            if fref == FREF:
+                rows.put("reachable_bandwidth_min_mhz", min(bandwidths))
+                rows.put("reachable_bandwidth_max_mhz", max(bandwidths))
+                rows.put("reachable_phase_margin_min_deg", min(margins))
+                short = [linear.figures(blocks, other, trims[other], fref, duty=0.4) for other in reachable]
+                long = [linear.figures(blocks, other, trims[other], fref, duty=0.6) for other in reachable]
+                rows.put("reachable_bandwidth_duty40_min_mhz", min(item["bandwidth_hz"] for item in short) / 1e6)
+                rows.put("reachable_phase_margin_duty40_min_deg", min(item["phase_margin_deg"] for item in short))
+                rows.put("reachable_bandwidth_duty60_max_mhz", max(item["bandwidth_hz"] for item in long) / 1e6)
+    except Exception as error:
+        rows.fail("reach", f"{type(error).__name__}: {error}")
     timer.mark("linear")
 
     # JITTER

@@ -249,26 +249,29 @@ def test_cycles_read_errors_widths_and_lock_ok():
 
 
 # PUMP EVENTS ON THE FILTER
-def chain_waves(prop=1.35e12, integral=8.2e10, hold=5.8e-9, current=50e-6, offset=1e-15):
-    """Ideal waveforms: each cycle's packet (current times error, plus an offset) steps vctrl - vint by prop Q until
-    the hold ends, then moves vint by integral Q."""
-    errors = blockmeas.CHAIN_ERRORS_PS
-    time = np.linspace(0, 60e-9, 600001)
+def chain_waves(prop=1.35e12, integral=8.2e10, hold=5.8e-9, current=50e-6, offset=1e-15, residual=0.2,
+                phi2=1e-9, ratio=lambda error: 1.0, shift_ps=0):
+    """Ideal waveforms: each cycle's packet (current times error times ratio(error), plus an offset) steps vctrl by
+    prop Q until the hold ends, keeps the residual share of the step above integral Q through phi2, then leaves
+    vint and vctrl integral Q up."""
+    errors = [error + shift_ps for error in blockmeas.CHAIN_ERRORS_PS]
     period, vdd = 10e-9, 1.8
+    time = np.linspace(0, (len(errors) + 1) * period, 1000001)
     ref = 5.05e-9 + period * np.arange(len(errors))
     ref_d = ref + 0.22e-9
-    square = lambda starts: sum(((time >= s) & (time < s + 5e-9)) * vdd for s in starts)
-    meter, vint, difference = np.zeros_like(time), np.full_like(time, 0.9), np.zeros_like(time)
+    square = lambda starts, width=5e-9: sum(((time >= s) & (time < s + width)) * vdd for s in starts)
+    meter, vint, vctrl = np.zeros_like(time), np.full_like(time, 0.9), np.full_like(time, 0.9)
     for edge, error in zip(ref_d, errors):
-        charge = current * error * 1e-12 + offset
+        charge = current * error * 1e-12 * ratio(error * 1e-12) + offset
         start = edge + min(error, 0) * 1e-12
         width = 0.2e-9 + abs(error) * 1e-12
         meter[(time >= start) & (time < start + width)] += charge / width
-        difference[(time >= edge) & (time < edge + hold)] += prop * charge
+        vctrl[(time >= edge) & (time < edge + hold)] += prop * charge
+        vctrl[(time >= edge + hold) & (time < edge + hold + phi2)] += (integral + residual * (prop - integral)) * charge
+        vctrl[time >= edge + hold + phi2] += integral * charge
         vint[time >= edge + hold] += integral * charge
-    return {"time": time, "v(ref)": square(ref), "v(ref_d)": square(ref_d),
-            "v(fb)": square(ref_d + np.array(errors) * 1e-12), "i(vmeter)": meter, "v(vint)": vint,
-            "v(vctrl)": vint + difference}
+    return {"time": time, "v(ref)": square(ref), "v(ref_d)": square(ref_d), "v(phi2)": square(ref_d + hold, phi2),
+            "v(fb)": square(ref_d + np.array(errors) * 1e-12), "i(vmeter)": meter, "v(vint)": vint, "v(vctrl)": vctrl}
 
 
 def test_chain_figures_recover_steps_hold_and_offset():
@@ -279,6 +282,48 @@ def test_chain_figures_recover_steps_hold_and_offset():
     assert figures.hold_s == pytest.approx(5.8e-9, abs=2e-12)
     assert figures.offset_charge_c == pytest.approx(1e-15, abs=2e-18)
     assert figures.slope_a == pytest.approx(50e-6, rel=1e-3)
+    assert figures.small_slope_a == pytest.approx(50e-6, rel=1e-3)
+    assert figures.residual == pytest.approx(0.2, abs=2e-3)
+    assert figures.phi2_s == pytest.approx(1e-9, abs=2e-12)
+
+
+def test_chain_separates_the_residual_from_the_lasting_step():
+    assert blockmeas.chain_figures(chain_waves(residual=0.0), 1.8, blockmeas.CHAIN_ERRORS_PS).residual == \
+        pytest.approx(0.0, abs=2e-3)
+    assert blockmeas.chain_figures(chain_waves(residual=0.4), 1.8, blockmeas.CHAIN_ERRORS_PS).residual == \
+        pytest.approx(0.4, abs=2e-3)
+
+
+def test_chain_events_follow_a_charge_that_falls_with_the_error():
+    # 0.94 of the current near lock, falling to 0.82 at 500 ps and 0.78 at 1 ns
+    ratio = lambda error: float(np.interp(abs(error), [100e-12, 500e-12, 1e-9], [0.94, 0.82, 0.78]))
+    figures = blockmeas.chain_figures(chain_waves(ratio=ratio), 1.8, blockmeas.CHAIN_ERRORS_PS)
+    assert figures.small_slope_a == pytest.approx(0.94 * 50e-6, rel=2e-3)
+    assert figures.slope_a == pytest.approx(0.82 * 50e-6, rel=2e-3)
+    assert sorted(round(error * 1e12) for error in figures.event_error_s) == [-1000, -500, -100, 100, 500, 1000]
+    for error, charge in zip(figures.event_error_s, figures.event_charge_c):
+        assert charge == pytest.approx(50e-6 * error * ratio(error), rel=2e-3)
+
+
+def test_chain_near_lock_holds_when_ref_d_is_misplaced():
+    # fb 65 ps later than meant: the quiet cycles sit at +65 ps and the small packets at +165 and -35 ps
+    figures = blockmeas.chain_figures(chain_waves(shift_ps=65, ratio=lambda error: 0.9), 1.8,
+                                      blockmeas.CHAIN_ERRORS_PS)
+    assert figures.small_slope_a == pytest.approx(0.9 * 50e-6, rel=2e-3)
+    assert figures.pump_charge_c == pytest.approx(1e-15, abs=2e-18)
+    assert figures.offset_charge_c == pytest.approx(1e-15, abs=2e-18)
+    for error, charge in zip(figures.event_error_s, figures.event_charge_c):
+        assert charge == pytest.approx(0.9 * 50e-6 * error, rel=2e-3)
+
+
+def test_charge_ratios_take_the_code_at_vctrl():
+    events = blockmeas.chain_figures(chain_waves(current=50e-6), 1.8, blockmeas.CHAIN_ERRORS_PS)
+    # code 5 is bits 0 and 2: (10 + 40) uA up and (10 + 40) uA down at 0.9 V, 25 and 100 uA for bit 1
+    up = [[10e-6, 10e-6], [25e-6, 25e-6], [40e-6, 40e-6]]
+    down = [[8e-6, 12e-6], [100e-6, 100e-6], [40e-6, 40e-6]]
+    direct, ratios = blockmeas.charge_ratios(events, [0.8, 1.0], up, down, 5, 0.9)
+    assert direct == pytest.approx(50e-6, rel=1e-12)
+    assert ratios == pytest.approx([1.0] * 6, rel=2e-3)
 
 
 def test_chain_offset_keeps_its_sign():

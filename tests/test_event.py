@@ -1,3 +1,4 @@
+import copy
 import pathlib
 import sys
 
@@ -12,6 +13,15 @@ BLOCKS = blocks_module.load(pathlib.Path(__file__).parent / "cases" / "blocks_sy
 FREF = 100e6
 T = 1 / FREF
 RUNNING = dict(bias_en=1, band=7, pump_code=5, hold=0, loop_en=1, div_rstb=1)
+
+
+# The pump's charge falls below its DC current as the error grows, unequally on the two sides, and a quarter of
+# the held step stays through a 1 ns phi2.
+MEASURED = copy.deepcopy(BLOCKS)
+MEASURED.pump.charge_error_s = [-1e-9, -5e-10, -1e-10, 1e-10, 5e-10, 1e-9]
+MEASURED.pump.charge_ratio = [0.80, 0.85, 0.95, 0.93, 0.82, 0.78]
+MEASURED.filter.residual = 0.25
+MEASURED.filter.phi2_s = 1e-9
 
 
 def controls(**changes):
@@ -54,6 +64,26 @@ def test_divider_reset_stops_div16_and_release_restarts_within_a_ring_period():
     released = loop.step(controls(loop_en=0), T)
     assert 0 < released.fb_edges[0] <= 1 / band_hz(7, 0.9)
     assert released.div16_edges[0][1] == 1
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.25, 0.5])
+def test_first_release_starts_div16_late_by_its_phase(phase):
+    # From bias_en at time 0 the ring's phase is ring_phase, and edge 0 of the divider is the next whole cycle
+    loop = event.Loop(BLOCKS, FREF, div16_phase=phase, ring_phase=0.0)
+    cycles = [loop.step(controls(loop_en=0, hold=1), T) for _ in range(2)]
+    ring = band_hz(7, BLOCKS.filter.vmid_v)
+    edges = [index * T + edge for index, cycle in enumerate(cycles) for edge in cycle.fb_edges]
+    assert edges[0] == pytest.approx((1 + 16 * phase) / ring, rel=1e-12, abs=0)
+    assert [level for cycle in cycles for _, level in cycle.div16_edges][0] == 1
+
+
+def test_later_releases_start_within_a_ring_period():
+    loop = event.Loop(BLOCKS, FREF, div16_phase=0.5, ring_phase=0.3)
+    for _ in range(3):
+        loop.step(controls(loop_en=0, hold=1), T)
+    loop.step(controls(loop_en=0, hold=1, div_rstb=0), T)
+    released = loop.step(controls(loop_en=0, hold=1), T)
+    assert 0 < released.fb_edges[0] <= 1 / band_hz(7, BLOCKS.filter.vmid_v)
 
 
 def test_ring_faults_ignore_band_and_vctrl():
@@ -102,6 +132,64 @@ def test_charge_packet_gives_proportional_and_integral_steps(fref):
     average = (0.9 * ramp + (0.9 + lone * prop) * reset + held * (phi2 - event_at) + cycle.vint_v * (period - phi2)) / period
     assert cycle.vctrl_v == pytest.approx(average, rel=1e-12, abs=0)
     assert charge * prop > 0.05
+
+
+@pytest.mark.parametrize("fref, duty", [(100e6, 0.4), (100e6, 0.6), (75e6, 0.4)])
+def test_measured_charge_residual_and_duty_shape_the_packet(fref, duty):
+    error = 1e-9
+    period = 1 / fref
+    loop = event.Loop(MEASURED, fref, ring_ratio=1.0, vctrl_v=0.9, vint_v=0.9, error_s=error, substep_s=1.0, duty=duty)
+    cycle = loop.step(RUNNING, period)
+    prop, integral = MEASURED.filter.prop_v_per_c, MEASURED.filter.int_v_per_c
+    reset = MEASURED.timing.reset_s
+
+    # UP alone gives 0.78 of its DC current over the 1 ns error, then both run at the DC currents
+    up, _ = loop.pump_amps(5, 0.9, 1.0)
+    lone = up * 0.78 * error
+    up, down = loop.pump_amps(5, 0.9 + lone * prop, 1.0)
+    charge = lone + (up - down) * reset + MEASURED.timing.offset_charge_c
+    assert cycle.charge_c == pytest.approx(charge, rel=1e-9, abs=0)
+
+    # The held step ends duty x period after the reference edge less the measured half period, and a quarter
+    # of it above the lasting step stays for the 1 ns of phi2
+    ref_d = MEASURED.timing.ref_d_s
+    event_at = ref_d + error + reset
+    phi2 = ref_d + MEASURED.filter.hold_s + duty * period - 0.5 / MEASURED.pump.fref_hz
+    vint = 0.9 + charge * integral
+    held = 0.9 + charge * prop
+    residual = vint + 0.25 * (held - vint)
+    average = (0.9 * (ref_d + error) + (0.9 + lone * prop) * reset + held * (phi2 - event_at) + residual * 1e-9
+               + vint * (period - phi2 - 1e-9)) / period
+    assert cycle.vctrl_v == pytest.approx(average, rel=1e-12, abs=0)
+    assert cycle.vint_v == pytest.approx(vint, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("error, effective", [(5e-11, 46.5e-12), (3e-10, 251.5e-12), (1e-9, 780e-12),
+                                              (2e-9, 1520e-12), (-5e-11, -47.5e-12), (-7.5e-10, -612.5e-12)])
+def test_effective_error_follows_the_measured_charge(error, effective):
+    # +: 93 ps at 100 ps, 410 ps at 500 ps, 780 ps at 1 ns, then 0.74 of each further picosecond
+    # -: 95 ps at 100 ps, 425 ps at 500 ps, 800 ps at 1 ns
+    assert MEASURED.effective_error(error) == pytest.approx(effective, rel=1e-12, abs=0)
+
+
+def test_without_measured_events_the_dc_current_stands():
+    assert BLOCKS.effective_error(-3e-10) == -3e-10 and BLOCKS.pump_slope() == 1.0
+
+
+def test_pulse_in_pieces_gives_the_charge_of_the_whole():
+    loop = event.Loop(MEASURED, FREF)
+    pieces = sum(loop.exclusive_charge(-40e-6, 2e-9, 2e-9 + a, 2e-9 + b)
+                 for a, b in ((0, 0.2e-9), (0.2e-9, 0.7e-9), (0.7e-9, 1.3e-9)))
+    assert pieces == pytest.approx(-40e-6 * 1e-9 * (0.80 + 0.3 * 0.75), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("field, values", [("charge_ratio", [0.9]), ("charge_error_s", [1e-10, 5e-10])])
+def test_pump_events_need_both_signs_and_a_ratio_each(field, values):
+    data = blocks_module.dataclasses.asdict(BLOCKS)
+    data["pump"]["charge_error_s"], data["pump"]["charge_ratio"] = [-1e-10, 1e-10], [0.9, 0.9]
+    data["pump"][field] = values
+    with pytest.raises(blocks_module.BlocksError):
+        blocks_module.from_dict(data)
 
 
 def test_hold_parks_vctrl_and_vint_at_vmid():

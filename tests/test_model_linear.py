@@ -1,3 +1,4 @@
+import copy
 import dataclasses
 import math
 import pathlib
@@ -113,7 +114,7 @@ def test_figures_from_the_synthetic_set(synthetic):
     assert result["r_eq_ohm"] == pytest.approx((1 / 0.68e-12 - 1 / 11.9e-12) * hold, rel=1e-9)
     assert 3e6 < result["bandwidth_hz"] < 8e6 and 40 < result["phase_margin_deg"] < 80
     assert set(result) == {"bandwidth_hz", "phase_margin_deg", "peaking_db", "kvco_hz_per_v", "icp_a", "vctrl_v",
-                           "r_eq_ohm", "zero_hz", "crossover_hz"}
+                           "r_eq_ohm", "zero_hz", "crossover_hz", "hold_s"}
 
 
 def test_slow_reference_lengthens_the_hold_and_scales_the_pump(synthetic):
@@ -178,3 +179,63 @@ def test_missing_and_garbled_block_files_fail(tmp_path):
     garbled.write_text(SYNTHETIC.read_text().replace('"prop_v_per_c"', '"prop_v"'))
     with pytest.raises(blocks.BlocksError):
         blocks.load(garbled)
+
+
+# RESIDUAL THROUGH PHI2
+def test_residual_counts_as_a_longer_hold_at_the_edges():
+    """Only the held area reaches the next edge, so r of the step for phi2 is a hold longer by r x phi2."""
+    base = sampled(100e6, 0.5)
+    kept = dataclasses.replace(base, residual=0.2, phi2_s=1e-9)
+    longer = dataclasses.replace(base, hold_s=base.hold_s + 0.2e-9)
+    grid = [1e5, 1e6, 5e6, 2e7]
+    assert kept.open_loop(grid) == pytest.approx(longer.open_loop(grid), rel=1e-12)
+    assert kept.r_eq_ohm == pytest.approx(longer.r_eq_ohm, rel=1e-12)
+    assert kept.figures()["phase_margin_deg"] > base.figures()["phase_margin_deg"]
+
+
+def test_residual_without_phi2_width_changes_nothing():
+    base = sampled(100e6, 0.5)
+    assert dataclasses.replace(base, residual=0.3).figures() == base.figures()
+
+
+@pytest.mark.parametrize("residual, phi2", [(1.0, 1e-9), (-0.1, 1e-9), (0.2, -1e-9)])
+def test_residual_out_of_range_is_refused(residual, phi2):
+    with pytest.raises(linear.LinearError):
+        dataclasses.replace(sampled(100e6), residual=residual, phi2_s=phi2)
+
+
+# REFERENCE DUTY
+@pytest.mark.parametrize("fref, duty, change", [(100e6, 0.4, -1e-9), (100e6, 0.6, 1e-9), (75e6, 0.4, 0.4 / 75e6 - 5e-9)])
+def test_hold_follows_the_reference_high_time(synthetic, fref, duty, change):
+    assert linear.hold_at(synthetic, fref, duty) == pytest.approx(synthetic.filter.hold_s + change, rel=1e-12, abs=0)
+
+
+def test_short_high_time_lowers_the_resistance_and_the_margin(synthetic):
+    low, middle, high = (linear.figures(synthetic, 8, 5, 100e6, duty=duty) for duty in (0.4, 0.5, 0.6))
+    hold = synthetic.filter.hold_s
+    assert low["r_eq_ohm"] == pytest.approx(middle["r_eq_ohm"] * (hold - 1e-9) / hold, rel=1e-12)
+    assert low["phase_margin_deg"] < middle["phase_margin_deg"] < high["phase_margin_deg"]
+
+
+@pytest.mark.parametrize("duty", [0.0, 1.0, "half"])
+def test_duty_out_of_range_is_refused(synthetic, duty):
+    with pytest.raises(linear.LinearError):
+        linear.figures(synthetic, 8, 5, 100e6, duty=duty)
+
+
+# PUMP SLOPE NEAR LOCK
+def test_pump_takes_the_measured_slope_near_lock(synthetic):
+    measured = copy.deepcopy(synthetic)
+    measured.pump.charge_error_s = [-5e-10, -1e-10, 1e-10, 5e-10]
+    measured.pump.charge_ratio = [0.85, 0.95, 0.93, 0.82]
+    dc = linear.figures(synthetic, 8, 5, 100e6)
+    slope = linear.figures(measured, 8, 5, 100e6)
+    assert slope["icp_a"] == pytest.approx(0.94 * dc["icp_a"], rel=1e-12)
+    assert slope["bandwidth_hz"] < dc["bandwidth_hz"]
+
+
+def test_pump_slope_is_the_chord_between_the_nearest_events(synthetic):
+    measured = copy.deepcopy(synthetic)
+    measured.pump.charge_error_s = [-9e-10, -3.4e-11, 1.67e-10, 1.1e-9]
+    measured.pump.charge_ratio = [0.84, 1.05, 0.75, 0.8]
+    assert measured.pump_slope() == pytest.approx((167 * 0.75 + 34 * 1.05) / 201, rel=1e-12)

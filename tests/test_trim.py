@@ -19,17 +19,24 @@ def synthetic():
     return blocks_module.load(SYNTHETIC)
 
 
-def test_candidates_bracket_the_target_at_vmid(synthetic):
-    # 840 MHz x (8 + code) / 16 at 0.9 V: band 7 gives 787.5 MHz and band 8 gives 840 MHz.
-    assert trim.candidate_bands(synthetic, 800e6) == [7, 8]
-    assert trim.candidate_bands(synthetic, 600e6) == [3, 4]
-
-
 def test_chosen_code_is_the_nearest_to_the_aim(synthetic):
-    found = trim.band_figures([synthetic], 8, 100e6)
-    code = trim.choose(found, trim.AIM_HZ)
-    errors = {other: abs(math.log(found["tt"][other]["bandwidth_hz"] / trim.AIM_HZ)) for other in trim.CODES}
+    found = trim.band_figures([synthetic], 7)
+    code = trim.choose(found)
+    errors = {other: abs(math.log(found["tt", 100e6][other]["bandwidth_hz"] / trim.AIM_HZ)) for other in trim.CODES}
     assert errors[code] == min(errors.values())
+
+
+def test_band_reached_at_75_mhz_aims_at_the_scaled_bandwidth(synthetic):
+    found = trim.band_figures([synthetic], 4)
+    assert list(found) == [("tt", 75e6)]
+    code = trim.choose(found)
+    aim = trim.AIM_HZ * 0.75
+    errors = {other: abs(math.log(found["tt", 75e6][other]["bandwidth_hz"] / aim)) for other in trim.CODES}
+    assert errors[code] == min(errors.values())
+
+
+def test_band_that_no_search_reaches_has_no_figures(synthetic):
+    assert trim.band_figures([synthetic], 8) == {}
 
 
 def test_twice_the_pump_takes_about_half_the_code(synthetic):
@@ -37,8 +44,8 @@ def test_twice_the_pump_takes_about_half_the_code(synthetic):
     strong.corner = "strong"
     strong.pump.up_a = [[2 * value for value in row] for row in strong.pump.up_a]
     strong.pump.down_a = [[2 * value for value in row] for row in strong.pump.down_a]
-    normal = trim.choose(trim.band_figures([synthetic], 8, 100e6), trim.AIM_HZ)
-    halved = trim.choose(trim.band_figures([strong], 8, 100e6), trim.AIM_HZ)
+    normal = trim.choose(trim.band_figures([synthetic], 7))
+    halved = trim.choose(trim.band_figures([strong], 7))
     assert halved < normal and abs(2 * halved - normal) <= 1
 
 
@@ -47,10 +54,18 @@ def test_two_corners_are_centred_in_either_order(synthetic):
     strong.corner = "strong"
     strong.pump.up_a = [[1.6 * value for value in row] for row in strong.pump.up_a]
     strong.pump.down_a = [[1.6 * value for value in row] for row in strong.pump.down_a]
-    one = trim.choose(trim.band_figures([synthetic, strong], 8, 100e6), trim.AIM_HZ)
-    other = trim.choose(trim.band_figures([strong, synthetic], 8, 100e6), trim.AIM_HZ)
-    alone = trim.choose(trim.band_figures([synthetic], 8, 100e6), trim.AIM_HZ)
+    one = trim.choose(trim.band_figures([synthetic, strong], 7))
+    other = trim.choose(trim.band_figures([strong, synthetic], 7))
+    alone = trim.choose(trim.band_figures([synthetic], 7))
     assert one == other and one < alone
+
+
+def test_table_codes_every_reached_band_and_fills_the_rest(synthetic):
+    rows = trim.table([synthetic])
+    reached = {band for fref in trim.REFERENCES for band in trim.reachable_bands(synthetic, fref)}
+    assert reached == {3, 4, 7}
+    assert {row["band"] for row in rows if row["bandwidth_hz"]} == reached
+    assert all(key[1] == 75e6 for key in rows[3]["bandwidth_hz"]) and list(rows[7]["bandwidth_hz"]) == [("tt", 100e6)]
 
 
 def test_table_has_a_code_for_every_band_with_band_0_lowest(synthetic):

@@ -136,18 +136,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -780 0 0 {name=C16 model=cap_mim_m3_1 W=19
 C {devices/lab_pin.sym} 240 -810 0 0 {name=l130 lab=vint}
 C {devices/lab_pin.sym} 240 -750 0 0 {name=l131 lab=vss}
 T {Cint, 16 units of 0.75 pF in a 4 x 4 array, as drawn} -600 -980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -800 0 0 {name=C17 model=cap_mim_m3_1 W=10.25 L=10.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -800 0 0 {name=C17 model=cap_mim_m3_1 W=9.43 L=9.43 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -830 0 0 {name=l132 lab=vctrl}
 C {devices/lab_pin.sym} 500 -770 0 0 {name=l133 lab=vint}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -800 0 0 {name=C18 model=cap_mim_m3_1 W=8.98 L=8.98 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -800 0 0 {name=C18 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -830 0 0 {name=l134 lab=cp2a}
 C {devices/lab_pin.sym} 700 -770 0 0 {name=l135 lab=cp2b}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -800 0 0 {name=C19 model=cap_mim_m3_1 W=8.98 L=8.98 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -800 0 0 {name=C19 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -830 0 0 {name=l136 lab=cp2b}
 C {devices/lab_pin.sym} 900 -770 0 0 {name=l137 lab=cp2a}
-T {Cp1 0.218 pF, top plate on vctrl} 530 -870 0 0 0.2 0.2 {}
-T {Cp2 0.336 pF in two halves with their plates exchanged, cp2a on top in C18 and cp2b in C19} 680 -700 0 0 0.2 0.2 {}
-T {Cp2 exceeds Cp1 by Cv so that the exchange also cancels the charge on the rest of vctrl, with Cp1 + Cp2 kept at 0.554 pF} 680 -675 0 0 0.2 0.2 {}
+T {Cp1 0.185 pF, top plate on vctrl} 530 -870 0 0 0.2 0.2 {}
+T {Cp2 0.302 pF in two halves with their plates exchanged, cp2a on top in C18 and cp2b in C19} 680 -700 0 0 0.2 0.2 {}
+T {Cp2 exceeds Cp1 by Cv so that the exchange also cancels the charge on the rest of vctrl, with Cp1 + Cp2 at 0.487 pF, 12% under the first 0.554 pF to raise the proportional step by a tenth, since the pump charges 0.88 of its DC current per unit of phase error near lock} 680 -675 0 0 0.2 0.2 {}
 T {Cv at tt, AC at 10 MHz with the pump idle and all seven slices enabled: slices 21 fF, dump buffer input 27, 32, 22 fF, ring V-to-I input on band 9 38, 24, 20 fF, at vctrl 0.6, 0.9, 1.2 V} 680 -650 0 0 0.2 0.2 {}
 T {the filter's own switches and wiring add 57 fF on vctrl (extracted), and the 22 fF of extracted wiring between cp2a and cp2b counts with Cp2} 680 -625 0 0 0.2 0.2 {}
 T {Cp2 - Cp1 = 117 fF against 77 + 57 - 22 = 112 fF, trimmed on sc_reset.sp, which leaves +0.4% at 0.9 V at tt} 680 -600 0 0 0.2 0.2 {}
