@@ -50,28 +50,29 @@ C {devices/lab_pin.sym} 420 170 0 0 {name=l29 lab=tn}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l30 lab=sw}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=M9 L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=M9 L=0.5 W=8 nf=8 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 170 0 0 {name=l33 lab=na}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l34 lab=inp}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l35 lab=tn}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=M10 L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=M10 L=0.5 W=8 nf=8 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 170 0 0 {name=l37 lab=nb}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l38 lab=out}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l39 lab=tn}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 200 0 0 {name=M11 L=0.5 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 200 0 0 {name=M11 L=0.5 W=12 nf=6 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 230 0 0 {name=l41 lab=gn}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l42 lab=inp}
 C {devices/lab_pin.sym} 1620 170 0 0 {name=l43 lab=tp}
 C {devices/lab_pin.sym} 1620 200 0 0 {name=l44 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 200 0 0 {name=M11B L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 200 0 0 {name=M11B L=0.5 W=4 nf=2 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 230 0 0 {name=l45 lab=pa}
 C {devices/lab_pin.sym} 1980 200 0 0 {name=l46 lab=inp}
 C {devices/lab_pin.sym} 2020 170 0 0 {name=l47 lab=tp}
 C {devices/lab_pin.sym} 2020 200 0 0 {name=l48 lab=vdd}
 T {quarter of the inp side, folded through M29 to M32 into gp} 2060 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=M12 L=0.5 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {pair halves in fingers as drawn, 2 um pmos and 1 um nmos, since the finger width sets their balance} 860 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=M12 L=0.5 W=16 nf=8 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l49 lab=pb}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l50 lab=out}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l51 lab=tp}
@@ -142,17 +143,17 @@ T {low-pass on the two-mirror share into gn, which rang the loop} 30 780 0 0 0.2
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 800 0 0 {name=CF1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 770 0 0 {name=l100 lab=nxf}
 C {devices/lab_pin.sym} 400 830 0 0 {name=l101 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 800 0 0 {name=M29 L=0.5 W=1.0 nf=1 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 800 0 0 {name=M29 L=0.5 W=1.0 nf=1 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 770 0 0 {name=l102 lab=pa}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l103 lab=pa}
 C {devices/lab_pin.sym} 820 830 0 0 {name=l104 lab=vss}
 C {devices/lab_pin.sym} 820 800 0 0 {name=l105 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 800 0 0 {name=M30 L=0.5 W=1.0 nf=1 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 800 0 0 {name=M30 L=0.5 W=1.0 nf=1 mult=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 770 0 0 {name=l106 lab=px}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l107 lab=pa}
 C {devices/lab_pin.sym} 1220 830 0 0 {name=l108 lab=vss}
 C {devices/lab_pin.sym} 1220 800 0 0 {name=l109 lab=vss}
-T {2.5 times M29, so M32 gives 0.62 of the inp side} 1260 780 0 0 0.2 0.2 {}
+T {2.75 times M29, so M32 gives 0.69 of the inp side; 2.5 left 9 mV at 0.6 V with the pair drawn as 2 um fingers} 1260 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 800 0 0 {name=M31 L=0.5 W=1.4 nf=1 mult=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 830 0 0 {name=l110 lab=px}
 C {devices/lab_pin.sym} 1580 800 0 0 {name=l111 lab=px}
@@ -196,56 +197,7 @@ C {devices/lab_pin.sym} 2020 970 0 0 {name=l138 lab=out}
 C {devices/lab_pin.sym} 1980 1000 0 0 {name=l139 lab=gn}
 C {devices/lab_pin.sym} 2020 1030 0 0 {name=l140 lab=vss}
 C {devices/lab_pin.sym} 2020 1000 0 0 {name=l141 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C1 model=cap_mim_m3_1 W=65 L=65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C1 model=cap_mim_m3_1 W=21.55 L=21.55 MF=9 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l142 lab=out}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l143 lab=vss}
-T {8.5 pF on vdump} 30 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1200 0 0 {name=C2 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 1170 0 0 {name=l144 lab=tp}
-C {devices/lab_pin.sym} 400 1230 0 0 {name=l145 lab=vss}
-T {wire load estimate} 430 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1200 0 0 {name=C3 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 1170 0 0 {name=l146 lab=tn}
-C {devices/lab_pin.sym} 800 1230 0 0 {name=l147 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1200 0 0 {name=C4 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 1170 0 0 {name=l148 lab=sw}
-C {devices/lab_pin.sym} 1200 1230 0 0 {name=l149 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1200 0 0 {name=C5 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 1170 0 0 {name=l150 lab=vsw}
-C {devices/lab_pin.sym} 1600 1230 0 0 {name=l151 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1200 0 0 {name=C6 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2000 1170 0 0 {name=l152 lab=pbias}
-C {devices/lab_pin.sym} 2000 1230 0 0 {name=l153 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1400 0 0 {name=C7 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1370 0 0 {name=l154 lab=gp}
-C {devices/lab_pin.sym} 0 1430 0 0 {name=l155 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1400 0 0 {name=C8 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 1370 0 0 {name=l156 lab=gn}
-C {devices/lab_pin.sym} 400 1430 0 0 {name=l157 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1400 0 0 {name=C9 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 1370 0 0 {name=l158 lab=na}
-C {devices/lab_pin.sym} 800 1430 0 0 {name=l159 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1400 0 0 {name=C10 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 1370 0 0 {name=l160 lab=nb}
-C {devices/lab_pin.sym} 1200 1430 0 0 {name=l161 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1400 0 0 {name=C11 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 1370 0 0 {name=l162 lab=nx}
-C {devices/lab_pin.sym} 1600 1430 0 0 {name=l163 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1400 0 0 {name=C12 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2000 1370 0 0 {name=l164 lab=pb}
-C {devices/lab_pin.sym} 2000 1430 0 0 {name=l165 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1600 0 0 {name=C13 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1570 0 0 {name=l166 lab=gq}
-C {devices/lab_pin.sym} 0 1630 0 0 {name=l167 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1600 0 0 {name=C14 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 1570 0 0 {name=l168 lab=inp}
-C {devices/lab_pin.sym} 400 1630 0 0 {name=l169 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1600 0 0 {name=C15 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 1570 0 0 {name=l170 lab=vbn}
-C {devices/lab_pin.sym} 800 1630 0 0 {name=l171 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1600 0 0 {name=C16 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 1570 0 0 {name=l172 lab=pa}
-C {devices/lab_pin.sym} 1200 1630 0 0 {name=l173 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1600 0 0 {name=C17 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 1570 0 0 {name=l174 lab=px}
-C {devices/lab_pin.sym} 1600 1630 0 0 {name=l175 lab=vss}
+T {8.5 pF on vdump as nine units, since the kit draws a MIM at most 30 um on a side} 30 1180 0 0 0.2 0.2 {}
