@@ -549,7 +549,7 @@ def control_window(vctrl, up, down, middle_v, tolerance=WINDOW_TOLERANCE):
 
 # REFERENCE PATH, PUMP EVENTS AND FILTER
 FREF = 100e6
-REF_D_GUESS_NS = 0.22      # ref to ref_d, for placing fb; the errors are measured, not taken from this
+REF_D_GUESS_NS = 0.22      # ref to ref_d, for placing fb where it is not measured first; the errors are measured
 PUMP_INPUT_UM = 5.0        # MIM standing for the switch gates of seven slices on up, upb, dn and dnb (about 50 fF)
 RING_INPUT_UM = 4.4        # MIM standing for the V-to-I gate on vctrl (8 x 0.5 um lvt, about 38 fF)
 LOCK_LOAD_UM = 1.6         # the controller's input on lock_ok
@@ -670,7 +670,30 @@ def pfd_timing(folder, cells, state, vdd):
     return early, late, reset_delay(table), table
 
 
-def chain_deck(cells, state, errors_ps, pump_code, vctrl_v):
+def ref_d_deck(cells, state, vctrl_v, cycles=3):
+    """The clock generator with its loads in the core (the detector's input, the filter's switches), for the delay
+    from ref to ref_d on which fb is placed."""
+    nets = ["ref_d", "phi1", "phi1b", "phi2", "phi2b", "vctrl"]
+    return f"""delay from ref to ref_d in the core
+.include header.spice
+.include cells.spice
+{decks.supply()}{held_bias(state)}{decks.reference_clock(FREF)}{decks.logic_level("loop_en", 0)}{decks.logic_level("hold", 0)}{decks.logic_level("fb", 0)}{decks.instance(cells, "xnoc", "nonoverlap")}{decks.instance(cells, "xpfd", "pfd", en="loop_en")}vctrl vctrl 0 {vctrl_v:.4f}
+{decks.instance(cells, "xfilter", "sc_filter")}{core_wires(nets)}.ic v(vint)={vctrl_v:.4f}
+""" + decks.control(f".option trtol=1\ntran 50p {5.0 + cycles * 1e9 / FREF:.1f}n 0 50p", "v(ref) v(ref_d)", "ref_d.txt")
+
+
+def ref_d_delay(folder, cells, state, vdd, vctrl_v):
+    """Mean delay from ref to ref_d over the run's edges after the first."""
+    data = run_deck(folder, "ref_d.sp", ref_d_deck(cells, state, vctrl_v))
+    ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2)
+    ref_d = measure.crossings(data["time"], data["v(ref_d)"], vdd / 2)
+    delays = [edge - ref[ref < edge][-1] for edge in ref_d[1:] if np.any(ref < edge)]
+    if not delays or not 0 < np.mean(delays) < 1e-9:
+        raise MeasurementFailed("no ref_d edge within a nanosecond of ref")
+    return float(np.mean(delays))
+
+
+def chain_deck(cells, state, errors_ps, pump_code, vctrl_v, ref_d_ns=REF_D_GUESS_NS):
     """nonoverlap, pfd, charge_pump and sc_filter as in the core, the pump's output through a meter, and fb stepped
     through the given errors."""
     logic = decks.logic_level("loop_en", 1) + decks.logic_level("hold", 0)
@@ -681,7 +704,7 @@ def chain_deck(cells, state, errors_ps, pump_code, vctrl_v):
     return f"""pump events on the switched-capacitor filter, with fb stepped through phase errors
 .include header.spice
 .include cells.spice
-{decks.supply()}{held_bias(state)}{decks.reference_clock(FREF)}{fb_source(errors_ps, 5.0 + decks.EDGE_NS / 2 + REF_D_GUESS_NS)}{logic}{decks.instance(cells, "xnoc", "nonoverlap")}{decks.instance(cells, "xpfd", "pfd", en="loop_en")}{decks.instance(cells, "xcp", "charge_pump", vctrl="vctrl_cp")}vmeter vctrl_cp vctrl 0
+{decks.supply()}{held_bias(state)}{decks.reference_clock(FREF)}{fb_source(errors_ps, 5.0 + decks.EDGE_NS / 2 + ref_d_ns)}{logic}{decks.instance(cells, "xnoc", "nonoverlap")}{decks.instance(cells, "xpfd", "pfd", en="loop_en")}{decks.instance(cells, "xcp", "charge_pump", vctrl="vctrl_cp")}vmeter vctrl_cp vctrl 0
 {decks.instance(cells, "xfilter", "sc_filter")}{core_wires(nets)}{decks.mim("ring_input", "vctrl", RING_INPUT_UM)}{decks.mim("lock_input", "lock_ok", LOCK_LOAD_UM)}.ic v(vctrl)={vctrl_v:.4f} v(vint)={vctrl_v:.4f}
 """ + decks.control(f".option trtol=1\ntran 100p {stop_ns:.1f}n 0 100p", saved, "chain.txt")
 
@@ -788,7 +811,9 @@ def chain_figures(data, vdd, errors_ps, packets=PACKET_CYCLES, small=SMALL_CYCLE
 
 
 def pump_events(folder, cells, state, vdd, pump_code, vctrl_v):
-    data = run_deck(folder, "chain.sp", chain_deck(cells, state, CHAIN_ERRORS_PS, pump_code, vctrl_v))
+    # The errors sit about zero only where fb is placed on the clock generator's own delay.
+    delay_ns = ref_d_delay(folder, cells, state, vdd, vctrl_v) * 1e9
+    data = run_deck(folder, "chain.sp", chain_deck(cells, state, CHAIN_ERRORS_PS, pump_code, vctrl_v, delay_ns))
     return chain_figures(data, vdd, CHAIN_ERRORS_PS)
 
 

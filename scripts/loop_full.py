@@ -76,16 +76,16 @@ def main(argv=None):
 
     # START
     # vctrl and vint preset to the band's operating point and the bias to its settled state; the reference is
-    # placed on the fb edges of a run of the ring alone, so that fb comes FIRST_ERROR_NS late at the first
-    # comparison. ref to ref_d is taken as the block measurement's guess; the first error is measured.
+    # placed on the fb edges of a run of the ring alone and on the clock generator's delay to ref_d, so that fb
+    # comes FIRST_ERROR_NS late at the first comparison.
+    delay = blockmeas.ref_d_delay(folder, cells, ring.state, vdd, ring.vctrl)
     ring_preset = loop_bench.bias_preset(ring.state, ring.ports, top="")
     spicerun.run(folder, "ring_start.sp", loop_bench.ring_start_deck(cells, ring.band, ring.vctrl, ring_preset,
                                                                      ring.level, loop_bench.CHECK_LEAD + 1))
     start = measure.read_wrdata(folder / "ring_start.txt")
     fb_edges = measure.crossings(start["time"], start["v(fb)"], vdd / 2)
     fb_edges = fb_edges[fb_edges > loop_bench.CHECK_RELEASE_NS * 1e-9]
-    reference_start, before, enable, stop = loop_bench.check_timing(fb_edges, blockmeas.REF_D_GUESS_NS * 1e-9,
-                                                                    FIRST_ERROR_NS, RUN_CYCLES)
+    reference_start, before, enable, stop = loop_bench.check_timing(fb_edges, delay, FIRST_ERROR_NS, RUN_CYCLES)
 
     # WHOLE LOOP
     deck = loop_bench.check_deck(cells, ring.band, code, ring.vctrl, loop_bench.bias_preset(ring.state, ring.ports),

@@ -117,3 +117,27 @@ def test_lock_check_figures_are_the_whole_transistor_loop(figure):
 def test_a_bench_without_drawn_cells_is_schematic():
     assert datasheet.source("quad.spacing_error_deg", {"bench": CONFIGURATION["bench"]}) == \
         "transistors, buffer, ring schematic"
+
+
+# RECORDED WHOLE-LOOP RUNS
+def test_whole_loop_runs_are_tabled_with_their_commits(tmp_path):
+    (tmp_path / "loop_full_tt.json").write_text(json.dumps(
+        {"commit": "abc1234", "locked_cycles": 48, "static_offset_ps": -61.26, "spur_dbc": -52.04, "power_mw": 5.3,
+         "band": 8, "pump_code": 6, "cpu_s": 611.2}))
+    (tmp_path / "loop_full_ss_hot.json").write_text(json.dumps(
+        {"commit": "abc1234", "locked_cycles": 3, "static_offset_ps": 900.0, "band": 11, "pump_code": 7,
+         "cpu_s": 700}))
+    lines = datasheet.loop_full_table(tmp_path)
+    assert lines[2] == "| tt | abc1234 | 48 | -61.3 | -52.0 | 5.30 | 8 | 6 | 611 |"
+    assert lines[3] == "| ss_hot | abc1234 | 3 | 900.0 | none | none | 11 | 7 | 700 |"
+    assert len(lines) == 4
+
+
+def test_no_whole_loop_run_is_said(tmp_path):
+    assert datasheet.loop_full_table(tmp_path) == ["No run of make loop-full is recorded."]
+
+
+def test_garbled_whole_loop_run_fails(tmp_path):
+    (tmp_path / "loop_full_ff_cold.json").write_text("{\"commit\": ")
+    with pytest.raises(datasheet.RecordError):
+        datasheet.loop_full_table(tmp_path)
