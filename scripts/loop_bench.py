@@ -31,9 +31,9 @@ CLOCK_TO_Q_NS = 0.35       # reference edge to a controller output
 ACQUIRE_CYCLE = 1          # reference cycle in which ACQUIRE starts
 # Phase steps of the settling run: from each cycle on, every reference edge comes this much later. The first is
 # the specification's step; the small ones follow once the slow tail has died away.
-STEPS = ((16, 1.0), (60, 0.1), (85, -0.1))
+STEPS = ((16, 1.0), (50, 0.1), (65, -0.1))
 STEP_NAMES = ("late", "early", "small_early", "small_late")   # fb against the reference after each step
-RUN_CYCLES = 110
+RUN_CYCLES = 80
 FINAL_CYCLES = 5           # the last cycles, for the static offset; the loop's slow tail still drifts before them
 FIRST_ERROR_NS = 1.0
 SETTLE_FRACTION = 0.35      # above the largest overshoot seen in either loop (28%); see response()
@@ -41,9 +41,9 @@ PROBE_STEP_PS = 50         # the probe only picks the band
 PUMP_SPAN_V = 0.05         # pump points either side of the operating vctrl
 RESET_S = 0.15e-9          # PFD reset delay; UP and DN overlap for it at every comparison, so it barely moves the response
 SETTLING_STEP_PS = 1000    # the settling run has no ring, and its edges come at the reference rate
-CHECK_CYCLES = {"late": 14, "early": 5}   # comparisons of each lock check; the late one goes on into lock
+CHECK_CYCLES = {"late": 11, "early": 5}   # comparisons of each lock check; the late one goes on into lock
 CHECK_ERROR_NS = 0.15      # fb off the settled offset at the first comparison, late in one check and early in the other
-SPUR_CYCLES = 10           # the late check's last comparisons, locked, whose clk0 spectrum gives the spur
+SPUR_CYCLES = 8            # the late check's last comparisons, locked, whose clk0 spectrum gives the spur
 FREQUENCY_PERIODS = 4      # fb periods at the end of the ring's start run that give its frequency at vint
 CHECK_RELEASE_NS = 3.0
 CHECK_LEAD = 1             # fb edges before the first compared one

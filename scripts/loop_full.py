@@ -19,7 +19,7 @@ from model import trim  # noqa: E402
 
 ROOT = spicerun.ROOT
 FIRST_ERROR_NS = 1.0
-RUN_CYCLES = 60            # the 1 ns start settles in about 6 cycles, leaving room for the 32 locked ones
+RUN_CYCLES = 100           # a start with a frequency error of about 1% takes some 40 cycles, leaving room for the 32 locked ones
 LOCKED_NEEDED = 32
 FINAL_CYCLES = 5
 
