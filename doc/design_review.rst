@@ -233,3 +233,123 @@ faults found in it, the fix that the design now carries, and the run or test tha
        project's own, and ``tests/test_loop_bench.py``. On the extracted ring the bench took 383, 351 and 452 CPU-s at tt, ss_hot
        and ff_cold in CI's run on commit 4a16ef7, and 470, 431 and 570 on 6a7de7f with more on the machine.
        Exist.
+
+Review of the built specification
+---------------------------------
+
+Every row of the specification was built and printed at three corners when the loop and model benches, the
+model, the filter, the pump and the controller were read again, and CI was rerun on a clean clone. The rows
+below are what that reading found, the fix, and the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and whether it exists
+   * - E1
+     - The ten-cycle lock check always started with fb 150 ps late. Its count is 8 for any working divider, and
+       UP longer than DN with ``vint`` rising is what the PFD and pump do open loop for a late fb, so a ring 0.5%
+       fast passed with the pump dead. The transistor ring's frequency at the handed-over ``vint`` was never
+       printed, and the whole loop on transistors had not been shown to lock since the ring was drawn.
+     - serious
+     - Two lock checks, fb 150 ps late and 150 ps early of the settled offset, each of which must be corrected by
+       the pump and shrink at every one of its first three comparisons. A run of the ring alone at the handed-over
+       ``vint`` gives its frequency against 8 x fref. ``make loop-full CORNER=...`` runs the whole loop on
+       transistors, every drawn block extracted, from the operating band and ``vctrl`` with fb 1 ns late for 60
+       reference cycles.
+     - Rows ``lock_check_correction`` (both checks), ``lock_check_count`` (both checks) and
+       ``lock_check_ring_frequency`` (within 0.5%), ``tests/test_loop_bench.py``. LOOP_E1_RUNS Exist.
+   * - E2
+     - phi2 is launched by the reference's falling edge, so the hold follows the reference's high time. At ss_hot
+       the model gave 58.3 deg at a 50% reference, 52.5 deg at 40% and 49.0 deg at 35%, and the datasheet gave no
+       duty limit.
+     - serious
+     - The reference's duty range is 40 to 60% (datasheet). Both models take the duty, the hold being the
+       measured hold plus the change of the high time (checked by chain runs at tt at 40, 50 and 60%: 4.642,
+       5.643 and 6.644 ns). 50 deg holds at 40% at every corner, so phi2 stays on the falling edge.
+     - Rows ``bandwidth_duty40``, ``phase_margin_duty40``, ``bandwidth_duty60``, ``phase_margin_duty60`` and the
+       same over every reachable band, and ``tests/test_model_linear.py``. With the four blocks drawn, 4.65, 4.66
+       and 4.40 MHz with 52.6, 54.6 and 50.1 deg at 40%, and 5.51, 5.52 and 5.17 MHz at 60%, at tt, ss_hot and
+       ff_cold (``signoff sim signoff/sparrow.toml model``, tree of commit 1769288). The margin at ff_cold and
+       40% is 0.07 deg above its row. Exist.
+   * - E3
+     - The model took the pump's DC currents, while the charge per unit of phase error differs near lock and for
+       large errors, and 20% of the held step stayed on ``vctrl`` during phi2 with Cp1 = Cp2. The errors nearly
+       cancelled, and the agreement rows (1 ns steps) could not see them.
+     - moderate
+     - The linear model takes the pump's charge slope near lock, the event model each packet's measured charge
+       for its error, and both keep the measured residual on ``vctrl`` through phi2. Cp2 is larger than Cp1 by
+       what ``vctrl`` carries (117 fF against 112 fF measured at tt), which the drawn filter's own row holds. The
+       pump events are placed on the clock generator's measured delay to ``ref_d``, without which the small
+       packets sat 73 ps off their nominal errors.
+     - Rows ``agree_small_peak`` and ``agree_small_settle`` (100 ps steps of both signs in the settling run),
+       ``plate_exchange`` of the drawn filter (1.66, 1.30 and 2.01%), ``tests/test_event.py`` and
+       ``tests/test_loop_bench.py``. LOOP_E3_RUNS Exist.
+   * - E4
+     - The trim table was fitted for the two bands about the target at ``vmid``, while the search's tie rule can
+       end on another, and the cold start sampled one ``div16`` phase.
+     - moderate
+     - ``model/trim.py`` enumerates every band the search can end on at both references and every corner
+       through the RTL's decision rules, with both possible counts of each window, and fits the table over them.
+       The cold start runs eight seeded ``div16`` and ring phases at each reference and reports the worst; a
+       seeded start that ends outside the enumerated set fails the bench.
+     - ``tests/test_model_reach.py`` and ``tests/test_trim.py``, the model bench's ``band_N_bandwidth_75_mhz``
+       and ``_100_mhz`` figures and rows ``reachable_bandwidth_low``, ``_high`` and ``reachable_phase_margin``.
+       Worst lock 4.37, 4.41 and 4.05 us at 75 MHz and 3.41, 3.35 and 3.36 us at 100 MHz at tt, ss_hot and
+       ff_cold (same runs). Exist.
+   * - E5
+     - The spur row read the tone of ``vctrl`` at the behavioural loop's offset through Kvco and the tuning pole,
+       which tens of picoseconds of misplacement move by several dB.
+     - moderate
+     - The spur is clk0's tone at the reference over the last ten comparisons of the late lock check, which must
+       hold within 2% of Tref of the settled offset. The fitted tone of ``vctrl`` is printed beside it
+       (``spur_vctrl_dbc``). ``make loop-full`` prints clk0's spur over its locked cycles.
+     - Rows ``spur`` and ``spur_stretch``, ``tests/test_loop_bench.py`` and ``tests/test_loop_full.py``.
+       LOOP_E5_RUNS Exist.
+   * - E6
+     - ``make loop`` and ``make model`` took every schematic, so a new user's run simulated a ring 7 to 9% faster
+       than the one the sign-off figures came from.
+     - moderate
+     - Both targets run the sign-off's own bench through ``signoff sim``, on the extracted netlist of every drawn
+       block, and the benches print which netlist each cell came from. Outside the sign-off the decks take the
+       extracted netlist that ``signoff/sparrow.toml`` names for each drawn block.
+     - ``tests/test_netlists.py`` (the make targets' commands, the netlist each cell is simulated from, and a
+       ``signoff sim`` of the pump bench showing the slice and dump buffer extracted). Exist.
+   * - E7
+     - The duty-cycle monitor was not placed in ``sparrow_core``, so its load on each phase was in no loop or
+       quadrature bench.
+     - moderate
+     - ``sparrow_core`` holds the monitor (``duty_en``, ``high0`` and ``high90`` are its ports), and the
+       quadrature bench carries it. The settling run drops it with the ring path it hangs on, and the ring's
+       probe decks leave it out, since it adds about 1.2 fF to each buffer's 50 fF output load.
+     - The loop bench's lock checks and ``bench/quad.sp``. Exist.
+   * - E8
+     - ``scripts/blockmeas.py`` and ``scripts/loop_bench.py`` imported each other, and most decks were Python
+       strings.
+     - minor
+     - ``scripts/decks.py`` holds the decks' shared sources, instances and loads, and neither bench imports the
+       other's pieces. The ring's tuning-pole deck is a plain deck with parameters
+       (``bench/ring_tuning_pole.sp``). The other decks stay in Python, because each is assembled from the
+       corner's settled bias and wired to the cells' ports by name.
+     - The unit tests. Exist.
+   * - E9
+     - The command benches took the corner's supply and temperature from a table of three names, so a corner added
+       to a configuration could not run and a corner redefined in the lock would run with stale values.
+     - minor
+     - ``spicerun.corner_settings`` takes process, supply and temperature from ``SIGNOFF_PROCESS``,
+       ``SIGNOFF_VDD`` and ``SIGNOFF_TEMP`` whenever the sign-off runs that corner, fails when only some are set,
+       and falls back to the locked corners and the crossings' file outside it.
+     - ``tests/test_spicerun_corners.py`` and ``tests/test_loop_bench.py`` (both benches on a corner named
+       ``integrator_hot`` at 1.65 V and 85 C). Exist.
+   * - E10
+     - The source column gave "transistors, extracted ring, other blocks schematic" for the locked-cycle and
+       agreement rows, which come from the settling run with a behavioural ring and divide-by-8.
+     - moderate
+     - Each figure's source names its run and its netlists, read from the configuration: the settling run's
+       figures say that the ring and divide-by-8 are behavioural, the lock checks' that the loop is transistors,
+       with the extracted and schematic blocks named.
+     - ``tests/test_datasheet.py``. Exist.

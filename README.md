@@ -78,9 +78,12 @@ make .venv/bin/python netlist                           # Python environment and
 
 | Target | Does |
 |---|---|
-| `make test` | unit tests and C tests beside `signoff run` on the ring and on the IP, then the pending list |
-| `make model CORNER=tt` | block benches, model fit and the cold start with the RTL at one corner (`ss` is ss_hot, `ff` is ff_cold) |
-| `make loop CORNER=tt` | the settling run and the ten-cycle transistor lock check, with the model beside them |
+| `make test` | unit tests and C tests beside `signoff run` on every configuration (the IP and each drawn block), then the pending list |
+| `make model CORNER=tt` | the sign-off's model bench through `signoff sim`: block benches, model fit and the seeded cold starts with the RTL at one corner (`ss` is ss_hot, `ff` is ff_cold) |
+| `make loop CORNER=tt` | the sign-off's loop bench through `signoff sim`: the settling run, the two transistor lock checks and the model beside them |
+| `make loop-full CORNER=tt` | the whole loop on transistors, every drawn block extracted, for 100 reference cycles from fb 1 ns late; about 15 CPU-minutes, outside CI |
+| `make record-loop-full CORNER=tt` | keeps that run's figures and commit in `doc/record/` |
+| `make gds` | draws the ring, pump slice, dump buffer, filter and clock generator in Magic (`build/ring/`, `build/gds/`) |
 | `make ring-gds CORNER=tt` | draws the ring in Magic, DRC, LVS and extraction, then the loop on the extracted ring |
 | `make logic` | the controller's cocotb bench on Icarus around the phase-domain model, through the C library |
 | `make bringup FREF=75` | the C library against the RTL and the model: register trace and lock time |
@@ -89,18 +92,19 @@ make .venv/bin/python netlist                           # Python environment and
 | `make bench DECK=bench/NAME.sp CORNER=tt` | one block bench at one corner, in `build/runs/` |
 | `make crossing DECK=bench/NAME.sp CORNER=slow_cold` | one block bench at a crossing of the ranges (`bench/crossings.toml`) |
 | `make record RUN="..."`, `make datasheet` | keep a sign-off run's tables in `doc/record/`, and build `doc/datasheet.md` from them |
-| `make doc/plots/ring_tuning.png`, `make doc/plots/ring_layout.png PYTHON_EXE=...` | the tuning and layout plots |
+| `make doc/plots/ring_tuning.png`, `make doc/plots/ring_layout.png PYTHON_EXE=...`, `make doc/plots/charge_path_layout.png PYTHON_EXE=...` | the tuning and layout plots |
 
 ## Tools
 
-The project needs ngspice 45, xschem, Magic (which draws the ring), the SKY130 PDK under `$PDK_ROOT`
+The project needs ngspice 45, xschem, Magic (which draws the ring and the charge path's blocks), the SKY130 PDK under `$PDK_ROOT`
 (sky130A), Icarus Verilog (`iverilog` and `vvp`), Yosys with `read_slang` for the synthesis check of the
 controller, and `signoff`, the project's sign-off command, which runs the DRC (KLayout and Magic), netgen's LVS
 and the extraction itself. The controller's flow needs OpenROAD-flow-scripts (`$FLOW_HOME`, default
 `/opt/orfs/flow`) with `openroad` and `tclsh`, and the C library a C99 compiler (`cc`). The layout plot needs
-KLayout's Python module. `signoff run signoff/ring.toml`
-judges the drawn ring (kind analog) and `signoff run signoff/sparrow.toml` every row of the specification, at
-the typical, slow and fast corners. Only SIGNOFF PASS, the last line of its output, is signed off. SIGNOFF
+KLayout's Python module. `signoff run signoff/CELL.toml` judges each drawn block on its own (kind analog: DRC, LVS,
+extraction and its locked row, for `ring`, `cp_slice`, `ugb`, `sc_filter` and `nonoverlap`) and
+`signoff run signoff/sparrow.toml` every row of the specification on the extracted blocks, at the typical, slow
+and fast corners. Only SIGNOFF PASS, the last line of its output, is signed off. SIGNOFF
 OPEN means that everything that failed stands in `signoff/pending`.
 
 The Python packages (NumPy, SciPy, cocotb, pytest, Matplotlib) are served from PyPI and pinned in
@@ -165,7 +169,7 @@ The return codes and the bus traffic of each call are in `doc/registers.md`, sec
 |---|---|
 | `xschem/` | leaf cells, one schematic each |
 | `spice/` | hand-written levels above the leaves: `charge_pump`, `divider`, `sparrow_core` |
-| `layout/` | `ring.tcl`, the Magic script that draws the ring |
+| `layout/` | one Magic script a drawn block: `ring.tcl`, `cp_slice.tcl`, `ugb.tcl`, `sc_filter.tcl`, `nonoverlap.tcl` |
 | `rtl/` | the controller, one SystemVerilog module a file, and the generated trim table |
 | `flow/` | the controller through the kit's stock OpenROAD flow: script, constraints and timing session |
 | `sw/` | the C bring-up library; its tests against a C model of the registers are in `tests/c/` |
@@ -174,7 +178,7 @@ The return codes and the bus traffic of each call are in `doc/registers.md`, sec
 | `bench/` | plain ngspice decks, one per block bench, and the behavioural loop |
 | `bench/behavioural/` | behavioural models of each leaf, used only to bring the loop up one block at a time |
 | `scripts/` | deck runner, block measurements, the model, loop and logic benches |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the IP's sign-off configuration, one configuration of kind analog a drawn block, the locked limits and the pending list |
 | `doc/` | the datasheet (generated), results by bench, design notes, the register notes, the crossings, the review tables and the failure notes |
 | `doc/record/` | the tables of the last recorded sign-off run, from which `make datasheet` builds the datasheet |
 | `tests/` | unit tests; `tests/logic/` the controller's cases, `tests/cases/` inputs written here, `tests/faults/` the planted faults |
