@@ -262,7 +262,11 @@ below are what that reading found, the fix, and the test or run that covers each
        transistors, every drawn block extracted, from the operating band and ``vctrl`` with fb 1 ns late for 60
        reference cycles.
      - Rows ``lock_check_correction`` (both checks), ``lock_check_count`` (both checks) and
-       ``lock_check_ring_frequency`` (within 0.5%), ``tests/test_loop_bench.py``. LOOP_E1_RUNS Exist.
+       ``lock_check_ring_frequency`` (within 0.5%), ``tests/test_loop_bench.py``. The ring at ``vint`` reads
+       +0.29, +0.22 and +0.35% off 8 x fref at tt, ss_hot and ff_cold, and both checks correct at every corner
+       (``make test`` on the working tree of commit a1df5c9). ``make loop-full`` locked at every corner, 66, 68
+       and 70 cycles held at the end of 100, static offset -47.1, -32.5 and -33.7 ps
+       (``doc/record/loop_full_*.json``). Exist.
    * - E2
      - phi2 is launched by the reference's falling edge, so the hold follows the reference's high time. At ss_hot
        the model gave 58.3 deg at a 50% reference, 52.5 deg at 40% and 49.0 deg at 35%, and the datasheet gave no
@@ -288,7 +292,10 @@ below are what that reading found, the fix, and the test or run that covers each
        packets sat 73 ps off their nominal errors.
      - Rows ``agree_small_peak`` and ``agree_small_settle`` (100 ps steps of both signs in the settling run),
        ``plate_exchange`` of the drawn filter (1.66, 1.30 and 2.01%), ``tests/test_event.py`` and
-       ``tests/test_loop_bench.py``. LOOP_E3_RUNS Exist.
+       ``tests/test_loop_bench.py``. The small-step peak agrees within 0.9, 1.9 and 3.2% and the settling within
+       7.2 and 7.6% at tt and ss_hot, but 60.7% at ff_cold; with the four blocks drawn the 1 ns settling row also
+       misses at tt and ff_cold (21.6 and 27.6%), both listed in the pending list with their cause
+       (``doc/failures/loop-agreement-drawn-charge-path.md``). Exist.
    * - E4
      - The trim table was fitted for the two bands about the target at ``vmid``, while the search's tie rule can
        end on another, and the cold start sampled one ``div16`` phase.
@@ -305,11 +312,13 @@ below are what that reading found, the fix, and the test or run that covers each
      - The spur row read the tone of ``vctrl`` at the behavioural loop's offset through Kvco and the tuning pole,
        which tens of picoseconds of misplacement move by several dB.
      - moderate
-     - The spur is clk0's tone at the reference over the last ten comparisons of the late lock check, which must
+     - The spur is clk0's tone at the reference over the last eight comparisons of the late lock check, which must
        hold within 2% of Tref of the settled offset. The fitted tone of ``vctrl`` is printed beside it
        (``spur_vctrl_dbc``). ``make loop-full`` prints clk0's spur over its locked cycles.
-     - Rows ``spur`` and ``spur_stretch``, ``tests/test_loop_bench.py`` and ``tests/test_loop_full.py``.
-       LOOP_E5_RUNS Exist.
+     - Rows ``spur`` and ``spur_stretch``, ``tests/test_loop_bench.py`` and ``tests/test_loop_full.py``. -60.0,
+       -59.2 and -61.3 dBc from clk0 (the tone of ``vctrl`` -62.6, -59.5 and -64.3) at tt, ss_hot and ff_cold
+       (``make test`` on the working tree of commit a1df5c9), and -56.0, -52.8 and -59.7 dBc over
+       ``make loop-full``'s locked cycles. Exist.
    * - E6
      - ``make loop`` and ``make model`` took every schematic, so a new user's run simulated a ring 7 to 9% faster
        than the one the sign-off figures came from.

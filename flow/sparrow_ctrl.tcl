@@ -176,7 +176,7 @@ proc write_config {path root sources} {
         "HOLD_SLACK_MARGIN = 0.1" \
         "SKIP_CTS_REPAIR_TIMING = 1" \
         "POST_CTS_TCL = [file join $root flow post_cts.tcl]" \
-        "DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access" \
+        "DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5" \
         "PWR_NETS_VOLTAGES =" \
         "GND_NETS_VOLTAGES =" \
     ]

@@ -321,6 +321,7 @@ def main(argv=None):
             sparrow = load_records(pathlib.Path(args.record))["sparrow"]
             rows = [spec for spec in load_rows() if spec["origin"] == "specification"]
             print("\n".join(summary(rows, "sparrow", sparrow, read_pending())))
+            print("\n" + "\n".join(loop_full_table(pathlib.Path(args.record))))
         else:
             pathlib.Path(args.output).write_text(build(pathlib.Path(args.record)))
     except (RecordError, subprocess.CalledProcessError) as error:

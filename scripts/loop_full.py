@@ -62,6 +62,8 @@ def main(argv=None):
     parser.add_argument("--folder")
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.folder or ROOT / "build" / "runs" / "loop_full" / args.corner)
+    # The commit is read before the netlists are, since the tree may move on during the run.
+    revision = commit()
     spicerun.prepare(folder, args.corner)
     settings = spicerun.corner_settings(args.corner)
     cells = (folder / "cells.spice").read_text()
@@ -100,8 +102,8 @@ def main(argv=None):
 
     # FIGURES
     result = {"generated": f"by scripts/loop_full.py (make loop-full CORNER={args.corner})",
-              "corner": args.corner, "commit": commit(), "band": ring.band, "pump_code": code,
-              "vctrl_preset_v": ring.vctrl, "netlists": decks.sources_line(cells, spicerun.LEVELS),
+              "corner": args.corner, "commit": revision, "band": ring.band, "pump_code": code,
+              "vctrl_preset_v": ring.vctrl, "netlists": decks.sources_line(cells, spicerun.LEVELS).removeprefix("netlists: "),
               **figures, "cpu_s": cpu}
     for name, value in result.items():
         if name != "generated":

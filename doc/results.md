@@ -1,9 +1,44 @@
 # Results by bench
 
 Each figure says where it comes from: the phase-domain model fitted to block benches, a schematic simulation
-in ngspice, or the drawn ring's extraction. The ring is drawn (`layout/ring.tcl`) and every bench that
-simulates it uses its extracted netlist; the other blocks are still schematics with estimated wire loads. The
-controller's figures come from its RTL in Icarus. Each table names the run that made it.
+in ngspice, or a drawn block's extraction. The ring, pump slice, dump buffer, filter and clock generator are
+drawn (`layout/`), and every bench that simulates them uses their extracted netlists; the PFD, divider stage,
+clock buffer, bias cell and duty-cycle monitor are still schematics. The controller's figures come from its RTL
+in Icarus. Each table names the run that made it, and tables of runs made before a block was drawn say so.
+
+## Drawn blocks of the charge path
+
+Each block is drawn by its own Magic script from the kit's device generators and judged on its own by
+`signoff run signoff/CELL.toml`: DRC in the kit's KLayout deck and Magic's rules, netgen's LVS, capacitance
+extraction and its locked row at the three corners on the extracted netlist. Figures from `make test` on commit
+a1df5c9 (every check passed).
+
+| Block | Area (um2) | Wiring (fF) | Locked row | tt | ss_hot | ff_cold | Limit | Bench CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| `cp_slice` | 780.5 | 140.5 | up and down mismatch over 0.6 to 1.2 V (%) | 0.49 | 0.97 | 0.53 | at most 2 | 0.2 to 3.5 |
+| `ugb` | 9578 | 817.3 | vdump offset from vctrl over the window (mV) | 2.87 | 5.46 | 3.42 | at most 10 | 35 to 44 |
+| `sc_filter` | 9848 | 791.4 | proportional step left at the end of phi2 (%) | 1.66 | 1.30 | 2.01 | at most 5 | 41 to 43 |
+| `nonoverlap` | 523.7 | 95.8 | smallest gap between phi1 and phi2 (ps) | 368.9 | 469.6 | 296.0 | at least 150 | 46 to 59 |
+
+The filter's planted fault (one unit of Cint left off `vint`) is caught by its LVS. What each layout gets right
+and the sizes that changed are in the scripts' comments and the schematics; the failure notes
+(`doc/failures/cp_slice-*`, `ugb-layout-*`, `sc_filter-*`, `nonoverlap-drawn-phi2-width.md`) hold what went
+wrong on the way.
+
+## Whole loop on transistors
+
+`make loop-full` runs the whole loop on transistors, the five drawn blocks extracted and the others as
+schematics, from the operating band and `vctrl` with fb 1 ns late, for 100 reference cycles. The error falls
+through zero within about 12 cycles, overshoots by about a third and comes within 2% of Tref of the offset
+after 30 to 35 cycles, the slow tail being the filter's zero near 1.4 MHz.
+
+| Corner | Run | Band, code | Locked cycles at the end | Static offset (ps) | Spur, clk0 (dBc) | Power (mW) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | commit 104ae25 with documents uncommitted | 8, 4 | 66 | -47.1 | -56.0 | 5.36 | 1094 |
+| ss_hot | commit 104ae25 with documents uncommitted | 12, 4 | 68 | -32.5 | -52.8 | 5.48 | 1013 |
+| ff_cold | started on commit 104ae25, recorded as a1df5c9, whose circuits and scripts are the same | 6, 4 | 70 | -33.7 | -59.7 | 5.73 | 1379 |
+
+The records are `doc/record/loop_full_CORNER.json`, and the lock transient at tt is `doc/plots/loop_full_tt.png`.
 
 ## Ring layout
 
