@@ -264,7 +264,7 @@ below are what that reading found, the fix, and the test or run that covers each
      - Rows ``lock_check_correction`` (both checks), ``lock_check_count`` (both checks) and
        ``lock_check_ring_frequency`` (within 0.5%), ``tests/test_loop_bench.py``. The ring at ``vint`` reads
        +0.29, +0.22 and +0.35% off 8 x fref at tt, ss_hot and ff_cold, and both checks correct at every corner
-       (``make test`` on the working tree of commit a1df5c9). ``make loop-full`` locked at every corner, 66, 68
+       (CI's sign-off run on commit 420792e). ``make loop-full`` locked at every corner, 66, 68
        and 70 cycles held at the end of 100, static offset -47.1, -32.5 and -33.7 ps
        (``doc/record/loop_full_*.json``). Exist.
    * - E2
@@ -317,7 +317,7 @@ below are what that reading found, the fix, and the test or run that covers each
        (``spur_vctrl_dbc``). ``make loop-full`` prints clk0's spur over its locked cycles.
      - Rows ``spur`` and ``spur_stretch``, ``tests/test_loop_bench.py`` and ``tests/test_loop_full.py``. -60.0,
        -59.2 and -61.3 dBc from clk0 (the tone of ``vctrl`` -62.6, -59.5 and -64.3) at tt, ss_hot and ff_cold
-       (``make test`` on the working tree of commit a1df5c9), and -56.0, -52.8 and -59.7 dBc over
+       (CI's sign-off run on commit 420792e), and -56.0, -52.8 and -59.7 dBc over
        ``make loop-full``'s locked cycles. Exist.
    * - E6
      - ``make loop`` and ``make model`` took every schematic, so a new user's run simulated a ring 7 to 9% faster

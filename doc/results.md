@@ -10,8 +10,8 @@ in Icarus. Each table names the run that made it, and tables of runs made before
 
 Each block is drawn by its own Magic script from the kit's device generators and judged on its own by
 `signoff run signoff/CELL.toml`: DRC in the kit's KLayout deck and Magic's rules, netgen's LVS, capacitance
-extraction and its locked row at the three corners on the extracted netlist. Figures from `make test` on commit
-a1df5c9 (every check passed).
+extraction and its locked row at the three corners on the extracted netlist. Figures from CI's sign-off run on
+commit 420792e, where every check of the four passed.
 
 | Block | Area (um2) | Wiring (fF) | Locked row | tt | ss_hot | ff_cold | Limit | Bench CPU (s) |
 |---|---|---|---|---|---|---|---|---|
