@@ -107,7 +107,7 @@ logic: $(PYTHON)
 	$(PYTHON) scripts/logic_bench.py
 
 # ONE DECK AT A CROSSING OF THE RANGES (make crossing DECK=bench/nonoverlap.sp CORNER=slow_cold)
-crossing: netlist $(PYTHON)
+crossing: $(DRAWN) $(PYTHON)
 	$(PYTHON) scripts/spicerun.py --corners bench/crossings.toml $(CORNER) $(DECK)
 
 # CONTROLLER THROUGH THE STOCK OPENROAD FLOW
@@ -135,7 +135,7 @@ bringup: $(PYTHON)
 	$(PYTHON) scripts/bringup.py --fref $(FREF)
 
 # ONE DECK AT ONE CORNER (make bench DECK=bench/ring_tune.sp CORNER=tt)
-bench: netlist $(PYTHON)
+bench: $(DRAWN) $(PYTHON)
 	$(PYTHON) scripts/spicerun.py $(CORNER) $(DECK)
 
 # DATASHEET
