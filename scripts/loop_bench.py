@@ -333,12 +333,13 @@ def ring_frequency(fb_edges_s, periods=FREQUENCY_PERIODS):
     return N * periods / float(fb[-1] - fb[-periods - 1])
 
 
-def check_deck(cells, band, code, vint, preset, level, start_ns, cycles, enable_ns, stop_ns, data_name):
+def check_deck(cells, band, code, vint, preset, level, start_ns, cycles, enable_ns, stop_ns, data_name,
+               title="whole transistor loop from near lock"):
     """The whole transistor loop from the settling run's state, the ring from its start and the loop enabled
     just before the first compared edge."""
     enable = decks.logic_pwl("loop_en", [(0, 0), (enable_ns, 0), (enable_ns + 0.1, "{vdd}")])
     saved = " ".join(CHECK_SIGNALS)
-    return f"""whole transistor loop from near lock
+    return f"""{title}
 .include header.spice
 .include cells.spice
 {decks.supply()}{reference(cycles, start_ns=start_ns)}{decks.band_inputs(band)}{decks.pump_inputs(code)}{release_input()}{enable}{decks.logic_level("hold", 0)}{decks.logic_level("bias_en", 1)}xcore ref band0 band1 band2 band3 pump_en0 pump_en1 pump_en2 loop_en div_rstb hold bias_en

@@ -1,7 +1,6 @@
 """Whole loop on transistors, every drawn block extracted, from a preset band and vctrl with a phase error."""
 import argparse
 import json
-import os
 import pathlib
 import subprocess
 import sys
@@ -19,7 +18,7 @@ from model import trim  # noqa: E402
 
 ROOT = spicerun.ROOT
 FIRST_ERROR_NS = 1.0
-RUN_CYCLES = 100           # a start with a frequency error of about 1% takes some 40 cycles, leaving room for the 32 locked ones
+RUN_CYCLES = 100           # the 1 ns start comes within the lock tolerance after 30 to 35 cycles, leaving room for 32
 LOCKED_NEEDED = 32
 FINAL_CYCLES = 5
 
@@ -67,8 +66,9 @@ def main(argv=None):
     spicerun.prepare(folder, args.corner)
     settings = spicerun.corner_settings(args.corner)
     cells = (folder / "cells.spice").read_text()
+    sources = decks.sources_line(cells, spicerun.LEVELS)
     print(spicerun.describe(settings), flush=True)
-    print(decks.sources_line(cells, spicerun.LEVELS), flush=True)
+    print(sources, flush=True)
     vdd = float(settings["vdd"])
     started = loop_bench.cpu_now()
 
@@ -91,10 +91,9 @@ def main(argv=None):
 
     # WHOLE LOOP
     deck = loop_bench.check_deck(cells, ring.band, code, ring.vctrl, loop_bench.bias_preset(ring.state, ring.ports),
-                                 ring.level, reference_start, before + RUN_CYCLES + 2, enable, stop, "loop_full.txt")
-    spicerun.run(folder, "loop_full.sp", deck.replace("whole transistor loop from near lock",
-                                                      "whole transistor loop from a 1 ns phase error"),
-                 timeout=6 * 3600)
+                                 ring.level, reference_start, before + RUN_CYCLES + 2, enable, stop, "loop_full.txt",
+                                 title="whole transistor loop from a 1 ns phase error")
+    spicerun.run(folder, "loop_full.sp", deck, timeout=6 * 3600)
     data = measure.read_wrdata(folder / "loop_full.txt")
     figures, times, errors = full_figures(data, vdd, RUN_CYCLES)
     np.savetxt(folder / "phase_error.txt", np.column_stack([times, errors]), header="time_s error_s")
@@ -103,7 +102,7 @@ def main(argv=None):
     # FIGURES
     result = {"generated": f"by scripts/loop_full.py (make loop-full CORNER={args.corner})",
               "corner": args.corner, "commit": revision, "band": ring.band, "pump_code": code,
-              "vctrl_preset_v": ring.vctrl, "netlists": decks.sources_line(cells, spicerun.LEVELS).removeprefix("netlists: "),
+              "vctrl_preset_v": ring.vctrl, "netlists": sources.removeprefix("netlists: "),
               **figures, "cpu_s": cpu}
     for name, value in result.items():
         if name != "generated":
