@@ -2,7 +2,7 @@ quadrature spacing of the ring and its four buffers at 800 MHz
 .option method=trap
 
 * cycles must be even, since the divider's first stage loads clk0 differently on alternate cycles.
-.param target_mhz=800 skip_cycles=1 cycles=2 band_code=8 vctrl_set={vdd/2}
+.param target_mhz=800 skip_cycles=0 cycles=2 band_code=8 vctrl_set={vdd/2}
 .csparam supply={vdd}
 .csparam target={target_mhz*1e6}
 .csparam skip={skip_cycles}
@@ -88,9 +88,14 @@ cgate270 gate270 0 1
 .param ic_p0={0.15*vdd} ic_p90={0.25*vdd} ic_p180={0.35*vdd} ic_p270={0.25*vdd} ic_vtop={0.6*vdd}
 .param ic_a0={0.4*vdd} ic_a90={0.5*vdd} ic_a180={0.6*vdd} ic_a270={0.5*vdd}
 .param ic_b0={vdd} ic_b90={vdd/2} ic_b180=0 ic_b270={vdd/2}
+* The divider stage on clk0 restarts from its own state too, because from an operating point taken with clk0
+* high it needs gmin stepping, about 570 Newton iterations.
+.param ic_x={vdd} ic_y=0 ic_qbi={vdd} ic_qi=0 ic_qn={vdd} ic_div2=0 ic_div2b={vdd}
 .ic v(p0)={ic_p0} v(p90)={ic_p90} v(p180)={ic_p180} v(p270)={ic_p270} v(xring.vtop)={ic_vtop}
 + v(xbuf0.a)={ic_a0} v(xbuf90.a)={ic_a90} v(xbuf180.a)={ic_a180} v(xbuf270.a)={ic_a270}
 + v(xbuf0.b)={ic_b0} v(xbuf90.b)={ic_b90} v(xbuf180.b)={ic_b180} v(xbuf270.b)={ic_b270}
++ v(xdiv1.x)={ic_x} v(xdiv1.y)={ic_y} v(xdiv1.qbi)={ic_qbi} v(xdiv1.qi)={ic_qi} v(xdiv1.qn)={ic_qn}
++ v(div2)={ic_div2} v(div2b)={ic_div2b}
 + v(edges)=0 v(charge)=0 v(fb0)=0 v(fb90)=0 v(fb180)=0 v(fb270)=0 v(gate0)=0 v(gate90)=0 v(gate180)=0 v(gate270)=0
 
 .control
@@ -103,10 +108,10 @@ let shape = 0.65
 let gain_per_volt = 0.44
 
 * BAND FROM A PROBE OF BAND 8
-stop when v(edges) > 4.8
+stop when v(edges) > 3.8
 tran 20p 100n 0 20p
-meas tran probe_start when v(clk0)=$&level rise=2
-meas tran probe_end when v(clk0)=$&level rise=4
+meas tran probe_start when v(clk0)=$&level rise=1
+meas tran probe_end when v(clk0)=$&level rise=3
 let probe_hz = 2/(probe_end - probe_start)
 let code = floor(16*exp(ln(target/probe_hz)/shape) - 7.5)
 if code < 0
@@ -128,10 +133,10 @@ alter vctl dc = $&vset
 
 * VCTRL ON THE CHOSEN BAND
 delete all
-stop when v(edges) > 9.8
+stop when v(edges) > 8.8
 resume
-meas tran band_start when v(clk0)=$&level rise=7
-meas tran band_end when v(clk0)=$&level rise=9
+meas tran band_start when v(clk0)=$&level rise=6
+meas tran band_end when v(clk0)=$&level rise=8
 let band_hz = 2/(band_end - band_start)
 let vset = vset + ln(target/band_hz)/gain_per_volt
 alter vctl dc = $&vset
@@ -141,13 +146,13 @@ alter vctl dc = $&vset
 * from the drift of both between two windows, and one Newton step sets the couplings for the measured run.
 * Waiting instead costs 50 to 80 ns, since the couplings settle with 10 to 20 ns.
 delete all
-stop when v(edges) > 17.8
+stop when v(edges) > 14.8
 resume
-meas tran early_start when v(clk0)=$&level rise=11
-meas tran early_end when v(clk0)=$&level rise=13
-meas tran late_start when v(clk0)=$&level rise=15
-meas tran late_middle when v(clk0)=$&level rise=16
-meas tran late_end when v(clk0)=$&level rise=17
+meas tran early_start when v(clk0)=$&level rise=10
+meas tran early_end when v(clk0)=$&level rise=12
+meas tran late_start when v(clk0)=$&level rise=12
+meas tran late_middle when v(clk0)=$&level rise=13
+meas tran late_end when v(clk0)=$&level rise=14
 let settled_hz = 2/(late_end - late_start)
 
 * The state is taken an eighth of a period after a clk0 edge. Both runs take the same time step, because the
@@ -178,6 +183,11 @@ foreach phase 0 90 180 270
   meas tran snap_b{$phase} find v(xbuf{$phase}.b) at=$&snapshot
 end
 meas tran snap_vtop find v(xring.vtop) at=$&snapshot
+foreach node x y qbi qi qn
+  meas tran snap_{$node} find v(xdiv1.{$node}) at=$&snapshot
+end
+meas tran snap_div2 find v(div2) at=$&snapshot
+meas tran snap_div2b find v(div2b) at=$&snapshot
 
 * The four buffers share one gain, fitted over all of them. Their own gains agree within 2% once the ring has
 * settled, whereas a fit to one buffer whose level barely moved is spoilt by what is left of the vctrl step.
@@ -191,6 +201,10 @@ foreach phase 0 90 180 270
   alterparam ic_b{$phase} = $&start_b
 end
 alterparam ic_vtop = $&snap_vtop
+foreach node x y qbi qi qn div2 div2b
+  let start = snap_{$node}
+  alterparam ic_{$node} = $&start
+end
 alterparam band_code = $&code
 alterparam vctrl_set = $&vset
 set chosen_code = "$&code"

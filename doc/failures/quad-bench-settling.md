@@ -2,7 +2,7 @@
 
 Each buffer's coupling capacitor settles to the level where the mean of its feedback voltage (a - b) is zero. With the present buffer this takes 10 to 12 ns of time constant at tt, and a sample's mismatch moves the settled level of each buffer by up to 15 mV. Near 0.1 deg of spacing follows from each millivolt of coupling error, so a run that simply waits needs about 50 ns more of ring, which more than doubles the CPU time of a sample.
 
-The bench therefore runs twice. The first run picks the band from a probe of band 8 (clk0 rises 2 to 4), sets vctrl on it from rises 7 to 9, and lets the couplings settle until rise 17. The mean feedback voltage of each buffer, divided by a gain common to the four buffers (fitted to the drift between rises 11 to 13 and 15 to 17, 2 to 3), gives that buffer's remaining coupling error. The measured run then starts from the state of the ring and buffers with this error removed, skips one cycle and measures two.
+The bench therefore runs twice. The first run picks the band from a probe of band 8 (clk0 rises 1 to 3), sets vctrl on it from rises 6 to 8, and lets the couplings settle until rise 14. The mean feedback voltage of each buffer, divided by a gain common to the four buffers (fitted to the drift between rises 10 to 12 and 12 to 14, 2 to 3), gives that buffer's remaining coupling error. The measured run then starts from the state of the ring, the buffers and the divider stage on clk0 with this error removed, and measures two cycles. Until the schedule taken for CI (below) the windows were rises 2 to 4, 7 to 9, 11 to 13 and 15 to 17, with one cycle skipped after the restart.
 
 Five versions of this did not work as intended:
 
@@ -27,7 +27,7 @@ The divider's first stage loads clk0 differently on alternate cycles, which move
 
 ## CPU time
 
-A sample took 10.6, 10.6 and 12.5 CPU-s at tt, ss_hot and ff_cold in CI's sign-off run on commit 6a7de7f, and about 8 is aimed at. We profiled the bench and tried shorter schedules. None reached the aim with the same figures, so the bench keeps its schedule.
+A sample took 10.6, 10.6 and 12.5 CPU-s at tt, ss_hot and ff_cold in CI's sign-off run on commit 6a7de7f, and about 8 is aimed at. We profiled the bench and tried shorter schedules. None reached the aim with the same figures, and the one taken later is given at the end.
 
 Parsing the deck and expanding the kit's subcircuits cost 0.76 CPU-s, and the `reset` before the measured run 0.19 CPU-s. The rest is about 0.67 ms a Newton iteration. Every step sits at the 20 ps limit and takes 4.0 iterations at tt and 4.2 at ff_cold. One sample at tt (sample 26, 6245 iterations in all):
 
@@ -72,3 +72,15 @@ The 1-3, 6-8, 10-12 and 12-14 schedule with the divider state was run on all 30 
 Run one after the other, the CPU ratios were 0.76, 0.82 and 0.89. The figures agree well within 0.05 deg, but at 0.8 to 0.88 of the present CPU a CI sample would still take about 8.5, 8.7 and 11 CPU-s. The fixed 0.95 CPU-s and four iterations a 20 ps step leave no schedule with a vctrl step, two coupling windows and a restart near the 0.64 that ff_cold needs, which would be about 14 clk0 cycles in all against the present 22.6.
 
 Runs: bench quad through `signoff sim` with 30 samples on the extracted ring, and its variants through ngspice on the same samples' models and seeds, working tree of 2026-12-21.
+
+### Schedule taken for CI
+
+CI's budget later needed the saving, so the bench now runs the 1-3, 6-8, 10-12 and 12-14 schedule with no skipped cycle and with the divider state in the restart. Run beside the previous schedule on all 30 samples of each corner (bench quad through `signoff sim`, two jobs each, with three other benches on the machine, working tree of 2026-12-21):
+
+| Corner | Worst, previous and new (deg) | Mean, previous and new (deg) | Largest difference (deg) | Largest drift, previous and new (mV) | CPU a sample, previous and new (s) |
+|---|---|---|---|---|---|
+| tt | 2.822, 2.817 | 1.255, 1.260 | 0.071 (sample 20) | 0.82, 1.13 | 9.87, 7.90 |
+| ss_hot | 2.278, 2.287 | 1.143, 1.137 | 0.080 (sample 23) | 0.83, 1.84 | 11.01, 8.95 |
+| ff_cold | 3.596, 3.603 | 1.529, 1.529 | 0.116 (sample 9) | 0.84, 1.63 | 11.80, 10.51 |
+
+The worst sample of each corner moves by 0.01 deg at most, and single samples by up to 0.12 deg, which is the size of the bench's own difference from a 150 ns run. The drift stays under 2 mV against the 3 mV at which the bench fails.
