@@ -1,5 +1,6 @@
 """Closed-loop bench: block figures at the operating point, the settling run and the lock check."""
 import argparse
+import concurrent.futures
 import dataclasses
 import math
 import os
@@ -408,11 +409,10 @@ class OperatingRing:
 def operating_ring(folder, vdd):
     """The band whose frequency at vmid lies nearest the target, interpolated between two probed bands; the bias
     settled; the band's plateaus about vmid, its operating vctrl, Kvco and tuning pole."""
-    probes = [measured(spicerun.run(folder, f"ring_probe_{code}.sp", ring_probe_deck(code, vdd / 2)), "freq_hz")
-              for code in PROBE_BANDS]
-    band = probe_band(PROBE_BANDS, probes, TARGET)
     cells = (pathlib.Path(folder) / "cells.spice").read_text()
-    state = settled_bias(folder, cells)
+    probes = [(spicerun.run, folder, f"ring_probe_{code}.sp", ring_probe_deck(code, vdd / 2)) for code in PROBE_BANDS]
+    *texts, state = together(*probes, (settled_bias, folder, cells))
+    band = probe_band(PROBE_BANDS, [measured(text, "freq_hz") for text in texts], TARGET)
     ports = decks.cell_ports(cells, "bias")
     # The steps stay inside the plateaus, which the probed band centres on vmid.
     points = [vdd / 2, vdd / 2 - 0.15, vdd / 2 + 0.15]
@@ -435,6 +435,19 @@ def operating_ring(folder, vdd):
 def cpu_now():
     usage = os.times()
     return usage.user + usage.system + usage.children_user + usage.children_system
+
+
+# CONCURRENT DECKS
+# Decks that do not wait on each other run as two single-threaded ngspice processes, each under its own file
+# names in the run folder. Two, because the sign-off may run on a machine of two cores.
+WORKERS = 2
+
+
+def together(*calls):
+    """Results of the given calls, each a function and its arguments, run side by side."""
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        futures = [pool.submit(function, *arguments) for function, *arguments in calls]
+        return [future.result() for future in futures]
 
 
 def main(argv=None):
@@ -471,8 +484,8 @@ def main(argv=None):
     code = trim.read_svh()[band]
     preset = bias_preset(state, ports)
     pump_v = [round(vctrl0 + offset, 4) for offset in (-PUMP_SPAN_V, 0.0, PUMP_SPAN_V)]
-    up, down, capacitance = blockmeas.pump_currents(folder, cells, state, pump_v)
-    events = blockmeas.pump_events(folder, cells, state, vdd, code, vctrl0)
+    (up, down, capacitance), events = together((blockmeas.pump_currents, folder, cells, state, pump_v),
+                                                (blockmeas.pump_events, folder, cells, state, vdd, code, vctrl0))
     operating_cpu = cpu_now() - started
 
     # SETTLING RUN
@@ -534,15 +547,16 @@ def main(argv=None):
     fb_edges = measure.crossings(start["time"], start["v(fb)"], vdd / 2)
     fb_edges = fb_edges[fb_edges > CHECK_RELEASE_NS * 1e-9]
     ring_vint = ring_frequency(fb_edges)
-    checks = {}
+    runs = []
     for name, sign in (("late", 1), ("early", -1)):
         cycles = CHECK_CYCLES[name]
         reference_start, before, enable, stop = check_timing(fb_edges, delay, lock_error * 1e9 + sign * CHECK_ERROR_NS,
                                                              cycles)
         deck = check_deck(cells, band, code, vint, bias_preset(bias_state, ports), level, reference_start,
                           before + cycles + 2, enable, stop, f"lock_check_{name}.txt")
-        spicerun.run(folder, f"lock_check_{name}.sp", deck, timeout=3 * 3600)
-        checks[name] = measure.read_wrdata(folder / f"lock_check_{name}.txt")
+        runs.append((spicerun.run, folder, f"lock_check_{name}.sp", deck, 3 * 3600))
+    together(*runs)
+    checks = {name: measure.read_wrdata(folder / f"lock_check_{name}.txt") for name in ("late", "early")}
     check = {"ring_vint_mhz": ring_vint / 1e6, "ring_vint_error_pct": 100 * (ring_vint / TARGET - 1)}
     check.update(check_figures(checks, vdd, lock_error, kvco, pole, folder))
     check_cpu = cpu_now() - mark

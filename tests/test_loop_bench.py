@@ -441,3 +441,33 @@ def test_model_response_follows_small_steps_of_either_sign():
     for index, step in ((60, -0.1e-9), (75, 0.1e-9)):
         trend = 2 * errors[index - 1] - errors[index - 2]
         assert errors[index] - trend == pytest.approx(step, abs=0.02e-9)
+
+
+def _burn(seconds, value):
+    """The value, after a child process has spun for the given CPU time."""
+    subprocess.run([sys.executable, "-c", f"import time\nend = time.process_time() + {seconds}\n"
+                    "while time.process_time() < end: pass"], check=True)
+    return value
+
+
+def _refuse(message):
+    raise spicerun.SimulationFailed(message)
+
+
+def test_together_keeps_the_order_of_the_calls():
+    import loop_bench
+    assert loop_bench.together((_burn, 0.05, "first"), (_burn, 0.0, "second"), (_burn, 0.0, "third")) == \
+        ["first", "second", "third"]
+
+
+def test_together_raises_a_call_that_failed():
+    import loop_bench
+    with pytest.raises(spicerun.SimulationFailed, match="deck two"):
+        loop_bench.together((_burn, 0.0, 1), (_refuse, "deck two"))
+
+
+def test_together_counts_the_cpu_of_its_decks():
+    import loop_bench
+    before = loop_bench.cpu_now()
+    loop_bench.together((_burn, 0.3, 1), (_burn, 0.3, 2))
+    assert loop_bench.cpu_now() - before >= 0.55
