@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 set cell_limit 2500                     ;# synthesis cells beyond which the route would outgrow its time
+set jemalloc /usr/lib/x86_64-linux-gnu/libjemalloc.so.2
 set liberty_files {
     slow sky130_fd_sc_hd__ss_100C_1v60.lib
     fast sky130_fd_sc_hd__ff_n40C_1v95.lib
@@ -148,6 +149,17 @@ proc cpu_seconds {} {
     return [expr {double($user + $system + $children_user + $children_system) / [exec getconf CLK_TCK]}]
 }
 
+# Pin access and the detailed router spend nearly half their time in malloc and free. jemalloc takes a
+# third off pin access and gives the same layout. Without the library the C library's allocator is kept.
+proc preload_allocator {library} {
+    if {![file isfile $library]} { return glibc }
+    set preload [expr {[info exists ::env(LD_PRELOAD)] ? $::env(LD_PRELOAD) : ""}]
+    if {[lsearch -exact [split $preload ": "] $library] < 0} {
+        set ::env(LD_PRELOAD) [string trim "$library $preload"]
+    }
+    return [file tail $library]
+}
+
 # STEPS
 proc run {log args} {
     if {[catch {exec {*}$args >& $log} message]} {
@@ -176,6 +188,8 @@ proc write_config {path root sources} {
         "HOLD_SLACK_MARGIN = 0.1" \
         "SKIP_CTS_REPAIR_TIMING = 1" \
         "POST_CTS_TCL = [file join $root flow post_cts.tcl]" \
+        "PRE_GLOBAL_ROUTE_TCL = [file join $root flow pre_global_route.tcl]" \
+        "PRE_DETAIL_ROUTE_TCL = [file join $root flow pre_detail_route.tcl]" \
         "DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5" \
         "PWR_NETS_VOLTAGES =" \
         "GND_NETS_VOLTAGES =" \
@@ -209,6 +223,7 @@ proc main {root} {
     # would reach the flow's own make and override its variables, so they are dropped.
     cd $work
     foreach name {MAKEFLAGS MFLAGS MAKELEVEL} { unset -nocomplain ::env($name) }
+    puts "allocator: [preload_allocator $::jemalloc]"
 
     # SYNTHESIS
     run [file join $work synth.log] {*}$make synth

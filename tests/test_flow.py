@@ -229,3 +229,111 @@ def test_cpu_time_counts_children():
     before, after = tcl("concat [cpu_seconds] [exec sh -c {i=0; while [ $i -lt 300000 ]; do i=$((i+1)); done}] "
                         "[cpu_seconds]").split()
     assert float(after) - float(before) > 0.2
+
+
+# PIN ACCESS IN THE DETAILED ROUTE
+HOOK = ROOT / "flow" / "pre_detail_route.tcl"
+STUB = """
+namespace eval ord { proc get_db_block {} { return block } }
+proc block {method} { return [dict keys $::cells] }
+proc env_var_exists_and_non_empty {name} { expr {[info exists ::env($name)] && $::env($name) ne ""} }
+proc detailed_route {args} { lappend ::calls $args }
+proc add_cell {name pins} {
+    dict set ::cells $name $pins
+    proc $name {method} "cell $name \\$method"
+    foreach {pin net type points} $pins {
+        proc $net {method} [list string match special* $net]
+        proc $name/$pin {method} "pin $name $pin \\$method"
+        proc $name/$pin/term {method} [list return $pin]
+    }
+}
+proc cell {name method} {
+    switch $method {
+        getName { return $name }
+        getITerms { return [lmap {pin net type points} [dict get $::cells $name] {string cat $name/$pin}] }
+    }
+}
+proc pin {name pin method} {
+    foreach {p net type points} [dict get $::cells $name] {
+        if {$p ne $pin} continue
+        switch $method {
+            getNet { return $net }
+            getSigType { return $type }
+            getPrefAccessPoints { return $points }
+            getMTerm { return $name/$pin/term }
+        }
+    }
+}
+set ::cells {}
+set ::calls {}
+set ::env(DETAILED_ROUTE_ARGS) "-droute_end_iter 64 -verbose 1"
+add_cell _0101_ {A net1 SIGNAL ap1 B net2 SIGNAL ap2 X net3 SIGNAL ap3 VPWR VPWR POWER {}}
+add_cell _0102_ {A net3 SIGNAL ap4 Y NULL SIGNAL {}}
+add_cell _0103_ {HI special_tie SIGNAL {}}
+"""
+
+
+def route_with_hook(steps, before=""):
+    """Sources the hook over a stub block (changed first by the Tcl in before), runs the Tcl steps and
+    returns the arguments of each stock detailed_route call and the final DETAILED_ROUTE_ARGS."""
+    tclsh = shutil.which("tclsh")
+    assert tclsh, "tclsh is not installed"
+    script = (STUB + before + f"\nsource {{{HOOK}}}\n" + steps +
+              "\nputs [join $::calls \\n]\nputs \"env $::env(DETAILED_ROUTE_ARGS)\"\n")
+    result = subprocess.run([tclsh], input=script, capture_output=True, text=True, timeout=60, cwd=ROOT)
+    if result.returncode != 0:
+        raise RuntimeError(result.stderr.strip() or "tclsh failed")
+    lines = result.stdout.strip().splitlines()
+    calls = [line.split() for line in lines if line.startswith("-")]
+    return calls, lines[-1].split()[1:]
+
+
+def test_stored_access_points_reused():
+    calls, arguments = route_with_hook("detailed_route {*}$::env(DETAILED_ROUTE_ARGS)")
+    assert arguments.count("-no_pin_access") == 1
+    assert calls == [["-droute_end_iter", "64", "-verbose", "1", "-no_pin_access"]]
+
+
+def test_diode_from_global_route_computes_them():
+    calls, arguments = route_with_hook("detailed_route {*}$::env(DETAILED_ROUTE_ARGS)",
+                                       before="add_cell ANTENNA_1 {DIODE net3 SIGNAL {}}")
+    assert arguments == ["-droute_end_iter", "64", "-verbose", "1"]
+    assert calls == [arguments]
+
+
+def test_flag_given_by_hand_dropped_for_a_cell_without_access_points():
+    calls, arguments = route_with_hook("detailed_route -verbose 1 -no_pin_access",
+                                       before="add_cell ANTENNA_1 {DIODE net3 SIGNAL {}}")
+    assert calls == [["-verbose", "1"]]
+
+
+def test_diode_after_first_route_computes_them_again():
+    calls, arguments = route_with_hook(
+        "detailed_route {*}$::env(DETAILED_ROUTE_ARGS)\n"
+        "add_cell ANTENNA_1 {DIODE net3 SIGNAL {}}\n"
+        "detailed_route {*}$::env(DETAILED_ROUTE_ARGS)")
+    assert calls[0][-1] == "-no_pin_access"
+    assert "-no_pin_access" not in calls[1]
+
+
+def test_route_hooks_in_config(tmp_path):
+    path = tmp_path / "config.mk"
+    tcl(f"write_config {{{path}}} {{{ROOT}}} {{}}")
+    lines = path.read_text().splitlines()
+    assert f"export PRE_DETAIL_ROUTE_TCL = {HOOK}" in lines
+    assert f"export PRE_GLOBAL_ROUTE_TCL = {ROOT / 'flow' / 'pre_global_route.tcl'}" in lines
+
+
+# ALLOCATOR
+def test_allocator_preloaded_once(tmp_path):
+    library = tmp_path / "libjemalloc.so.2"
+    library.write_text("")
+    result = tcl(f"set ::env(LD_PRELOAD) /lib/other.so\n"
+                 f"preload_allocator {{{library}}}\npreload_allocator {{{library}}}\nset ::env(LD_PRELOAD)")
+    assert result.split() == [str(library), "/lib/other.so"]
+
+
+def test_allocator_missing_keeps_glibc(tmp_path):
+    result = tcl(f"unset -nocomplain ::env(LD_PRELOAD)\nlist [preload_allocator {{{tmp_path / 'none.so'}}}] "
+                 "[info exists ::env(LD_PRELOAD)]")
+    assert result.split() == ["glibc", "0"]
