@@ -122,12 +122,22 @@ def seeded_phases(seed):
 
 
 def cold_starts(blocks, fref_hz, folder, seeds=SEEDS):
-    """One cold start for each seed, in a folder of its own; each result carries its seed and phases."""
-    results = []
+    """One cold start for each seed, each result in a folder of its own and carrying its seed and phases.
+
+    The seeds run one after the other in one simulation, each from a fresh reset, because starting Icarus and
+    cocotb costs five times as much as a cold start itself."""
+    folder = pathlib.Path(folder).resolve()
+    starts = []
     for seed in seeds:
-        phases = seeded_phases(seed)
-        result = cold_start(blocks, fref_hz, pathlib.Path(folder) / f"seed_{seed}", **phases)
-        result.update(seed=seed, **phases)
+        (folder / f"seed_{seed}").mkdir(parents=True, exist_ok=True)
+        result = folder / f"seed_{seed}" / "cold_start_result.json"
+        result.unlink(missing_ok=True)
+        starts.append({"seed": seed, "loop": seeded_phases(seed), "result": str(result)})
+    _job("cold_starts", blocks, fref_hz, folder, starts=starts)
+    results = []
+    for start in starts:
+        result = json.loads(pathlib.Path(start["result"]).read_text())
+        result.update(seed=start["seed"], **start["loop"])
         results.append(result)
     return results
 
@@ -624,6 +634,18 @@ async def cosim_cold_start(dut):
     await bench.start()
     result = await bench.bring_up()
     pathlib.Path(job["result"]).write_text(json.dumps(result, indent=1))
+
+
+@cocotb.test()
+async def cosim_cold_starts(dut):
+    job, blocks = _load_job()
+    for start in job["starts"]:
+        bench = Bench(dut, blocks, job["fref_hz"], **start["loop"])
+        await bench.start()
+        result = await bench.bring_up()
+        bench.task.cancel()
+        pathlib.Path(start["result"]).write_text(json.dumps(result, indent=1))
+    pathlib.Path(job["result"]).write_text(json.dumps({"starts": len(job["starts"])}))
 
 
 @cocotb.test()

@@ -21,6 +21,14 @@ STEPS_PER_CYCLE = 50
 MeasurementFailed = decks.MeasurementFailed
 
 
+# Most DC points of the V-to-I and the pump fail Newton's plain start and then converge through gmin stepping, so
+# every point skips that start. They reach the same solution in about a third fewer iterations.
+NO_OP_ITERATION = ".option noopiter\n"
+# The ring sweep's four rings carry about two thousand nodes of extracted cells, which KLU factors in two thirds
+# of Sparse's time on the same time points.
+KLU = ".option klu\n"
+
+
 def run_deck(folder, name, text):
     spicerun.run(folder, name, text)
     return measure.read_wrdata(pathlib.Path(folder) / (pathlib.Path(name).stem + ".txt"))
@@ -122,7 +130,7 @@ def vtoi_deck(cells, points):
 .include header.spice
 .include cells.spice
 {decks.supply()}{decks.reference_held()}{decks.logic_level("bias_en", 1)}{band_levels([(0, 0)])}vctrl vctrl 0 {points[0]:.4f}
-{decks.instance(cells, "xbias", "bias", en="bias_en")}{decks.instance(cells, "xring", "ring")}.control
+{decks.instance(cells, "xbias", "bias", en="bias_en")}{decks.instance(cells, "xring", "ring")}{NO_OP_ITERATION}.control
 {steps}
 .endc
 .end
@@ -264,7 +272,8 @@ def sweep_deck(cells, codes, vctrl, tmax_ps, stop_ns, level=START_LEVEL):
     slowest = f"_c{codes[0]}"
     saved += [f"v(p{phase}{slowest})" for phase in PHASES if phase not in (0, 180)]
     saved += [f"v(xbuf{phase}{slowest}.{coupled_node(cells)})" for phase in PHASES]
-    return text + decks.control(f"tran {tmax_ps:.3f}p {stop_ns:.3f}n 0 {tmax_ps:.3f}p", " ".join(saved), "ring_sweep.txt")
+    return text + KLU + decks.control(f"tran {tmax_ps:.3f}p {stop_ns:.3f}n 0 {tmax_ps:.3f}p", " ".join(saved),
+                                      "ring_sweep.txt")
 
 
 def sweep_samples(data, suffix, first_ns):
@@ -488,7 +497,7 @@ def pump_deck(cells, state, points):
 .include cells.spice
 {decks.supply()}{held_bias(state)}{controls}vctrl vctrl 0 {points[0]:.4f}
 {decks.instance(cells, "xcp", "charge_pump")}{capacitors}.csparam supply = {{vdd}}
-.control
+{NO_OP_ITERATION}.control
 set wr_singlescale
 set wr_vecnames
 {chr(10).join(runs)}

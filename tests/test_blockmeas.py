@@ -407,6 +407,19 @@ def test_trim_codes_read_band_zero_last(tmp_path):
         trim.read_svh(path)
 
 
+def test_solver_options_sit_before_the_control_block():
+    cells = spicerun.cell_text()
+    state = {net: 0.9 for net in ("vbp_cp", "vbn_cp", "vbn", "vmid")}
+    sweep = blockmeas.sweep_deck(cells, [14, 15], [(0.0, 0.5), (10.0, 1.5)], 17.0, 20.0)
+    chain = blockmeas.chain_deck(cells, state, blockmeas.CHAIN_ERRORS_PS, 5, 0.9)
+    pump = blockmeas.pump_deck(cells, state, [0.1, 0.2, 0.3])
+    vtoi = blockmeas.vtoi_deck(cells, [0.5, 0.6])
+    for deck, option in ((sweep, blockmeas.KLU), (pump, blockmeas.NO_OP_ITERATION), (vtoi, blockmeas.NO_OP_ITERATION)):
+        assert deck.count(option) == 1 and deck.index(option) < deck.index(".control")
+    # the chain's figures follow its time steps, which KLU's rounding moved at ff_cold
+    assert "klu" not in chain.lower()
+
+
 # THE BENCH ON A NETLIST THAT DOES NOT SIMULATE
 def test_model_bench_fails_on_a_broken_netlist(tmp_path):
     cells = "\n".join(path.read_text() for path in sorted((ROOT / "build" / "netlist").glob("*.spice")))

@@ -34,3 +34,16 @@ def test_bringup_runs_the_library_and_traces_every_access(tmp_path):
     assert cycles == sorted(cycles) and 0 < cycles[0] < cycles[-1]
     assert result["locked"] and abs(result["lock_time_us"] - result["lock_time_cycles"] / 75) < 1e-9
     assert 1.0 < result["lock_us"] < 5.0
+
+
+def test_seeds_in_one_simulation_match_their_lone_starts(tmp_path):
+    together = cosim.cold_starts(BLOCKS, 75e6, tmp_path / "together", seeds=(3, 6))
+    for result in together:
+        phases = cosim.seeded_phases(result["seed"])
+        alone = cosim.cold_start(BLOCKS, 75e6, tmp_path / f"alone_{result['seed']}", **phases)
+        for key in ("locked", "state", "band", "pump_code", "count", "lock_time_cycles", "cycles"):
+            assert result[key] == alone[key], key
+        for key in ("lock_us", "search_us"):
+            assert abs(result[key] - alone[key]) < 1e-9, key
+        assert [(item["op"], item["register"], item["value"], item["cycle"]) for item in result["trace"]] == \
+            [(item["op"], item["register"], item["value"], item["cycle"]) for item in alone["trace"]]
