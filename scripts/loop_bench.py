@@ -450,6 +450,13 @@ def together(*calls):
         return [future.result() for future in futures]
 
 
+def pump_events(folder, cells, state, vdd, code, vctrl_v, ref_d_s):
+    """The pump-event chain with fb placed on a ref_d delay already measured."""
+    errors = blockmeas.CHAIN_ERRORS_PS
+    deck = blockmeas.chain_deck(cells, state, errors, code, vctrl_v, ref_d_s * 1e9)
+    return blockmeas.chain_figures(blockmeas.run_deck(folder, "chain.sp", deck), vdd, errors)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -484,21 +491,22 @@ def main(argv=None):
     code = trim.read_svh()[band]
     preset = bias_preset(state, ports)
     pump_v = [round(vctrl0 + offset, 4) for offset in (-PUMP_SPAN_V, 0.0, PUMP_SPAN_V)]
-    (up, down, capacitance), events = together((blockmeas.pump_currents, folder, cells, state, pump_v),
-                                                (blockmeas.pump_events, folder, cells, state, vdd, code, vctrl0))
+    (up, down, capacitance), ref_d_s = together((blockmeas.pump_currents, folder, cells, state, pump_v),
+                                                 (blockmeas.ref_d_delay, folder, cells, state, vdd, vctrl0))
     operating_cpu = cpu_now() - started
 
     # SETTLING RUN
-    # The reference is placed so that the first comparison sees fb FIRST_ERROR_NS late. The bias and vint are
-    # read a nanosecond before the last reference edge, where the reference path is quiet, to start the lock
-    # check.
+    # The reference is placed on the clock generator's own delay so that the first comparison sees fb
+    # FIRST_ERROR_NS late, and the pump-event run goes beside the settling run. The bias and vint are read a
+    # nanosecond before the last reference edge, where the reference path is quiet, to start the lock check.
     mark = cpu_now()
-    start_ns = settling_start(REFERENCE_EDGE_S + events.ref_d_s)
+    start_ns = settling_start(REFERENCE_EDGE_S + ref_d_s)
     parameters = vco_parameters(points, frequencies, vctrl0, pole, load, fb_rise)
     names = [f"xbias.{node}" if node not in ports else node for node in state if node != "ibias"] + ["vint"]
     state_ns = edge_ns(RUN_CYCLES, STEPS, start_ns) - 1.0
-    text = spicerun.run(folder, "loop.sp", settling_deck(cells, code, vctrl0, preset, parameters, start_ns, names,
-                                                         state_ns), timeout=3 * 3600)
+    deck = settling_deck(cells, code, vctrl0, preset, parameters, start_ns, names, state_ns)
+    events, text = together((pump_events, folder, cells, state, vdd, code, vctrl0, ref_d_s),
+                            (spicerun.run, folder, "loop.sp", deck, 3 * 3600))
     handoff = {name: blockmeas.logged(text, f"state_{index}") for index, name in enumerate(names)}
     data = measure.read_wrdata(folder / "loop.txt")
     figures, errors, marks = analyse(data, vdd, start_ns, folder)
