@@ -39,7 +39,7 @@ The figures are also sensitive to the start. A settling run whose reference came
 generator's own ref_d delay, 179.97 ps, instead of the pump-event run's 182.00 ps, tried so that the event run
 could go beside the settling run) moved the final error at ff_cold from -44.3 to -61.3 ps, agree_settle_pct from
 27.57 to 27.01, agree_small_settle_pct from 60.65 to 29.82 and spur_dbc from -61.29 to -64.69 dBc. That start
-was not kept, so the settling run still waits for the pump-event run. A start only 0.09 ps away (the event run
+was kept later for CI's wall time (below), so the settling run no longer waits for the pump-event run. A start only 0.09 ps away (the event run
 on KLU) moved the same figures about as far. The errors differ by less than a picosecond over the first eight
 comparisons, by up to 6 ps after the large step and by up to 25 ps in the last cycles, so the settling run's
 figures carry that much of the simulator's own spread.
@@ -49,6 +49,12 @@ bias settling, the pump's DC run and its event runs, and the two lock checks. Ev
 last digit at the three corners. The bench's wall time fell from 481, 477 and 884 s to 390, 395 and 568 s at
 tt, ss_hot and ff_cold, most of it from the lock checks (248 to 163 s at tt). The CPU time is not lower, since
 the same decks run, and the settling run alone took 306 to 418 s at ff_cold with the machine's other load.
+
+CI's run on commit 572d0aa still took 17.8 minutes of wall time, 15.5 of them in the loop bench at ff_cold, whose
+settling run waited 1.5 minutes for the pump-event run and then took 9.3 minutes for 366 CPU-s on a machine
+with more runnable processes than cores. The settling run is therefore placed on the ref_d run's delay and goes
+beside the pump-event run, with the figures given above for the 2 ps later start. The same bench at ff_cold then
+took 5.6 minutes of wall time and 458 CPU-s beside two other simulations (working tree of 2026-12-21).
 
 Runs: the 120 ns settling deck and the early lock check at ff_cold in `/work/runs/budget_loop/base_ff`; the
 bench at ff_cold with the 2 ps later start in `/work/runs/budget_loop/overlap_ff_cold`, and with the event run
