@@ -25,6 +25,7 @@ class Pump:
     unit_ratio_75: float   # unit current at 75 MHz over that at fref_hz, settled
     charge_error_s: list = dataclasses.field(default_factory=list)   # phase errors (fb minus ref_d) of the pump events
     charge_ratio: list = dataclasses.field(default_factory=list)     # their net charge over the DC current times the error
+    echo: float = 0.0      # share of an event's charge that the next event returns with the opposite sign
 
 
 @dataclasses.dataclass
@@ -46,6 +47,7 @@ class Filter:
     residual: float = 0.0  # share of the held step above the lasting one that stays on vctrl through phi2
     phi2_s: float = 0.0    # phi2 width, from the end of the hold
     hold_duty: float = 0.5 # reference duty at which the hold was measured
+    level_v: float = 0.0   # vctrl less vint between pump events, from the end of phi2
 
 
 @dataclasses.dataclass
@@ -197,7 +199,9 @@ def from_dict(data):
             raise BlocksError(f"pump.{name}: expected three rows, one value a vctrl")
         for row in table:
             _finite(f"pump.{name}", row)
-    _finite("pump", [blocks.pump.fref_hz, blocks.pump.unit_ratio_75])
+    _finite("pump", [blocks.pump.fref_hz, blocks.pump.unit_ratio_75, blocks.pump.echo])
+    if not 0 <= blocks.pump.echo < 1:
+        raise BlocksError("pump.echo: from 0 to below 1")
     _finite("pump.charge_error_s", blocks.pump.charge_error_s)
     _finite("pump.charge_ratio", blocks.pump.charge_ratio)
     errors = blocks.pump.charge_error_s

@@ -35,6 +35,7 @@ class Loop:
         self.band_scale = band_scale
         self.offset_c = blocks.timing.offset_charge_c + extra_offset_c
         self.pump_mismatch = pump_mismatch
+        self.echo = blocks.pump.echo
         self.substep_s = substep_s
         if band_scale <= 0 or substep_s <= 0:
             raise BlocksError("band_scale and substep_s must be positive")
@@ -50,13 +51,14 @@ class Loop:
         self.integral = loop_filter.int_v_per_c
         self.residual = loop_filter.residual
         self.phi2_s = loop_filter.phi2_s
+        self.level = loop_filter.level_v
         self.vmid = loop_filter.vmid_v
 
         # STATE
         self.time = 0.0
         self.phase = ring_phase        # ring cycles
         self.vint = 0.0
-        self.prop_v = 0.0              # vctrl minus vint while a proportional step is held
+        self.prop_v = 0.0              # vctrl minus vint: the held step, or the level between events
         self.bias_since = None
         self.hold = False
         self.divider_on = False
@@ -76,6 +78,8 @@ class Loop:
         self.down_fb = 0
         self.reset_at = None
         self.first_edge_s = None       # pending first fb edge of a start state
+        self.event_charge = 0.0        # pump charge since the last reset
+        self.last_event = 0.0          # charge of the last event, less the offset
 
         # START STATE
         if vctrl_v is not None or vint_v is not None or error_s is not None:
@@ -171,6 +175,7 @@ class Loop:
         self.hold = bool(controls["hold"]) and self.bias_since is not None
         if self.hold:
             self.vint, self.prop_v = self.vmid, 0.0
+            self.event_charge = self.last_event = 0.0
 
         if not controls["div_rstb"]:
             if self.div16:
@@ -204,7 +209,8 @@ class Loop:
             self._place_first_edge(band)
 
         # The held step ends at phi2, which follows the reference's falling edge, so the hold measured
-        # at the pump's reference moves with the high time. The residual share stays until phi2 ends.
+        # at the pump's reference moves with the high time. The residual share stays until phi2 ends,
+        # and vctrl then sits at the measured level from vint.
         timing = self.blocks.timing
         loop_filter = self.blocks.filter
         ref_d_at = start + timing.ref_d_s if self.pfd_on else None
@@ -247,6 +253,7 @@ class Loop:
                 self.phase += frequency * span
                 vctrl_area += vctrl * span
                 charge += packet
+                self.event_charge += packet
                 self._inject(packet)
             now = moment
 
@@ -288,16 +295,20 @@ class Loop:
                     self.paired = True
                 comparisons.append((self.up_ref, wrapped))
                 self.up = self.down = False
-                charge += self.offset_c
-                self._inject(self.offset_c)
+                returned = -self.echo * self.last_event
+                self.last_event = self.event_charge + returned
+                self.event_charge = 0.0
+                charge += self.offset_c + returned
+                self._inject(self.offset_c + returned)
 
             if phi2_at is not None and now >= phi2_at:
                 phi2_at = None
-                self.prop_v *= self.residual if phi2_end_at is not None else 0.0
+                share = self.residual if phi2_end_at is not None else 0.0
+                self.prop_v = self.level + (self.prop_v - self.level) * share
 
             if phi2_end_at is not None and phi2_at is None and now >= phi2_end_at:
                 phi2_end_at = None
-                self.prop_v = 0.0
+                self.prop_v = self.level
 
         self.time = end
 

@@ -22,7 +22,9 @@ class SampledLoop:
     A charge packet Q at a pump event raises vctrl by Q x prop_v_per_c for hold_s. Through phi2, which lasts
     phi2_s, the share residual of the held step above the lasting one stays, and after phi2 vctrl sits
     Q x int_v_per_c above where it started. delay_s shifts that response after the pump event. icp_a is the
-    pump's charge per unit of phase error near lock, per second of error."""
+    pump's charge per unit of phase error near lock, per second of error. Each event also returns the share
+    echo of the last event's charge, with the opposite sign, so the charge sequence is the pump's own one
+    through 1 / (1 + echo z^-1)."""
     icp_a: float
     kvco_hz_per_v: float
     prop_v_per_c: float
@@ -33,10 +35,11 @@ class SampledLoop:
     delay_s: float = 0.0
     residual: float = 0.0
     phi2_s: float = 0.0
+    echo: float = 0.0
 
     def __post_init__(self):
         values = [self.icp_a, self.kvco_hz_per_v, self.prop_v_per_c, self.int_v_per_c, self.hold_s,
-                  self.period_s, self.n_div, self.delay_s, self.residual, self.phi2_s]
+                  self.period_s, self.n_div, self.delay_s, self.residual, self.phi2_s, self.echo]
         if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
             raise LinearError(f"loop values must be finite numbers: {values}")
         if min(self.icp_a, self.kvco_hz_per_v, self.prop_v_per_c, self.int_v_per_c, self.hold_s,
@@ -44,6 +47,8 @@ class SampledLoop:
             raise LinearError("pump current, gain, filter steps, hold, period and divider must be positive")
         if not 0 <= self.residual < 1 or self.phi2_s < 0:
             raise LinearError("the residual must be from 0 to below 1 and phi2 at least 0 long")
+        if not 0 <= self.echo < 1:
+            raise LinearError("the echo must be from 0 to below 1")
         if self.prop_v_per_c <= self.int_v_per_c:
             raise LinearError("the held step must exceed the lasting step, or the loop has no zero")
 
@@ -71,7 +76,7 @@ class SampledLoop:
         samples, first_tail, a, b = self._samples()
         finite = sum(value * w ** (index + 1) for index, value in enumerate(samples))
         tail = w ** first_tail * (a / (1 - w) + b * (first_tail / (1 - w) + w / (1 - w) ** 2))
-        return finite + tail
+        return (finite + tail) / (1 + self.echo * w)
 
     def _samples(self):
         """fb phase per radian of error at the edges after a pump event: a few samples, then a ramp a + b n."""
@@ -97,7 +102,8 @@ class SampledLoop:
         w = np.polynomial.Polynomial([0.0, 1.0])
         finite = sum((value * w ** (index + 1) for index, value in enumerate(samples)), np.polynomial.Polynomial([0.0]))
         numerator = one_less ** 2 * finite + w ** first_tail * (a * one_less + b * (first_tail * one_less + w))
-        roots = (one_less ** 2 + numerator).roots()
+        echo = np.polynomial.Polynomial([1.0, self.echo])
+        roots = (one_less ** 2 * echo + numerator).roots()
         return bool(np.all(np.abs(roots) > 1 + 1e-12))
 
     # CLOSED LOOP
@@ -108,7 +114,7 @@ class SampledLoop:
         phi2 = np.exp(-s * (self.delay_s + self.hold_s))
         end = np.exp(-s * (self.delay_s + self.hold_s + self.phi2_s))
         shape = self.prop_v_per_c * (start - phi2) + self.phi2_v_per_c * (phi2 - end) + self.int_v_per_c * end
-        return self._scale * shape / s ** 2
+        return self._scale * shape / (s ** 2 * (1 + self.echo * np.exp(-s * self.period_s)))
 
     def closed_loop(self, freq_hz):
         """Output phase over reference phase, N at low frequency."""
@@ -214,7 +220,7 @@ def loop_at(blocks, band, pump_code, fref_hz=100e6, vctrl_v=None, duty=DUTY):
     loop = SampledLoop(icp_a=0.5 * (up + down) * blocks.pump_slope(), kvco_hz_per_v=local_kvco(blocks, band, vctrl),
                        prop_v_per_c=loop_filter.prop_v_per_c, int_v_per_c=loop_filter.int_v_per_c,
                        hold_s=hold_at(blocks, fref_hz, duty), period_s=1 / fref_hz, n_div=blocks.n_div,
-                       residual=loop_filter.residual, phi2_s=loop_filter.phi2_s)
+                       residual=loop_filter.residual, phi2_s=loop_filter.phi2_s, echo=blocks.pump.echo)
     return loop, vctrl
 
 

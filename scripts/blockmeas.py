@@ -563,10 +563,12 @@ PUMP_INPUT_UM = 5.0        # MIM standing for the switch gates of seven slices o
 RING_INPUT_UM = 4.4        # MIM standing for the V-to-I gate on vctrl (8 x 0.5 um lvt, about 38 fF)
 LOCK_LOAD_UM = 1.6         # the controller's input on lock_ok
 WINDOW_STAGES = ((100, 500), (25, 100), (8, 25))   # (step, span) of each search for the lock_ok window's edges
-CHAIN_ERRORS_PS = (0, 0, 100, 0, -100, 0, 500, -500, 1000, -1000)
+CHAIN_ERRORS_PS = (0, 0, 100, 0, -100, 0, 500, -500, 1000, -1000, 0)
 PACKET_CYCLES = (6, 7)
 SMALL_CYCLES = (2, 4)      # the pump's slope near lock, each after a quiet cycle
 QUIET_CYCLES = (1, 3, 5)   # cycle 0 starts the flip-flops and the filter
+ECHO_CYCLE = 10            # quiet, after the 1000 ps early packet
+LEVEL_MARGIN_S = 0.25e-9   # end of the level's window before ref_d, ahead of a 100 ps early fb
 
 
 def core_wires(nets):
@@ -733,9 +735,12 @@ class ChainFigures:
     difference_v_per_c: float  # held step of vctrl less vint
     event_error_s: list        # phase error of every packet cycle
     event_charge_c: list       # its charge through the meter, less the pump's own offset
+    level_v: float = 0.0       # vctrl less vint from the end of phi2 to the next ref_d, near lock
+    echo: float = 0.0          # share of a cycle's charge that comes back with the opposite sign at the next event
 
 
-def chain_figures(data, vdd, errors_ps, packets=PACKET_CYCLES, small=SMALL_CYCLES, quiet=QUIET_CYCLES):
+def chain_figures(data, vdd, errors_ps, packets=PACKET_CYCLES, small=SMALL_CYCLES, quiet=QUIET_CYCLES,
+                  echo_cycle=ECHO_CYCLE):
     time = data["time"]
     ref = measure.crossings(time, data["v(ref)"], vdd / 2)
     ref_d = measure.crossings(time, data["v(ref_d)"], vdd / 2)
@@ -781,12 +786,13 @@ def chain_figures(data, vdd, errors_ps, packets=PACKET_CYCLES, small=SMALL_CYCLE
     # PHI2
     rises = measure.crossings(time, data["v(phi2)"], vdd / 2)
     falls = measure.crossings(time, data["v(phi2)"], vdd / 2, rising=False)
-    widths, middles = [], []
+    widths, middles, phi2_ends = [], [], []
     for edge in ref_d:
         rise = rises[(rises > edge) & (rises < edge + period)]
         if rise.size == 0 or not np.any(falls > rise[0]):
             raise MeasurementFailed(f"no phi2 pulse after ref_d at {edge * 1e9:.2f} ns")
-        widths.append(falls[falls > rise[0]][0] - rise[0])
+        phi2_ends.append(falls[falls > rise[0]][0])
+        widths.append(phi2_ends[-1] - rise[0])
         middles.append(rise[0] + widths[-1] / 2)
     during = np.array([at(vctrl, middle) - at(vctrl, edge - 1e-9) for middle, edge in zip(middles, ref_d)])
 
@@ -811,12 +817,38 @@ def chain_figures(data, vdd, errors_ps, packets=PACKET_CYCLES, small=SMALL_CYCLE
             raise MeasurementFailed("the proportional step does not end within its cycle")
         holds.append(ends[0] - ref_d[index])
     total = [vint_step[index] / integral - error[index] * small_slope for index in quiet]
+
+    # LEVEL BETWEEN EVENTS
+    # vctrl does not return to vint when phi2 ends. The level is the mean of the difference from the end of phi2
+    # to just before the next ref_d, on the cycles near lock, whose next fb comes at most 100 ps early.
+    levels = []
+    for index in list(quiet) + list(small):
+        if index + 1 >= len(errors_ps) or errors_ps[index + 1] < -100:
+            raise MeasurementFailed(f"cycle {index} has no quiet window before the next pump event")
+        inside = (time >= phi2_ends[index]) & (time <= ref_d[index + 1] - LEVEL_MARGIN_S)
+        if np.count_nonzero(inside) < 4:
+            raise MeasurementFailed(f"too few points between phi2 and ref_d in cycle {index}")
+        levels.append(np.trapezoid(difference[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+    # ECHO
+    # Part of a packet comes back at the next pump event, as a quiet cycle after a large packet shows. The
+    # events' own charges are taken without the echo of the cycle before them, which the models add back.
+    quiet_charge = float(np.mean(packet[list(quiet)]))
+    echo = 0.0
+    if echo_cycle is not None and echo_cycle < len(errors_ps):
+        if errors_ps[echo_cycle] or not errors_ps[echo_cycle - 1]:
+            raise MeasurementFailed("the echo needs a quiet cycle after a packet")
+        echo = -(packet[echo_cycle] - quiet_charge) / (packet[echo_cycle - 1] - quiet_charge)
+    own = packet - pump_offset + echo * (np.concatenate([[quiet_charge], packet[:-1]]) - quiet_charge)
+
+    # ref_d delay over the cycles before the echo
+    delays = (ref_d - ref)[:echo_cycle] if echo_cycle is not None else ref_d - ref
     events = [index for index in range(len(errors_ps)) if errors_ps[index] and index not in quiet and index > 0]
-    return ChainFigures(float(np.mean(ref_d - ref)), float(prop), float(integral), float(np.mean(holds)),
+    return ChainFigures(float(np.mean(delays)), float(prop), float(integral), float(np.mean(holds)),
                         float(np.mean(total)), float(pump_offset), float(slope), float(small_slope),
                         float(residual), float(np.mean(widths)), float(pair_slope(packets, held_difference)),
                         [float(error[index]) for index in events],
-                        [float(packet[index] - pump_offset) for index in events])
+                        [float(own[index]) for index in events], float(np.mean(levels)), float(echo))
 
 
 def pump_events(folder, cells, state, vdd, pump_code, vctrl_v):
@@ -910,11 +942,11 @@ def measure_blocks(folder, corner, vdd, temp):
     blocks = model_blocks.Blocks(
         corner=corner, vdd=vdd, temp=temp, n_div=N_DIV, window_v=list(window),
         bands=[model_blocks.Band(code, list(ring_v), rings.freq_hz[code]) for code in range(16)],
-        pump=model_blocks.Pump(FREF, pump_v, up, down, bias.unit_ratio_75, events.event_error_s, ratios),
+        pump=model_blocks.Pump(FREF, pump_v, up, down, bias.unit_ratio_75, events.event_error_s, ratios, events.echo),
         settling=bias.settling,
         filter=model_blocks.Filter(events.prop_v_per_c, events.int_v_per_c, events.hold_s, capacitance["cint"],
                                    capacitance["cp"], 1 / events.difference_v_per_c - capacitance["cp"], bias.vmid_v,
-                                   events.residual, events.phi2_s),
+                                   events.residual, events.phi2_s, level_v=events.level_v),
         timing=model_blocks.Timing(events.ref_d_s, reset, [early[0], late[0]], events.offset_charge_c),
         divider=model_blocks.Divider(max_ring_hz, divider_ok),
         source=f"block benches at {corner} (scripts/blockmeas.py)")

@@ -826,10 +826,11 @@ def operating_blocks(corner, vdd, band, points, frequencies, pump_v, up, down, c
     return model_blocks.Blocks(
         corner=corner, vdd=vdd, temp=0.0, n_div=N, window_v=[points[0], points[-1]],
         bands=[model_blocks.Band(band, [float(v) for v in points], [float(f) for f in frequencies])],
-        pump=model_blocks.Pump(FREF, pump_v, up, down, 1.0, events.event_error_s, ratios),
+        pump=model_blocks.Pump(FREF, pump_v, up, down, 1.0, events.event_error_s, ratios, events.echo),
         settling=[model_blocks.Settling(FREF, [0.0, 1e-6], [1.0, 1.0])],
         filter=model_blocks.Filter(events.prop_v_per_c, events.int_v_per_c, events.hold_s, capacitance["cint"], cp,
-                                   1 / events.difference_v_per_c - cp, vmid, events.residual, events.phi2_s),
+                                   1 / events.difference_v_per_c - cp, vmid, events.residual, events.phi2_s,
+                                   level_v=events.level_v),
         timing=model_blocks.Timing(events.ref_d_s, RESET_S, [-LOCK_TOLERANCE, LOCK_TOLERANCE], events.offset_charge_c),
         divider=model_blocks.Divider(max(frequencies), True),
         source="loop bench operating point")

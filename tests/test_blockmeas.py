@@ -250,10 +250,10 @@ def test_cycles_read_errors_widths_and_lock_ok():
 
 # PUMP EVENTS ON THE FILTER
 def chain_waves(prop=1.35e12, integral=8.2e10, hold=5.8e-9, current=50e-6, offset=1e-15, residual=0.2,
-                phi2=1e-9, ratio=lambda error: 1.0, shift_ps=0):
-    """Ideal waveforms: each cycle's packet (current times error times ratio(error), plus an offset) steps vctrl by
-    prop Q until the hold ends, keeps the residual share of the step above integral Q through phi2, then leaves
-    vint and vctrl integral Q up."""
+                phi2=1e-9, ratio=lambda error: 1.0, shift_ps=0, level=0.0, echo=0.0):
+    """Ideal waveforms: each cycle's packet (current times error times ratio(error), plus an offset, less echo
+    times the last packet above the offset) steps vctrl by prop Q until the hold ends, keeps the residual share
+    of the step above integral Q through phi2, then leaves vint integral Q up and vctrl level above it."""
     errors = [error + shift_ps for error in blockmeas.CHAIN_ERRORS_PS]
     period, vdd = 10e-9, 1.8
     time = np.linspace(0, (len(errors) + 1) * period, 1000001)
@@ -261,14 +261,17 @@ def chain_waves(prop=1.35e12, integral=8.2e10, hold=5.8e-9, current=50e-6, offse
     ref_d = ref + 0.22e-9
     square = lambda starts, width=5e-9: sum(((time >= s) & (time < s + width)) * vdd for s in starts)
     meter, vint, vctrl = np.zeros_like(time), np.full_like(time, 0.9), np.full_like(time, 0.9)
+    last = 0.0
     for edge, error in zip(ref_d, errors):
-        charge = current * error * 1e-12 * ratio(error * 1e-12) + offset
+        charge = current * error * 1e-12 * ratio(error * 1e-12) + offset - echo * last
+        last = charge - offset
         start = edge + min(error, 0) * 1e-12
         width = 0.2e-9 + abs(error) * 1e-12
         meter[(time >= start) & (time < start + width)] += charge / width
         vctrl[(time >= edge) & (time < edge + hold)] += prop * charge
         vctrl[(time >= edge + hold) & (time < edge + hold + phi2)] += (integral + residual * (prop - integral)) * charge
         vctrl[time >= edge + hold + phi2] += integral * charge
+        vctrl[(time >= edge + hold + phi2) & (time < edge + period)] += level
         vint[time >= edge + hold] += integral * charge
     return {"time": time, "v(ref)": square(ref), "v(ref_d)": square(ref_d), "v(phi2)": square(ref_d + hold, phi2),
             "v(fb)": square(ref_d + np.array(errors) * 1e-12), "i(vmeter)": meter, "v(vint)": vint, "v(vctrl)": vctrl}
@@ -324,6 +327,29 @@ def test_charge_ratios_take_the_code_at_vctrl():
     direct, ratios = blockmeas.charge_ratios(events, [0.8, 1.0], up, down, 5, 0.9)
     assert direct == pytest.approx(50e-6, rel=1e-12)
     assert ratios == pytest.approx([1.0] * 6, rel=2e-3)
+
+
+def test_chain_reads_the_level_between_events():
+    figures = blockmeas.chain_figures(chain_waves(level=-5e-3), 1.8, blockmeas.CHAIN_ERRORS_PS)
+    assert figures.level_v == pytest.approx(-5e-3, abs=1e-6)
+    assert figures.prop_v_per_c == pytest.approx(1.35e12, rel=1e-3)
+    assert figures.residual == pytest.approx(0.2, abs=2e-3)
+    assert blockmeas.chain_figures(chain_waves(), 1.8, blockmeas.CHAIN_ERRORS_PS).level_v == pytest.approx(0.0, abs=1e-6)
+
+
+def test_chain_reads_the_echo_and_takes_it_out_of_the_events():
+    figures = blockmeas.chain_figures(chain_waves(echo=0.06), 1.8, blockmeas.CHAIN_ERRORS_PS)
+    assert figures.echo == pytest.approx(0.06, rel=2e-2)
+    assert figures.offset_charge_c == pytest.approx(1e-15, rel=2e-2)
+    for error, charge in zip(figures.event_error_s, figures.event_charge_c):
+        assert charge == pytest.approx(50e-6 * error, rel=2e-3)
+    assert blockmeas.chain_figures(chain_waves(), 1.8, blockmeas.CHAIN_ERRORS_PS).echo == pytest.approx(0.0, abs=1e-4)
+
+
+def test_chain_without_an_echo_cycle_reads_no_echo():
+    errors = blockmeas.CHAIN_ERRORS_PS[:blockmeas.ECHO_CYCLE]
+    data = chain_waves(echo=0.06)
+    assert blockmeas.chain_figures(data, 1.8, errors).echo == 0.0
 
 
 def test_chain_offset_keeps_its_sign():

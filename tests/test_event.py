@@ -1,4 +1,5 @@
 import copy
+import dataclasses
 import pathlib
 import sys
 
@@ -162,6 +163,51 @@ def test_measured_charge_residual_and_duty_shape_the_packet(fref, duty):
                + vint * (period - phi2 - 1e-9)) / period
     assert cycle.vctrl_v == pytest.approx(average, rel=1e-12, abs=0)
     assert cycle.vint_v == pytest.approx(vint, rel=1e-12, abs=0)
+
+
+def test_vctrl_sits_at_the_level_from_the_end_of_phi2():
+    # Against the same loop without a level: a quarter of the held step above the level stays through the 1 ns
+    # of phi2, vctrl then sits at the level, and vint does not move.
+    cycles = {}
+    for level in (0.0, -5e-3):
+        blocks = copy.deepcopy(MEASURED)
+        blocks.filter.level_v = level
+        loop = event.Loop(blocks, FREF, ring_ratio=1.0, vctrl_v=0.9, vint_v=0.9, error_s=0.0, substep_s=1.0)
+        cycles[level] = [loop.step(RUNNING, T) for _ in range(2)]
+    phi2 = MEASURED.timing.ref_d_s + MEASURED.filter.hold_s
+    shift = -5e-3 * (0.75 * 1e-9 + (T - phi2 - 1e-9)) / T
+    assert cycles[-5e-3][0].vctrl_v - cycles[0.0][0].vctrl_v == pytest.approx(shift, rel=1e-9)
+    assert cycles[-5e-3][1].vctrl_v - cycles[0.0][1].vctrl_v == pytest.approx(-5e-3, rel=1e-5)
+    assert cycles[-5e-3][1].vint_v == pytest.approx(cycles[0.0][1].vint_v, abs=1e-8)
+
+
+def test_echo_returns_a_share_of_the_last_event():
+    # A fixed error gives the same pump charge every cycle; the echo takes its share of the last event's charge
+    # back at each reset, so the events settle at the charge over 1 + echo.
+    blocks = copy.deepcopy(BLOCKS)
+    blocks.timing.offset_charge_c = 0.0
+    plain = event.Loop(blocks, FREF, ring_ratio=1.0, vctrl_v=0.9, vint_v=0.9, error_s=2e-10, substep_s=1.0)
+    blocks.pump.echo = 0.1
+    echoed = event.Loop(blocks, FREF, ring_ratio=1.0, vctrl_v=0.9, vint_v=0.9, error_s=2e-10, substep_s=1.0)
+    charges = [(plain.step(RUNNING, T).charge_c, echoed.step(RUNNING, T).charge_c) for _ in range(12)]
+    assert charges[0][1] == pytest.approx(charges[0][0], rel=1e-12)
+    assert charges[1][1] == pytest.approx(charges[1][0] - 0.1 * charges[0][0], rel=2e-3)
+    assert charges[-1][1] == pytest.approx(charges[-1][0] / 1.1, rel=2e-3)
+
+
+@pytest.mark.parametrize("echo", [-0.1, 1.0])
+def test_echo_out_of_range_is_refused(echo):
+    data = dataclasses.asdict(BLOCKS)
+    data["pump"]["echo"] = echo
+    with pytest.raises(blocks_module.BlocksError):
+        blocks_module.from_dict(data)
+
+
+def test_older_block_files_load_without_level_or_echo():
+    data = dataclasses.asdict(BLOCKS)
+    del data["pump"]["echo"], data["filter"]["level_v"]
+    loaded = blocks_module.from_dict(data)
+    assert loaded.pump.echo == 0.0 and loaded.filter.level_v == 0.0
 
 
 @pytest.mark.parametrize("error, effective", [(5e-11, 46.5e-12), (3e-10, 251.5e-12), (1e-9, 780e-12),

@@ -239,3 +239,32 @@ def test_pump_slope_is_the_chord_between_the_nearest_events(synthetic):
     measured.pump.charge_error_s = [-9e-10, -3.4e-11, 1.67e-10, 1.1e-9]
     measured.pump.charge_ratio = [0.84, 1.05, 0.75, 0.8]
     assert measured.pump_slope() == pytest.approx((167 * 0.75 + 34 * 1.05) / 201, rel=1e-12)
+
+
+# ECHO OF THE LAST EVENT
+def test_echo_divides_the_gain_by_one_plus_echo_near_dc():
+    base = sampled(100e6, 0.5)
+    echoed = dataclasses.replace(base, echo=0.1)
+    assert echoed.open_loop([1e3])[0] == pytest.approx(base.open_loop([1e3])[0] / 1.1, rel=1e-4)
+    assert echoed.open_loop([50e6])[0] == pytest.approx(base.open_loop([50e6])[0] / 0.9, rel=1e-9)
+    assert echoed.closed_loop([1e3])[0] == pytest.approx(N, rel=1e-4)
+    assert echoed.stable()
+    assert echoed.figures()["bandwidth_hz"] < base.figures()["bandwidth_hz"]
+
+
+def test_no_echo_changes_nothing():
+    base = sampled(100e6, 0.5)
+    assert dataclasses.replace(base, echo=0.0).figures() == base.figures()
+
+
+@pytest.mark.parametrize("echo", [-0.1, 1.0])
+def test_echo_out_of_range_is_refused(echo):
+    with pytest.raises(linear.LinearError):
+        dataclasses.replace(sampled(100e6), echo=echo)
+
+
+def test_loop_takes_the_measured_echo(synthetic):
+    echoed = copy.deepcopy(synthetic)
+    echoed.pump.echo = 0.06
+    assert linear.loop_at(echoed, 7, 5)[0].echo == 0.06
+    assert linear.figures(echoed, 7, 5)["bandwidth_hz"] < linear.figures(synthetic, 7, 5)["bandwidth_hz"]
