@@ -162,13 +162,11 @@ datasheet: $(PYTHON)
 # CI within its wall time; their logs are printed after it.
 BLOCK_CONFIGS := signoff/ring.toml $(addprefix signoff/,$(addsuffix .toml,$(BLOCKS)))
 
-# The unit tests and the drawn blocks' sign-off run at a lower priority beside the IP's, whose closed-loop bench at
-# ff_cold is the longest chain of work and would otherwise share its core with them.
 test: $(DRAWN) $(PYTHON)
 	@mkdir -p build/logs
-	@nice -n 10 $(PYTHON) -m pytest -q tests > build/logs/unit_tests.log 2>&1 & unit=$$!; \
+	@$(PYTHON) -m pytest -q tests > build/logs/unit_tests.log 2>&1 & unit=$$!; \
 	( status=0; for config in $(BLOCK_CONFIGS); do \
-	    nice -n 10 signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 || status=1; done; \
+	    signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 || status=1; done; \
 	  exit $$status ) & blocks=$$!; \
 	signoff run signoff/sparrow.toml; sparrow=$$?; \
 	wait $$blocks; drawn=$$?; \
