@@ -279,7 +279,10 @@ below are what that reading found, the fix, and the test or run that covers each
        same over every reachable band, and ``tests/test_model_linear.py``. With the four blocks drawn, 4.65, 4.66
        and 4.40 MHz with 52.6, 54.6 and 50.1 deg at 40%, and 5.51, 5.52 and 5.17 MHz at 60%, at tt, ss_hot and
        ff_cold (``signoff sim signoff/sparrow.toml model``, tree of commit 1769288). The margin at ff_cold and
-       40% is 0.07 deg above its row. Exist.
+       40% was 0.07 deg above its row. With the echo of the last pump event in the linear model (E3) it reads
+       54.2, 55.7 and 49.7 deg at 40% (CI's sign-off run on commit af4b574), so the row at ff_cold is in the
+       pending list, and the trim table's refit or phi2 timed from the reference's rising edge is the mend.
+       Exist.
    * - E3
      - The model took the pump's DC currents, while the charge per unit of phase error differs near lock and for
        large errors, and 20% of the held step stayed on ``vctrl`` during phi2 with Cp1 = Cp2. The errors nearly
@@ -292,10 +295,12 @@ below are what that reading found, the fix, and the test or run that covers each
        packets sat 73 ps off their nominal errors.
      - Rows ``agree_small_peak`` and ``agree_small_settle`` (100 ps steps of both signs in the settling run),
        ``plate_exchange`` of the drawn filter (1.66, 1.30 and 2.01%), ``tests/test_event.py`` and
-       ``tests/test_loop_bench.py``. The small-step peak agrees within 0.9, 1.9 and 3.2% and the settling within
-       7.2 and 7.6% at tt and ss_hot, but 60.7% at ff_cold; with the four blocks drawn the 1 ns settling row also
-       misses at tt and ff_cold (21.6 and 27.6%), both listed in the pending list with their cause
-       (``doc/failures/loop-agreement-drawn-charge-path.md``). Exist.
+       ``tests/test_loop_bench.py``. Both models also carry the level of ``vctrl`` below ``vint`` between pump
+       events and the share of an event's charge that the next one returns, both measured by the pump-event
+       chain. In CI's sign-off run on commit af4b574 the 1 ns settling row agrees within 9.8, 3.9 and 6.9% and the
+       small-step peak within 3.1, 3.8 and 3.7%; the small-step settling reads 8.5 and 18.5% at tt and ss_hot and
+       29.6% at ff_cold, which is in the pending list, as is the phase margin at a 40% high time at ff_cold
+       (49.68 deg) that the echo lowered (``doc/failures/loop-agreement-drawn-charge-path.md``). Exist.
    * - E4
      - The trim table was fitted for the two bands about the target at ``vmid``, while the search's tie rule can
        end on another, and the cold start sampled one ``div16`` phase.

@@ -69,24 +69,31 @@ Python module).
 
 `make model CORNER=tt` (or `ss`, `ff`) measures the blocks at the corner, fits the phase-domain model and runs
 the cold start with the controller's RTL in Icarus through cocotb, with the fitted model as the analog side.
-All figures in this table are from the model bench on the extracted ring at each corner in CI's sign-off run
-on commit bad24e1.
+All figures in this table are from the model bench at each corner in CI's sign-off run on commit af4b574, with
+the ring, pump slice, dump buffer, filter and clock generator extracted.
 
 | Row | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | lowest frequency in the control window (MHz) | 423.7 | 392.4 | 432.1 | at most 600 |
-| highest frequency in the control window (MHz) | 1128 | 955.6 | 1296 | at least 800 |
-| overlap of neighbouring bands (%) | 27.2 | 22.7 | 29.6 | at least 5 |
-| control window from the pump's compliance (V) | 0.25 to 1.54 | 0.29 to 1.38 | 0.20 to 1.68 | |
-| cold start to lock, 75 MHz (us) | 4.05 | 4.06 | 3.35 | at most 5 |
-| cold start to lock, 100 MHz (us) | 3.30 | 2.74 | 3.09 | at most 5 |
-| relock after a 2% reference step (us) | 0.73 | 0.74 | 0.69 | at most 1.5 |
-| band and pump code after the cold start | 7, code 6 | 11, code 7 | 5, code 5 | |
-| closed-loop bandwidth, hold included (MHz) | 5.16 | 4.69 | 5.47 | 4 to 7 |
-| phase margin (deg) | 58.6 | 58.3 | 58.8 | at least 50 |
-| integrated jitter, 10 kHz to 50 MHz (ps rms) | 3.55 | 3.35 | 3.55 | at most 12 (stretch 8) |
-| of which ring, pump, filter (ps rms) | 3.46, 0.76, 0.27 | 3.23, 0.84, 0.26 | 3.44, 0.81, 0.30 | |
-| CPU time of the bench (s) | 328 | 316 | 365 | 400 aimed at (a third of its 20-minute time-out) |
+| highest frequency in the control window (MHz) | 1128 | 955.7 | 1296 | at least 800 |
+| overlap of neighbouring bands (%) | 27.1 | 22.8 | 29.5 | at least 5 |
+| control window from the pump's compliance (V) | 0.24 to 1.53 | 0.29 to 1.38 | 0.20 to 1.65 | |
+| cold start to lock, 75 MHz, worst of eight seeded starts (us) | 4.47 | 4.41 | 4.10 | at most 5 |
+| cold start to lock, 100 MHz, worst of eight seeded starts (us) | 3.61 | 3.30 | 3.43 | at most 5 |
+| relock after a 2% reference step (us) | 0.80 | 0.73 | 0.77 | at most 1.5 |
+| band and pump code of the worst cold start | 7, code 5 | 11, code 5 | 5, code 4 | |
+| closed-loop bandwidth, hold included (MHz) | 5.28 | 5.33 | 4.50 | 4 to 7 |
+| phase margin (deg) | 59.9 | 60.8 | 56.0 | at least 50 |
+| phase margin at a 40% reference high time (deg) | 54.2 | 55.7 | 49.7 | at least 50 (the project's own row) |
+| integrated jitter, 10 kHz to 50 MHz (ps rms) | 3.44 | 3.02 | 4.08 | at most 12 (stretch 8) |
+| of which ring, pump, filter (ps rms) | 3.37, 0.63, 0.27 | 2.96, 0.56, 0.24 | 3.97, 0.84, 0.36 | |
+| CPU time of the bench (s) | 266 | 253 | 283 | 400 aimed at (a third of its 20-minute time-out) |
+
+Both models carry two effects that the pump-event chain measures at each corner: the level of `vctrl` below
+`vint` between pump events (-4.9, -3.9 and -6.6 mV) and the share of an event's charge that the next event
+returns with the opposite sign (0.061, 0.019 and 0.065). The echo divides the linear loop's gain by
+1 + echo z^-1, which took the phase margin at a 40% high time from 50.07 to 49.68 deg at ff_cold; that row is in
+the pending list (`doc/failures/loop-agreement-drawn-charge-path.md`).
 
 The CPU times were read with the rest of the sign-off on the machine. The jitter takes
 the reference as clean: only the ring, the pump and the filter contribute. The ring's part comes from .noise at
@@ -106,46 +113,51 @@ dc23598, whose block figures the CI run repeated.
 
 ## Loop bench
 
-`make loop CORNER=tt` takes the specification's two runs in place of one long run of the whole transistor
-loop, which cost 568 to 795 CPU-s a corner before the ring was drawn.
+`make loop CORNER=tt` runs the closed loop in two parts on the drawn blocks, which the sign-off simulates
+extracted.
 
 - Settling run. The ring and the divide-by-8 are a behavioural oscillator (`bench/behavioural/vco_divider.spice`)
   fitted at the corner to the ring's own plateaus (frequency against `vctrl` on the chosen band, with the
-  measured tuning pole and `vctrl` load); the pfd, nonoverlap, pump, filter and bias are transistors. It
-  starts as the controller enters ACQUIRE with fb about 1 ns late, steps the reference by -1 ns at cycle 16
-  and runs to cycle 60. The model runs on the same steps, and the lock count and the agreement rows come from
-  this run.
-- Lock check. Ten reference cycles of the whole loop on transistors, with the extracted ring, start in lock from
-  the settling run's end state with fb about 150 ps late. They give the count of clk0 edges between fb edges,
-  the sign of the correction (UP wider than DN, `vint` rising, the error shrinking), the spur and the power.
+  measured tuning pole and `vctrl` load); the pfd, clock generator, pump, filter and bias are transistors. It
+  starts as the controller enters ACQUIRE with fb about 1 ns late, steps the reference by 1 ns at cycle 16 and by
+  100 ps of either sign at cycles 50 and 65, and runs to cycle 80. The reference is placed on the clock
+  generator's delay from the ref_d run, so the pump-event run goes beside it. The model runs on the same steps
+  with the block figures measured at the same operating point, and the lock count and the agreement rows come
+  from this run.
+- Lock checks. The whole loop on transistors, the ring extracted, starts from the settling run's end state
+  with fb 150 ps late of the settled offset in one check (11 comparisons) and 150 ps early in the other (5).
+  Both give the count of clk0 edges between fb edges and the sign of the correction; the late one gives the
+  spur from clk0's spectrum over its last eight locked cycles and the power. A run of the ring alone at the
+  handed-over `vint` gives its frequency against 8 x fref.
 
-The spur is the 100 MHz tone of `vctrl` at the settled offset, through the fitted Kvco and tuning pole; the
-plain clk0 spectrum over ten cycles holds the correction pulses and is printed beside it
-(`doc/failures/loop-check-spur.md`). All figures below are from the loop bench in CI's sign-off run on commit
-bad24e1 (extracted ring, the ratio-balanced dump buffer and the widened pump reference).
+All figures below are from the loop bench in CI's sign-off run on commit af4b574.
 
 | Row | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| band and pump code | 8, code 6 | 12, code 7 | 6, code 5 | |
+| band and pump code | 8, code 4 | 12, code 4 | 6, code 4 | |
 | Kvco at the operating point (MHz/V), tuning pole (MHz) | 323, 109 | 263, 99 | 404, 117 | |
-| settling run: first error, step (ns) | 1.00, -1.24 | 1.00, -1.21 | 1.00, -1.28 | |
-| settling run: cycles held in lock at the end | 37 | 37 | 37 | at least 32 |
+| settling run: first error, 1 ns step, 100 ps steps (ps) | 1016, -1175, -76, +66 | 1006, -1131, -64, +101 | 1039, -1193, -123, +91 | |
+| settling run: cycles held in lock at the end | 51 | 51 | 53 | at least 32 |
 | settling run: cycle slips | 0 | 0 | 0 | |
-| settling run: static phase offset at the end (ps) | -19.8 | +14.1 | -39.2 | |
-| settling run: model against the loop, peak, worse sign (%) | 2.2 | 3.2 | 3.1 | at most 20 |
-| settling run: model against the loop, settling, worse sign (%) | 12.8 | 12.0 | 11.4 | at most 20 |
-| lock check: clk0 edges between fb edges, furthest from 8 | 8 | 8 | 8 | exactly 8 (the project's own row) |
-| lock check: correction of the right sign | yes | yes | yes | yes (the project's own row) |
-| lock check: first error, UP minus DN width in the first cycles (ps) | 160, 367 | 161, 405 | 156, 361 | |
-| lock check: reference spur at the settled offset (dBc) | -53.6 | -53.7 | -48.1 | at most -35 (stretch -45) |
-| lock check: spur of clk0 over the ten cycles (dBc) | -46.9 | -50.0 | -43.3 | |
-| lock check: power at 800 MHz (mW) | 5.26 | 5.43 | 5.61 | at most 10, at tt |
-| CPU time of the bench (s) | 440 | 403 | 545 | 480 aimed at |
+| settling run: static phase offset at the end (ps) | -59.9 | -39.4 | -61.3 | |
+| settling run: model against the loop, peak, worse part (%) | 1.1 | 1.2 | 2.3 | at most 20 |
+| settling run: model against the loop, settling, worse part (%) | 9.8 | 3.9 | 6.9 | at most 20 |
+| settling run: the same after the 100 ps steps, peak and settling (%) | 3.1, 8.5 | 3.8, 18.5 | 3.7, 29.6 | at most 20 (the project's own rows) |
+| ring at the handed-over `vint` against 8 x fref (%) | +0.28 | +0.21 | +0.34 | within 0.5 (the project's own row) |
+| lock checks: clk0 edges between fb edges, furthest from 8 | 8 | 8 | 8 | exactly 8 (the project's own row) |
+| lock checks: correction of the right sign, both checks | yes | yes | yes | yes (the project's own row) |
+| lock checks: first error, late and early check (ps) | +98, -201 | +124, -177 | +103, -202 | |
+| lock check: reference spur of clk0 over eight locked cycles (dBc) | -59.5 | -59.2 | -64.7 | at most -35 (stretch -45) |
+| lock check: the 100 MHz tone of `vctrl` through Kvco (dBc) | -63.1 | -59.6 | -57.4 | |
+| lock check: power at 800 MHz (mW) | 5.34 | 5.46 | 5.72 | at most 10, at tt |
+| CPU time of the bench (s) | 523 | 472 | 692 | 480 aimed at |
 
-The earlier loop bench's spur of -48.5 dBc at tt was read on a window that still held the tail of the step.
-Power rose from 4.5 to 5.3 mW at tt with the repaired buffers (1.37 mW for the four at 800 MHz, against 1.09).
-`doc/plots/phase_steps_tt.png` (`scripts/plot_loop.py`) was made from the earlier whole-transistor run on commit
-0427571 and is kept as the record of that run.
+The model's agreement rests on two effects that the pump-event chain measures and both models carry: `vctrl`
+sits a few millivolts below `vint` between pump events, and each event returns a small share of the last one's
+charge (`doc/failures/loop-agreement-drawn-charge-path.md`). The small-step settling at ff_cold misses, within the
+settling run's own spread there (`doc/failures/loop-bench-runtime.md`). `doc/plots/phase_steps_tt.png`
+(`scripts/plot_loop.py`) was made from the earlier whole-transistor run on commit 0427571 and is kept as the
+record of that run.
 
 ## Quadrature
 
@@ -164,19 +176,22 @@ buffer outputs from 90 degrees; `tests/test_quad.py` checks the figure against a
 | ss_hot, extracted ring after the repair | 2.24 | 1.14 | at most 4 | CI's sign-off run on commit 6a7de7f (row `quadrature_corners`) |
 | ff_cold, extracted ring after the repair | 3.58 | 1.53 | at most 4 | same run |
 
-CI's sign-off run on commit bad24e1 repeated these figures. A sample took 10.4, 10.0 and 11.8 CPU-s on average at
-tt, ss_hot and ff_cold there, with the rest of the sign-off on the machine.
+The bench now runs a shorter schedule, with the divider stage's state carried into the restart
+(`doc/failures/quad-bench-settling.md`, section Schedule taken for CI). In CI's sign-off run on commit af4b574 the
+worst sample reads 2.817, 2.287 and 3.603 deg and the mean 1.260, 1.137 and 1.529 deg at tt, ss_hot and ff_cold,
+within 0.01 deg of the previous schedule's worst, and a sample took 8.1, 7.4 and 8.5 CPU-s on average with the
+rest of the sign-off on the machine.
 
 ## Controller
 
 | Row | Figure | Limit | Run |
 |---|---|---|---|
-| logic bench failures | 0 of 25 cases | 0 | the logic bench in CI's sign-off run on commit bad24e1 (15.2 CPU-s) |
+| logic bench failures | 0 of 25 cases | 0 | the logic bench in CI's sign-off run on commit af4b574 (13.1 CPU-s) |
 | logic bench cases | 25 | at least 8 | same run |
 | unknown output bits after reset | 0 | 0 | same run |
-| worst setup slack, slow Liberty (ss, 1.60 V, 100 C), 5% derate, routed (ns) | 0.153 | at least 0 | the flow bench in the same run (708 CPU-s) |
-| worst setup slack, fast Liberty (ff, 1.95 V, -40 C) (ns) | 1.335 | at least 0 | same run |
-| worst hold slack, slow and fast (ns) | 0.081, 0.147 | at least 0 | same run |
+| worst setup slack, slow Liberty (ss, 1.60 V, 100 C), 5% derate, routed (ns) | 0.269 | at least 0 | the flow bench in the same run (530 CPU-s, 424 s of wall time) |
+| worst setup slack, fast Liberty (ff, 1.95 V, -40 C) (ns) | 1.314 | at least 0 | same run |
+| worst hold slack, slow and fast (ns) | 0.103, 0.141 | at least 0 | same run |
 | derate applied in the timing (%) | 5 | at least 5 | same run |
 | route DRC and antenna violations | 0, 0 | 0 | same run |
 
@@ -223,7 +238,10 @@ all four were caught in CI's sign-off run on commit bad24e1:
   monitor's resolution row;
 - in the ring's layout the p0 column's latch gate dropped on the p270 bus, caught by the ring's LVS.
 
-The three faults of the IP took 97 s of the run and the ring's 10 s.
+The three faults of the IP took 56 s of the run and the ring's 11 s. The flow reuses the global route's pin
+access in the detailed router where every connected pin has a stored access point, and takes met1 at 40% of its
+global route capacity, which moved the slow setup slack from 0.089 to 0.269 ns
+(`doc/failures/flow-route-runtime.md`).
 
 ## CI
 
@@ -238,6 +256,20 @@ small changes to the noise model's interface, the C library's guards and the dat
 value of every row in 10.2 minutes of wall time and 65.7 CPU-minutes (loop bench 342, 327 and 419 CPU-s, model
 bench 256, 264 and 274, flow bench 540 CPU-s and 376 s of wall time, a quadrature sample 7.6, 7.0 and 8.1 on
 average, the duty monitor's bench 33 to 38 a run, the logic bench 14.8).
+
+With the ring, pump slice, dump buffer, filter and clock generator drawn, CI's run on commit c5431e6 took 20.7
+minutes of wall time and 117.4 CPU-minutes. Five changes brought it within its budget of 15 minutes and 90
+CPU-minutes: jemalloc preloaded for every tool the Makefile runs (identical outputs, 8 to 40% less CPU time on
+the larger decks), the flow's pin access computed once and met1's global route capacity cut (1021 to 426 CPU-s
+on the same load), the model bench's cold starts in one co-simulation and its DC points without Newton's plain
+start, the quadrature bench's shorter schedule, and the loop bench's independent decks run two at a time with
+its settling run beside the pump-event run. `.ci/run` on a clean clone with an empty HOME then exited 0 with
+SIGNOFF OPEN for sparrow and SIGNOFF PASS for the ring and the four drawn blocks in 10.7 minutes of wall time and
+69.0 CPU-minutes on commit 34bd1c1, and in 13.0 minutes and 84.4 CPU-minutes on commit af4b574, with the models'
+level and echo. The same work took up to 30% more CPU time on some runs of this machine than on others, so the
+budget holds with little margin on a busy one. In the run on commit af4b574 the loop bench took 523, 472 and 692
+CPU-s at tt, ss_hot and ff_cold, the model bench 266, 253 and 283, the flow 530, the quadrature bench 721 for its
+90 samples and the duty monitor's bench 479 for its 13 runs.
 
 The runs for the findings of the design review are in `doc/review_runs.md`, the bring-up of the loop one
 block at a time in `doc/loop_bringup.md`, the noise model and its results in `doc/noise.md`, the crossings of
