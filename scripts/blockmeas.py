@@ -851,9 +851,12 @@ def chain_figures(data, vdd, errors_ps, packets=PACKET_CYCLES, small=SMALL_CYCLE
                         [float(own[index]) for index in events], float(np.mean(levels)), float(echo))
 
 
-def pump_events(folder, cells, state, vdd, pump_code, vctrl_v):
-    # The errors sit about zero only where fb is placed on the clock generator's own delay.
-    delay_ns = ref_d_delay(folder, cells, state, vdd, vctrl_v) * 1e9
+def pump_events(folder, cells, state, vdd, pump_code, vctrl_v, ref_d_s=None):
+    # The errors sit about zero only where fb is placed on the clock generator's own delay, measured here unless
+    # the caller has it.
+    if ref_d_s is None:
+        ref_d_s = ref_d_delay(folder, cells, state, vdd, vctrl_v)
+    delay_ns = ref_d_s * 1e9
     data = run_deck(folder, "chain.sp", chain_deck(cells, state, CHAIN_ERRORS_PS, pump_code, vctrl_v, delay_ns))
     return chain_figures(data, vdd, CHAIN_ERRORS_PS)
 

@@ -450,13 +450,6 @@ def together(*calls):
         return [future.result() for future in futures]
 
 
-def pump_events(folder, cells, state, vdd, code, vctrl_v, ref_d_s):
-    """The pump-event chain with fb placed on a ref_d delay already measured."""
-    errors = blockmeas.CHAIN_ERRORS_PS
-    deck = blockmeas.chain_deck(cells, state, errors, code, vctrl_v, ref_d_s * 1e9)
-    return blockmeas.chain_figures(blockmeas.run_deck(folder, "chain.sp", deck), vdd, errors)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -505,7 +498,7 @@ def main(argv=None):
     names = [f"xbias.{node}" if node not in ports else node for node in state if node != "ibias"] + ["vint"]
     state_ns = edge_ns(RUN_CYCLES, STEPS, start_ns) - 1.0
     deck = settling_deck(cells, code, vctrl0, preset, parameters, start_ns, names, state_ns)
-    events, text = together((pump_events, folder, cells, state, vdd, code, vctrl0, ref_d_s),
+    events, text = together((blockmeas.pump_events, folder, cells, state, vdd, code, vctrl0, ref_d_s),
                             (spicerun.run, folder, "loop.sp", deck, 3 * 3600))
     handoff = {name: blockmeas.logged(text, f"state_{index}") for index, name in enumerate(names)}
     data = measure.read_wrdata(folder / "loop.txt")
