@@ -199,3 +199,4 @@ The tuning curves come from the model bench's ring sweep (model/measured/), the 
 | duty_mon | the duty-cycle monitor is not drawn: its locked row (duty_res.resolution_pct) has no configuration yet, and the IP simulates its schematic |
 | mim-extraction | Magic's extraction of a lone 10 x 10 um MIM adds 9.5 fF between its plates (m4 over m3 through the capacitor), 13.5 fF on Cp1 and 21.7 fF on Cp2 of the drawn filter; whether that is real or counted twice against the kit's capacitor model was not checked, and if it is counted twice the filter's residual on silicon sits about 1% more positive than its row reads |
 | loop-cpu | the loop bench took 523, 472 and 692 CPU-s at tt, ss_hot and ff_cold in CI's sign-off run on commit af4b574 (417, 398 and 559 in the run on commit 34bd1c1, on a quieter day of the same machine), against the 480 CPU-s a corner aimed at; the settling run at ff_cold takes about 10 Newton iterations a time point against 6.6 at tt, and no simulator setting or shorter record saved CPU time without moving the figures (doc/failures/loop-bench-runtime.md) |
+| ci-budget | CI on a clean clone with an empty HOME took 10.7 minutes of wall time and 69.0 CPU-minutes on commit 34bd1c1, 13.0 and 84.4 on af4b574, 13.4 and 85.8 on c0cb012 and 14.8 and 91.2 on 606a623, against 15 and 90; the same work takes up to 30% more CPU time on some runs of this machine than on others (the loop bench 417 to 583 CPU-s at tt), so the budget is missed by a little on a busy one, and a machine 2.5 times slower with 2 cores would need about 115 minutes of the 120 that CI allows |
