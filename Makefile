@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist loop loop-full record-loop-full model logic bench test clean ring-gds gds record datasheet sw sw-test bringup crossing flow
+.PHONY: all netlist loop loop-steps record-loop-steps loop-full record-loop-full model logic bench test clean ring-gds gds record datasheet sw sw-test bringup crossing flow
 
 all: netlist
 
@@ -97,6 +97,15 @@ DRAWN := netlist build/extracted/ring_reduced.spice $(BLOCK_EXTRACTED)
 
 loop: $(DRAWN) $(PYTHON)
 	signoff sim signoff/sparrow.toml loop --corner $(CORNER_NAME) -j 1 --out build/signoff/loop_$(CORNER_NAME)
+
+# The locked loop's step response on every band the search can end on, as the sign-off runs it
+loop-steps: $(DRAWN) $(PYTHON)
+	signoff sim signoff/sparrow.toml loop_steps --corner $(CORNER_NAME) -j 1 --out build/signoff/loop_steps_$(CORNER_NAME)
+
+record-loop-steps: $(PYTHON)
+	@test -n "$(RUN)" || { echo "name the run: make record-loop-steps CORNER=... RUN=..." >&2; exit 1; }
+	$(PYTHON) scripts/datasheet.py record-loop-steps --run "$(RUN)" --corner $(CORNER_NAME) \
+		--folder build/signoff/loop_steps_$(CORNER_NAME)/spec/loop_steps/$(CORNER_NAME)
 
 # The whole loop on transistors from a 1 ns phase error, too long for CI; make record-loop-full keeps its result.
 loop-full: $(DRAWN) $(PYTHON)

@@ -4,6 +4,7 @@ import argparse
 import csv
 import json
 import pathlib
+import re
 import subprocess
 import sys
 import tomllib
@@ -29,6 +30,17 @@ SOURCES = {
 }
 SETTLING_FIGURES = ("locked_cycles", "agree_", "late_", "early_", "small_", "final_error", "slips")
 RING_PATH = {"ring", "buffer", "tspc_div2", "duty_mon"}   # behavioural in the settling run
+
+
+# The model's rows that the locked loop's own step response checks at each corner, band by band. The first two
+# give the loop's verdict in place of theirs where the loop misses.
+MODEL_LOOP_ROWS = ("bandwidth", "phase_margin", "reachable_bandwidth_low", "reachable_bandwidth_high",
+                   "reachable_phase_margin", "bandwidth_duty40", "phase_margin_duty40", "bandwidth_duty60",
+                   "phase_margin_duty60", "reachable_bandwidth_duty40", "reachable_phase_margin_duty40",
+                   "reachable_bandwidth_duty60")
+LOOP_STEPS = "loop_steps.json"
+LOOP_LIMITS = {"bandwidth_mhz": ("loop_bandwidth_low", "loop_bandwidth_high"),
+               "phase_margin_deg": ("loop_phase_margin",)}
 
 
 class RecordError(ValueError):
@@ -66,6 +78,55 @@ def record(signoff_folder, run, output_folder):
         data = read_run(pathlib.Path(signoff_folder) / name)
         data = {"generated": f"by scripts/datasheet.py record from build/signoff/{name}", "run": run, **data}
         (output_folder / f"{name}.json").write_text(json.dumps(data, indent=1) + "\n")
+    for corner in CORNERS:
+        record_loop_steps(pathlib.Path(signoff_folder) / "sparrow" / "spec" / "loop_steps" / corner, corner, run,
+                          output_folder)
+
+
+def bench_figures(log):
+    """The name = number lines that a command bench printed to its log."""
+    path = pathlib.Path(log)
+    if not path.is_file():
+        raise RecordError(f"no bench log {path}")
+    figures = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and re.fullmatch(r"[a-z][a-z0-9_]*", name):
+            try:
+                figures[name] = float(value)
+            except ValueError as error:
+                raise RecordError(f"unreadable figure in {path}: {line}") from error
+    if not figures:
+        raise RecordError(f"{path} holds no figures")
+    return figures
+
+
+def loop_step_bands(figures):
+    """Each band's figures of the locked-loop step bench, keyed by band."""
+    bands = {}
+    for name, value in figures.items():
+        found = re.fullmatch(r"band(\d+)_(.+)", name)
+        if found:
+            bands.setdefault(int(found[1]), {})[found[2]] = value
+    needed = {"pump_code", "up_bandwidth_mhz", "down_bandwidth_mhz", "up_phase_margin_deg", "down_phase_margin_deg",
+              "model_bandwidth_mhz", "model_phase_margin_deg", "pump_slope_at_lock_ua", "model_pump_slope_ua"}
+    for band, values in bands.items():
+        if not needed <= values.keys():
+            raise RecordError(f"band {band} lacks {', '.join(sorted(needed - values.keys()))}")
+    if not bands:
+        raise RecordError("no band's figures in the locked-loop step bench")
+    return bands
+
+
+def record_loop_steps(folder, corner, run, output_folder):
+    """One corner's run of the locked-loop step bench into doc/record/loop_steps.json, beside the other corners."""
+    bands = loop_step_bands(bench_figures(pathlib.Path(folder) / "command.log"))
+    path = pathlib.Path(output_folder) / LOOP_STEPS
+    data = json.loads(path.read_text()) if path.is_file() else {}
+    data["generated"] = "by scripts/datasheet.py from the locked-loop step bench's log at each corner"
+    data.setdefault("corners", {})[corner] = {"run": run, "bands": {str(band): values for band, values in
+                                                                    sorted(bands.items())}}
+    path.write_text(json.dumps(data, indent=1) + "\n")
 
 
 # DATASHEET
@@ -155,7 +216,43 @@ def corner_figures(spec, values):
     return {corner: worse(spec, figures) for corner, figures in found.items()}
 
 
-def status(spec, config, data, pending):
+def loop_misses(loop_steps, rows):
+    """(corner, band, code) of every band on which the locked loop misses the limits of its own rows."""
+    limits = {row["name"]: row for row in rows}
+    misses = []
+    for corner, entry in sorted((loop_steps or {}).get("corners", {}).items(), key=lambda item: CORNERS.index(item[0])
+                                if item[0] in CORNERS else len(CORNERS)):
+        for band, values in sorted(entry["bands"].items(), key=lambda item: int(item[0])):
+            missed = False
+            for figure, names in LOOP_LIMITS.items():
+                for name in names:
+                    row = limits.get(name)
+                    for sign in ("up", "down"):
+                        value = values[f"{sign}_{figure}"]
+                        if row and (("min" in row and value < row["min"]) or ("max" in row and value > row["max"])):
+                            missed = True
+            if missed:
+                misses.append((corner, int(band), int(values["pump_code"])))
+    return misses
+
+
+def loop_note(spec, misses, own):
+    """How the locked loop's misses bear on a model row's status, or None."""
+    if spec["name"] not in MODEL_LOOP_ROWS or not misses:
+        return None
+    places = "; ".join(f"at {corner} on band {band}, code {code}" for corner, band, code in misses)
+    if spec["name"] in MODEL_LOOP_ROWS[:2]:
+        return f"fails {places}, in the locked loop; the model's figure does not hold there"
+    return f"{own}; " + "; ".join(f"the {corner} figure is the model's, and the locked loop fails there on band "
+                                  f"{band}, code {code}" for corner, band, code in misses)
+
+
+def status(spec, config, data, pending, misses=()):
+    own = plain_status(spec, config, data, pending)
+    return loop_note(spec, misses, own) or own
+
+
+def plain_status(spec, config, data, pending):
     if spec.get("stretch"):
         figures = corner_figures(spec, data["values"])
         if not figures:
@@ -199,17 +296,55 @@ def source(figure, configuration=None):
     return SOURCES[bench].format(**{key: netlists(value, drawn) for key, value in cells.items()})
 
 
-def table(rows, config, data, pending):
+def table(rows, config, data, pending, misses=()):
     lines = ["| Row | Limit | Unit | tt | ss_hot | ff_cold | Source | Status |", "|---|---|---|---|---|---|---|---|"]
     for spec in rows:
         figures = corner_figures(spec, data["values"])
         cells = [number(figures[corner]) if corner in figures else "" for corner in CORNERS]
         lines.append(f"| {spec['about']} | {limit_text(spec)} | {spec.get('unit', '')} | " + " | ".join(cells)
-                     + f" | {source(spec['figure'])} | {status(spec, config, data, pending)} |")
+                     + f" | {source(spec['figure'])} | {status(spec, config, data, pending, misses)} |")
     return lines
 
 
-def summary(rows, config, data, pending):
+LOOP_STEP_COLUMNS = (("pump_code", "{:.0f}"), ("up_bandwidth_mhz", "{:.2f}"), ("down_bandwidth_mhz", "{:.2f}"),
+                     ("model_bandwidth_mhz", "{:.2f}"), ("up_phase_margin_deg", "{:.1f}"),
+                     ("down_phase_margin_deg", "{:.1f}"), ("model_phase_margin_deg", "{:.1f}"),
+                     ("pump_slope_at_lock_ua", "{:.1f}"), ("model_pump_slope_ua", "{:.1f}"))
+
+
+def load_loop_steps(record_folder):
+    path = pathlib.Path(record_folder) / LOOP_STEPS
+    if not path.is_file():
+        return None
+    try:
+        data = json.loads(path.read_text())
+        for entry in data["corners"].values():
+            entry["run"], entry["bands"].items()
+    except (json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
+        raise RecordError(f"unreadable locked-loop step runs in {path}: {error}") from error
+    return data
+
+
+def loop_steps_table(loop_steps):
+    """The locked loop's bandwidth and phase margin on each band beside the linear model's, with the pump's charge
+    per unit of phase error at the lock point beside the slope that the model takes."""
+    if not loop_steps or not loop_steps.get("corners"):
+        return ["No run of the locked-loop step bench is recorded."]
+    lines = ["| Corner | Band | Pump code | Bandwidth, +10 ps step (MHz) | Bandwidth, -10 ps step (MHz) | "
+             "Model's bandwidth (MHz) | Phase margin, +10 ps (deg) | Phase margin, -10 ps (deg) | "
+             "Model's phase margin (deg) | Pump slope at the lock point (uA) | Model's pump slope (uA) | Run |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        entry = loop_steps["corners"].get(corner)
+        if not entry:
+            continue
+        for band, values in sorted(entry["bands"].items(), key=lambda item: int(item[0])):
+            cells = [form.format(values[key]) for key, form in LOOP_STEP_COLUMNS]
+            lines.append(f"| {corner} | {band} | " + " | ".join(cells) + f" | {entry['run']} |")
+    return lines
+
+
+def summary(rows, config, data, pending, misses=()):
     """The README's table: each row's worst figure over the corners, where it fell, its source and status."""
     lines = ["| Row | Limit | Worst | Where | Source | Status |", "|---|---|---|---|---|---|"]
     for spec in rows:
@@ -219,7 +354,7 @@ def summary(rows, config, data, pending):
             where = min(figures, key=lambda corner: margin(spec, figures[corner]))
             worst = f"{number(figures[where])} {spec.get('unit', '')}".strip()
         lines.append(f"| {spec['about']} | {limit_text(spec)} | {worst} | {where} | {source(spec['figure'])} | "
-                     f"{status(spec, config, data, pending)} |")
+                     f"{status(spec, config, data, pending, misses)} |")
     return lines
 
 
@@ -241,6 +376,8 @@ def build(record_folder):
     stretch = [spec for spec in rows if spec.get("stretch")]
     own = [spec for spec in rows if spec["origin"] == "project"]
     sparrow = records["sparrow"]
+    loop_steps = load_loop_steps(record_folder)
+    misses = loop_misses(loop_steps, rows)
 
     out = ["# sparrow-lock datasheet", "", GENERATED, "",
            "sparrow-lock is the transmit clock of a forwarded-clock die-to-die link on SKY130 at 1.8 V. "
@@ -255,11 +392,18 @@ def build(record_folder):
            "devices are silent in transient. Where a row has mismatch samples, each corner's column gives the "
            "worst sample.", "",
            "## Binding rows", ""]
-    out += table(binding, "sparrow", sparrow, pending)
+    out += table(binding, "sparrow", sparrow, pending, misses)
     out += ["", "## Stretch rows", "", "Stretch rows are printed and gate nothing.", ""]
-    out += table(stretch, "sparrow", sparrow, pending)
+    out += table(stretch, "sparrow", sparrow, pending, misses)
     out += ["", "## Rows of the project's own configuration", ""]
-    out += table(own, "sparrow", sparrow, pending)
+    out += table(own, "sparrow", sparrow, pending, misses)
+    out += ["", "## Locked loop against the model", "",
+            "The settling run (ring and divide-by-8 behavioural, fitted at the corner, every other block on "
+            "transistors with the drawn blocks extracted) is locked on every band that the search can end on at "
+            "100 MHz, and the reference is stepped by 10 ps and back. The closed loop is read from fb's response, "
+            "beside the linear model on the same band's block figures. The pump's charge per unit of phase error "
+            "is read at the step's first comparison, about the loop's own lock point.", ""]
+    out += loop_steps_table(loop_steps)
     out += ["", "## Whole loop on transistors", "",
             "make loop-full runs the whole loop on transistors, every drawn block extracted and the others as "
             "schematics, from the band and control voltage of the operating point with fb 1 ns late, for 60 "
@@ -304,6 +448,11 @@ def main(argv=None):
     recording.add_argument("--run", required=True, help="the run's name, e.g. \"CI's sign-off run on commit X\"")
     recording.add_argument("--signoff", default=str(ROOT / "build" / "signoff"))
     recording.add_argument("--output", default=str(ROOT / "doc" / "record"))
+    stepping = commands.add_parser("record-loop-steps", help="keep one corner's locked-loop step bench run")
+    stepping.add_argument("--run", required=True)
+    stepping.add_argument("--corner", required=True, choices=CORNERS)
+    stepping.add_argument("--folder", required=True, help="the bench's run folder, holding command.log")
+    stepping.add_argument("--output", default=str(ROOT / "doc" / "record"))
     building = commands.add_parser("build", help="write doc/datasheet.md from doc/record/")
     building.add_argument("--record", default=str(ROOT / "doc" / "record"))
     building.add_argument("--output", default=str(ROOT / "doc" / "datasheet.md"))
@@ -317,10 +466,14 @@ def main(argv=None):
             subprocess.run([sys.executable, str(ROOT / "scripts" / "plot_noise.py"), str(blocks), "--output",
                             str(ROOT / "doc" / "plots" / "phase_noise_tt.png"), "--title", f"tt, {args.run}"],
                            check=True)
+        elif args.command == "record-loop-steps":
+            record_loop_steps(args.folder, args.corner, args.run, pathlib.Path(args.output))
         elif args.command == "summary":
             sparrow = load_records(pathlib.Path(args.record))["sparrow"]
-            rows = [spec for spec in load_rows() if spec["origin"] == "specification"]
-            print("\n".join(summary(rows, "sparrow", sparrow, read_pending())))
+            every = load_rows()
+            rows = [spec for spec in every if spec["origin"] == "specification"]
+            misses = loop_misses(load_loop_steps(pathlib.Path(args.record)), every)
+            print("\n".join(summary(rows, "sparrow", sparrow, read_pending(), misses)))
             print("\n" + "\n".join(loop_full_table(pathlib.Path(args.record))))
         else:
             pathlib.Path(args.output).write_text(build(pathlib.Path(args.record)))

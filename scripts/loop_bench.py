@@ -224,15 +224,15 @@ def vco_parameters(points, frequencies, vctrl, pole_hz, load_f, rise_s):
     return " ".join(f"{name}={value:.9g}" for name, value in values.items())
 
 
-def settling_start(reference_delay_s):
-    """Start of the settling run's reference that puts ref_d FIRST_ERROR_NS before the behavioural divider's fb
+def settling_start(reference_delay_s, first_error_ns=FIRST_ERROR_NS):
+    """Start of the settling run's reference that puts ref_d first_error_ns before the behavioural divider's fb
     edge of the first compared cycle. That divider's rising edges are centred on 4 + 8k ring cycles at f0,
     which is the target at the preset vctrl."""
     edge = (N / 2 + N * (ACQUIRE_CYCLE + 1)) / TARGET * 1e9
-    return edge - FIRST_ERROR_NS - reference_delay_s * 1e9 - (ACQUIRE_CYCLE + 1) * PERIOD_NS
+    return edge - first_error_ns - reference_delay_s * 1e9 - (ACQUIRE_CYCLE + 1) * PERIOD_NS
 
 
-def settling_core(cells, parameters):
+def settling_core(cells, parameters, pump_meter=False):
     """sparrow_core with the ring, buffers and divider taken out: the behavioural ring and divider drive fb, a copy
     of the ring's diode takes the bias cell's ibias, and the wire loads stay on the nets that remain."""
     header, *body = decks.cell_lines(cells, "sparrow_core")
@@ -250,30 +250,45 @@ def settling_core(cells, parameters):
             kept.append(line)
             used.update(nets)
     kept += [line for line, net in wires if net in used]
+    if pump_meter:
+        kept = [metered_pump(line) for line in kept] + ["vpump_meter vctrl_cp vctrl 0"]
     kept += [blockmeas.ring_diode(cells, "ibias").strip(), f"xvco vctrl fb vdd vss vco_divider {parameters}"]
     ports = [port for port in header.split()[2:] if port in used]
     return f".subckt sparrow_core_settling {' '.join(ports)}\n" + "\n".join(kept) + "\n.ends sparrow_core_settling\n", ports
 
 
-def settling_deck(cells, code, vctrl, preset, parameters, start_ns, state_names, state_ns):
+PUMP_METER = "i(v.xcore.vpump_meter)"
+
+
+def metered_pump(line):
+    """The core's pump instance with its output on vctrl_cp, which a meter joins to vctrl."""
+    words = line.split()
+    if words[-1] != "charge_pump":
+        return line
+    return " ".join("vctrl_cp" if word == "vctrl" else word for word in words)
+
+
+def settling_deck(cells, code, vctrl, preset, parameters, start_ns, state_names, state_ns, cycles=RUN_CYCLES,
+                  steps=STEPS, saved_extra=(), time_step_ps=SETTLING_STEP_PS):
     """The loop with the behavioural ring and divider from a preset control voltage, with phase steps part way.
-    The bias cell's nets and vint are read at state_ns for the lock check."""
-    core, ports = settling_core(cells, parameters)
-    stop = edge_ns(RUN_CYCLES, STEPS, start_ns)
+    The bias cell's nets and vint are read at state_ns for the lock check. Saving PUMP_METER puts a meter on the
+    pump's output."""
+    core, ports = settling_core(cells, parameters, pump_meter=PUMP_METER in saved_extra)
+    stop = edge_ns(cycles, steps, start_ns)
     enable, _ = enable_input(ACQUIRE_CYCLE, start_ns)
     probes = [f"v(xcore.{name})" for name in state_names]
     measures = "\n".join(f"meas tran state_{index} find {probe} at={state_ns:.4f}n" for index, probe in enumerate(probes))
-    saved = " ".join(SETTLING_SIGNALS)
+    saved = " ".join(SETTLING_SIGNALS + list(saved_extra))
     return f"""closed loop with the behavioural ring and divider, from a preset vctrl with phase steps
 .include header.spice
 .include cells.spice
 .include {BEHAVIOURAL / "vco_divider.spice"}
-{core}{decks.supply()}{reference(RUN_CYCLES + 1, STEPS, start_ns)}{decks.pump_inputs(code)}{enable}{decks.logic_level("hold", 0)}{decks.logic_level("bias_en", 1)}xcore {" ".join(ports)} sparrow_core_settling
+{core}{decks.supply()}{reference(cycles + 1, steps, start_ns)}{decks.pump_inputs(code)}{enable}{decks.logic_level("hold", 0)}{decks.logic_level("bias_en", 1)}xcore {" ".join(ports)} sparrow_core_settling
 {decks.mim("cload_lock", "lock_ok", 1.6)}.ic v(xcore.vctrl)={vctrl:.4f} v(xcore.vint)={vctrl:.4f}
 .ic {preset}
 .option method=trap klu
 .save {saved} {" ".join(probes)}
-.tran {SETTLING_STEP_PS}p {stop:.3f}n 0 {SETTLING_STEP_PS}p
+.tran {time_step_ps}p {stop:.3f}n 0 {time_step_ps}p
 .control
 set wr_singlescale
 set wr_vecnames
@@ -406,16 +421,22 @@ class OperatingRing:
     load: float              # capacitance that the ring puts on vctrl
 
 
-def operating_ring(folder, vdd):
-    """The band whose frequency at vmid lies nearest the target, interpolated between two probed bands; the bias
-    settled; the band's plateaus about vmid, its operating vctrl, Kvco and tuning pole."""
+def operating_ring(folder, vdd, band=None, centre=None, state=None):
+    """The band whose frequency at vmid lies nearest the target, interpolated between two probed bands, unless a
+    band is given; the bias settled, unless its state is given; the band's plateaus about centre (vmid by
+    default), its operating vctrl, Kvco and tuning pole."""
     cells = (pathlib.Path(folder) / "cells.spice").read_text()
-    probes = [(spicerun.run, folder, f"ring_probe_{code}.sp", ring_probe_deck(code, vdd / 2)) for code in PROBE_BANDS]
-    *texts, state = together(*probes, (settled_bias, folder, cells))
-    band = probe_band(PROBE_BANDS, [measured(text, "freq_hz") for text in texts], TARGET)
+    if band is None:
+        probes = [(spicerun.run, folder, f"ring_probe_{code}.sp", ring_probe_deck(code, vdd / 2))
+                  for code in PROBE_BANDS]
+        *texts, state = together(*probes, (settled_bias, folder, cells))
+        band = probe_band(PROBE_BANDS, [measured(text, "freq_hz") for text in texts], TARGET)
+    elif state is None:
+        state = settled_bias(folder, cells)
     ports = decks.cell_ports(cells, "bias")
     # The steps stay inside the plateaus, which the probed band centres on vmid.
-    points = [vdd / 2, vdd / 2 - 0.15, vdd / 2 + 0.15]
+    centre = vdd / 2 if centre is None else centre
+    points = [centre, centre - 0.15, centre + 0.15]
     spicerun.run(folder, "ring_plateaus.sp", ring_plateau_deck(cells, band, points, bias_preset(state, ports, top="")))
     plateaus = measure.read_wrdata(pathlib.Path(folder) / "plateaus.txt")
     frequencies, latency = plateau_figures(plateaus, points, vdd)

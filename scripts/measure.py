@@ -3,10 +3,16 @@ import math
 import pathlib
 
 import numpy as np
+from scipy import optimize
 
 
 class MeasurementError(ValueError):
     pass
+
+
+STEP_RECORD_MIN = 16       # cycles of one step's response
+SETTLED_CYCLES = 4         # last cycles of the record that must sit at the step
+ANCHOR_GAIN = 10.0         # |L| at which the open loop's phase is taken as near -180 deg
 
 
 def read_wrdata(path):
@@ -101,6 +107,99 @@ def step_response(errors, period, settle_fraction=0.1, final=None):
     before, after = abs(response[last]), abs(response[last + 1])
     crossing = last + (before - settle_fraction) / (before - after) if before != after else last + 1
     return peak, crossing * period
+
+
+def loop_from_step(ref_step, ref_base, fb_step, fb_base, start, stop, period, tolerance=0.02):
+    """Closed-loop bandwidth, peaking, crossover and phase margin of a sampled loop from fb's step response.
+
+    The four lists hold one edge a reference cycle, ref edge k paired with fb edge k, from a run with a
+    reference phase step and the same run without it. The input x = ref_step - ref_base steps by s at cycle
+    start and holds to cycle stop - 1 (stop None runs to the end); the output is y = fb_step - fb_base.
+    H(z) = Y(z) / X(z) has h[n] = (y[start + n] - y[start + n - 1]) / s over the record, and the open loop
+    is L = H / (1 - H). The bandwidth is where |H| first falls below 1/sqrt(2) above its peak; the phase
+    margin is 180 deg plus the phase of L where |L| first falls below 1. fb must sit at the input's level,
+    within tolerance times s, on the cycle before the step and on the record's last cycles."""
+    try:
+        edges = [np.asarray(values, dtype=float) for values in (ref_step, ref_base, fb_step, fb_base)]
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"unreadable edge times ({error})") from error
+    if any(values.ndim != 1 for values in edges) or len({values.size for values in edges}) != 1:
+        raise MeasurementError("the four edge lists must be flat and of one length")
+    if not all(np.all(np.isfinite(values)) for values in edges):
+        raise MeasurementError("an edge time is not finite")
+    if not (isinstance(period, (int, float)) and math.isfinite(period) and period > 0):
+        raise MeasurementError(f"period must be a positive time, not {period!r}")
+    if not (isinstance(tolerance, (int, float)) and 0 < tolerance < 1):
+        raise MeasurementError(f"tolerance must lie between 0 and 1, not {tolerance!r}")
+    ref_step, ref_base, fb_step, fb_base = edges
+    stop = ref_base.size if stop is None else stop
+    if any(isinstance(index, bool) or not isinstance(index, (int, np.integer)) for index in (start, stop)):
+        raise MeasurementError("the record's start and stop must be cycle indices")
+    if not 1 <= start < stop <= ref_base.size:
+        raise MeasurementError(f"record {start} to {stop} must start after cycle 0 and end by cycle {ref_base.size}")
+    if stop - start < STEP_RECORD_MIN:
+        raise MeasurementError(f"a step record needs {STEP_RECORD_MIN} cycles or more, not {stop - start}")
+    for reference in (ref_step, ref_base):
+        if np.any(np.abs(np.diff(reference[start - 1:stop]) - period) > 0.1 * period):
+            raise MeasurementError("reference edges are not one period apart")
+
+    # input and output steps
+    x = ref_step - ref_base
+    y = fb_step - fb_base
+    step = x[start] - x[start - 1]
+    if abs(step) < 1e-15:
+        raise MeasurementError(f"no reference step at cycle {start}")
+    band = tolerance * abs(step)
+    if np.any(np.abs(x[start:stop] - x[start]) > band):
+        raise MeasurementError("the reference does not hold one step through the record")
+    if abs(y[start - 1] - x[start - 1]) > band:
+        raise MeasurementError("fb had moved from the reference's level before the step")
+    if np.any(np.abs(y[stop - SETTLED_CYCLES:stop] - x[start]) > band):
+        raise MeasurementError("fb has not settled to the step by the end of the record")
+
+    # closed loop
+    impulse = np.diff(y[start - 1:stop]) / step
+    lags = np.arange(impulse.size)
+    count = max(4096, 1 << math.ceil(math.log2(64 * impulse.size)))
+    grid = np.arange(1, count // 2 + 1) / (count * period)
+    closed = np.fft.rfft(impulse, count)[1:]
+
+    def closed_at(freq):
+        return complex(np.sum(impulse * np.exp(-2j * math.pi * freq * period * lags)))
+
+    def open_at(freq):
+        value = closed_at(freq)
+        return value / (1 - value)
+
+    # bandwidth
+    magnitude = np.abs(closed)
+    peak = int(np.argmax(magnitude))
+    falls = np.nonzero(magnitude[peak:] < 1 / math.sqrt(2))[0]
+    if falls.size == 0 or falls[0] == 0:
+        raise MeasurementError("the closed loop does not fall by 3 dB below half the reference")
+    index = peak + int(falls[0])
+    bandwidth = optimize.brentq(lambda f: abs(closed_at(f)) - 1 / math.sqrt(2), grid[index - 1], grid[index],
+                                xtol=1e-9 * grid[index])
+
+    # crossover and margin
+    gain = closed / (1 - closed)
+    below = np.nonzero(np.abs(gain) < 1)[0]
+    if below.size == 0 or below[0] == 0:
+        raise MeasurementError("the open loop has no unity crossing below half the reference")
+    index = int(below[0])
+    crossover = optimize.brentq(lambda f: math.log(abs(open_at(f))), grid[index - 1], grid[index],
+                                xtol=1e-9 * grid[index])
+
+    # Unwrap from where |L| falls through ANCHOR_GAIN rather than from the lowest bin: near DC, 1 - H is as small
+    # as the record's unsettled remainder, so its phase there says nothing about the loop's two integrators.
+    strong = np.nonzero(np.abs(gain[:index]) >= ANCHOR_GAIN)[0]
+    anchor = int(strong[-1]) if strong.size else 0
+    phase = np.unwrap(np.angle(gain[anchor:index + 1]))
+    phase -= 2 * math.pi * round((phase[0] + math.pi) / (2 * math.pi))
+    exact = float(np.angle(open_at(crossover)))
+    exact += 2 * math.pi * round((phase[-1] - exact) / (2 * math.pi))
+    return {"bandwidth_hz": bandwidth, "phase_margin_deg": 180.0 + math.degrees(exact), "crossover_hz": crossover,
+            "peaking_db": 20 * math.log10(magnitude[peak])}
 
 
 def spur_dbc(edges, reference_hz):

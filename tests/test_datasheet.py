@@ -141,3 +141,59 @@ def test_garbled_whole_loop_run_fails(tmp_path):
     (tmp_path / "loop_full_ff_cold.json").write_text("{\"commit\": ")
     with pytest.raises(datasheet.RecordError):
         datasheet.loop_full_table(tmp_path)
+
+
+# LOCKED LOOP AGAINST THE MODEL
+LOOP_ROWS = [{"name": "loop_bandwidth_low", "min": 4}, {"name": "loop_bandwidth_high", "max": 7},
+             {"name": "loop_phase_margin", "min": 50}]
+
+
+def band_figures(bandwidth, margin, code=4):
+    return {"pump_code": code, "up_bandwidth_mhz": bandwidth, "down_bandwidth_mhz": bandwidth + 0.1,
+            "model_bandwidth_mhz": 4.5, "up_phase_margin_deg": margin, "down_phase_margin_deg": margin + 0.5,
+            "model_phase_margin_deg": 56.0, "pump_slope_at_lock_ua": 30.0, "model_pump_slope_ua": 47.0}
+
+
+def test_bench_log_figures_are_read(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("corner ff_cold: process ff\nband5_pump_code = 4\nband5_up_bandwidth_mhz = 2.896\ncpu_s = 12\n")
+    assert datasheet.bench_figures(log) == {"band5_pump_code": 4.0, "band5_up_bandwidth_mhz": 2.896, "cpu_s": 12.0}
+    log.write_text("band5_pump_code = four\n")
+    with pytest.raises(datasheet.RecordError):
+        datasheet.bench_figures(log)
+    with pytest.raises(datasheet.RecordError):
+        datasheet.bench_figures(tmp_path / "missing.log")
+
+
+def test_a_band_without_its_model_figure_fails():
+    figures = {f"band5_{name}": value for name, value in band_figures(3.0, 43.0).items()}
+    assert datasheet.loop_step_bands(figures)[5]["up_bandwidth_mhz"] == 3.0
+    del figures["band5_model_bandwidth_mhz"]
+    with pytest.raises(datasheet.RecordError):
+        datasheet.loop_step_bands(figures)
+
+
+def test_loop_misses_name_the_corner_and_band_in_both_orders():
+    steps = {"corners": {"ff_cold": {"run": "r", "bands": {"6": band_figures(6.5, 55.0),
+                                                           "5": band_figures(2.9, 43.0)}},
+                         "tt": {"run": "r", "bands": {"8": band_figures(4.8, 54.0, 4)}}}}
+    assert datasheet.loop_misses(steps, LOOP_ROWS) == [("ff_cold", 5, 4)]
+    steps["corners"]["tt"]["bands"]["8"] = band_figures(7.2, 54.0, 5)
+    assert datasheet.loop_misses(steps, LOOP_ROWS) == [("tt", 8, 5), ("ff_cold", 5, 4)]
+    steps["corners"]["tt"]["bands"]["8"] = band_figures(5.0, 49.0, 5)
+    assert datasheet.loop_misses(steps, LOOP_ROWS[::-1]) == [("tt", 8, 5), ("ff_cold", 5, 4)]
+    assert datasheet.loop_misses(None, LOOP_ROWS) == []
+
+
+def test_model_rows_give_way_to_the_locked_loop():
+    data = datasheet.read_run(RUN)
+    misses = [("ff_cold", 5, 4)]
+    spur = {"name": "spur", "max": -35}
+    assert datasheet.status(spur, "sparrow", data, {}, misses) == "met"
+    margin = {"name": "phase_margin", "min": 50}
+    assert datasheet.status(margin, "sparrow", data, {}, misses) == (
+        "fails at ff_cold on band 5, code 4, in the locked loop; the model's figure does not hold there")
+    reach = {"name": "reachable_phase_margin", "min": 50}
+    assert datasheet.loop_note(reach, misses, "met") == (
+        "met; the ff_cold figure is the model's, and the locked loop fails there on band 5, code 4")
+    assert datasheet.loop_note(reach, [], "met") is None

@@ -4,9 +4,13 @@ import sys
 
 import numpy as np
 import pytest
+from scipy import optimize
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
+from model import linear  # noqa: E402
 
 FREF = 100e6
 
@@ -132,6 +136,159 @@ def test_an_unsettled_record_fails():
 def test_a_record_without_a_step_fails():
     with pytest.raises(measure.MeasurementError):
         measure.step_response(np.zeros(40), 10e-9)
+
+
+# LOOP FROM A STEP
+PERIOD = 1 / FREF
+LOOPS = {"51 deg": (60e-6, 6e3, 0.0), "44 deg with delay": (60e-6, 5e3, 1e-9), "56 deg": (80e-6, 6e3, 0.0)}
+
+
+def _loop(name):
+    icp, r, delay = LOOPS[name]
+    hold, c = 5e-9, 11.9e-12
+    return linear.SampledLoop(icp, 350e6, r / hold + 1 / c, 1 / c, hold, PERIOD, 8, delay)
+
+
+def _unit_response(loop, cycles):
+    """fb's move per unit reference step: the cumulative sum of the inverse FFT of the sampled L / (1 + L)."""
+    count = 1024
+    gain = loop.open_loop(np.arange(1, count) / (count * PERIOD))
+    closed = np.concatenate([[1.0], gain / (1 + gain)])
+    return np.cumsum(np.fft.ifft(closed).real[:cycles])
+
+
+def _known(loop):
+    """Bandwidth and peaking of the sampled |L / (1 + L)|, and the margin and crossover of the sampled L."""
+    def magnitude(f):
+        gain = loop.open_loop(f)
+        return np.abs(gain / (1 + gain))
+
+    grid = np.linspace(1e4, FREF / 2, 4001)
+    closed = magnitude(grid)
+    peak = int(np.argmax(closed))
+    index = peak + int(np.nonzero(closed[peak:] < 1 / math.sqrt(2))[0][0])
+    bandwidth = optimize.brentq(lambda f: magnitude(f) - 1 / math.sqrt(2), grid[index - 1], grid[index])
+    figures = loop.figures()
+    return {"bandwidth_hz": bandwidth, "peaking_db": 20 * math.log10(closed[peak]),
+            "phase_margin_deg": figures["phase_margin_deg"], "crossover_hz": figures["crossover_hz"]}
+
+
+def _runs(moves, steps, cycles=100, drift=0.0):
+    """Edges of a run with reference steps {cycle: size} and of the same run without them."""
+    k = np.arange(cycles)
+    ref_base = 2e-6 + k * PERIOD
+    fb_base = ref_base + 35e-12 + drift * (k / cycles) ** 2
+    ref_step = ref_base + sum(np.where(k >= cycle, size, 0.0) for cycle, size in steps.items())
+    return ref_step, ref_base, fb_base + moves, fb_base
+
+
+def _stepped(response, cycle=20, step=10e-12, cycles=100, drift=0.0, moved=None):
+    moves = np.zeros(cycles)
+    moves[cycle:] = (step if moved is None else moved) * response[:cycles - cycle]
+    return _runs(moves, {cycle: step}, cycles, drift)
+
+
+@pytest.mark.parametrize("name", LOOPS)
+@pytest.mark.parametrize("step, drift", [(10e-12, 0.0), (10e-12, 60e-12), (-10e-12, 60e-12), (-7e-12, -40e-12)])
+def test_loop_from_a_step_reads_the_model(name, step, drift):
+    loop = _loop(name)
+    edges = _stepped(_unit_response(loop, 80), step=step, drift=drift)
+    result = measure.loop_from_step(*edges, 20, 80, PERIOD)
+    known = _known(loop)
+    assert 3e6 < known["bandwidth_hz"] < 7e6 and 40 < known["phase_margin_deg"] < 60
+    assert result["bandwidth_hz"] == pytest.approx(known["bandwidth_hz"], rel=0.05)
+    assert result["phase_margin_deg"] == pytest.approx(known["phase_margin_deg"], abs=3)
+    assert result["crossover_hz"] == pytest.approx(known["crossover_hz"], rel=0.05)
+    assert result["peaking_db"] == pytest.approx(known["peaking_db"], abs=0.3)
+
+
+def test_a_step_back_reads_the_same_loop():
+    response = _unit_response(_loop("51 deg"), 140)
+    moves = np.zeros(140)
+    moves[20:] += 10e-12 * response[:120]
+    moves[80:] -= 10e-12 * response[:60]
+    edges = _runs(moves, {20: 10e-12, 80: -10e-12}, 140)
+    first = measure.loop_from_step(*edges, 20, 80, PERIOD)
+    second = measure.loop_from_step(*edges, 80, None, PERIOD)
+    assert second == pytest.approx(first, rel=0.01)
+
+
+def test_a_response_one_cycle_late_reads_a_lower_margin():
+    # z^-1 H keeps |H|, so only the margin shows the extra cycle.
+    loop = _loop("51 deg")
+    known = _known(loop)
+    late = np.concatenate([[0.0], _unit_response(loop, 79)])
+    result = measure.loop_from_step(*_stepped(late), 20, 80, PERIOD)
+    assert result["bandwidth_hz"] == pytest.approx(known["bandwidth_hz"], rel=0.01)
+    assert result["phase_margin_deg"] < known["phase_margin_deg"] - 4
+
+
+def test_a_response_one_cycle_early_fails():
+    moves = np.zeros(100)
+    moves[19:] = 10e-12 * _unit_response(_loop("51 deg"), 82)[1:]
+    edges = _runs(moves, {20: 10e-12})
+    with pytest.raises(measure.MeasurementError, match="before the step"):
+        measure.loop_from_step(*edges, 20, 80, PERIOD)
+
+
+@pytest.mark.parametrize("start, stop", [(21, 80), (19, 80)])
+def test_a_record_one_cycle_off_the_step_fails(start, stop):
+    edges = _stepped(_unit_response(_loop("51 deg"), 80))
+    with pytest.raises(measure.MeasurementError):
+        measure.loop_from_step(*edges, start, stop, PERIOD)
+
+
+@pytest.mark.parametrize("moved", [20e-12, 5e-12, -10e-12])
+def test_fb_moving_by_another_step_fails(moved):
+    # The reference steps by 10 ps; fb follows a step of twice, half or minus that.
+    edges = _stepped(_unit_response(_loop("51 deg"), 80), moved=moved)
+    with pytest.raises(measure.MeasurementError, match="not settled"):
+        measure.loop_from_step(*edges, 20, 80, PERIOD)
+
+
+def test_an_unsettled_response_fails():
+    edges = _stepped(_unit_response(_loop("44 deg with delay"), 80))
+    with pytest.raises(measure.MeasurementError, match="not settled"):
+        measure.loop_from_step(*edges, 20, 36, PERIOD)
+
+
+def _garbled(edges, case):
+    ref_step, ref_base, fb_step, fb_base = (np.array(values) for values in edges)
+    if case == "nan":
+        fb_step[50] = math.nan
+    elif case == "infinite reference":
+        ref_base[3] = math.inf
+    elif case == "lengths":
+        fb_base = fb_base[:-1]
+    elif case == "no step":
+        ref_step = ref_base.copy()
+    elif case == "empty":
+        return [], [], [], []
+    return ref_step, ref_base, fb_step, fb_base
+
+
+@pytest.mark.parametrize("case", ["nan", "infinite reference", "lengths", "no step", "empty"])
+def test_garbled_step_edges_fail(case):
+    edges = _garbled(_stepped(_unit_response(_loop("51 deg"), 80)), case)
+    with pytest.raises(measure.MeasurementError):
+        measure.loop_from_step(*edges, 20, 80, PERIOD)
+
+
+@pytest.mark.parametrize("start, stop, period", [(20, 35, PERIOD), (20, 101, PERIOD), (0, 80, PERIOD),
+                                                 (20.0, 80, PERIOD), (20, 80, 1.25e-9), (20, 80, -PERIOD)])
+def test_a_bad_record_or_period_fails(start, stop, period):
+    edges = _stepped(_unit_response(_loop("51 deg"), 80))
+    with pytest.raises(measure.MeasurementError):
+        measure.loop_from_step(*edges, start, stop, period)
+
+
+@pytest.mark.parametrize("impulse, message", [([0.8, 0.2], "unity crossing"), ([0.0, 1.0], "3 dB")])
+def test_a_loop_without_a_crossing_or_a_3_db_point_fails(impulse, message):
+    # 0.8 + 0.2 z^-1 keeps Re H above 1/2, so |L| > 1 up to half the reference; z^-1 keeps |H| at 1.
+    response = np.ones(80)
+    response[:len(impulse)] = np.cumsum(impulse)
+    with pytest.raises(measure.MeasurementError, match=message):
+        measure.loop_from_step(*_stepped(response), 20, 80, PERIOD)
 
 
 # SPUR
