@@ -108,8 +108,9 @@ def loop_step_bands(figures):
         found = re.fullmatch(r"band(\d+)_(.+)", name)
         if found:
             bands.setdefault(int(found[1]), {})[found[2]] = value
-    needed = {"pump_code", "up_bandwidth_mhz", "down_bandwidth_mhz", "up_phase_margin_deg", "down_phase_margin_deg",
-              "model_bandwidth_mhz", "model_phase_margin_deg", "pump_slope_at_lock_ua", "model_pump_slope_ua"}
+    # A step whose response the bench could not read has no bandwidth or phase margin of its own.
+    needed = {"pump_code", "model_bandwidth_mhz", "model_phase_margin_deg", "pump_slope_at_lock_ua",
+              "model_pump_slope_ua"}
     for band, values in bands.items():
         if not needed <= values.keys():
             raise RecordError(f"band {band} lacks {', '.join(sorted(needed - values.keys()))}")
@@ -228,8 +229,9 @@ def loop_misses(loop_steps, rows):
                 for name in names:
                     row = limits.get(name)
                     for sign in ("up", "down"):
-                        value = values[f"{sign}_{figure}"]
-                        if row and (("min" in row and value < row["min"]) or ("max" in row and value > row["max"])):
+                        value = values.get(f"{sign}_{figure}")
+                        if value is None or row and (("min" in row and value < row["min"])
+                                                     or ("max" in row and value > row["max"])):
                             missed = True
             if missed:
                 misses.append((corner, int(band), int(values["pump_code"])))
@@ -240,11 +242,14 @@ def loop_note(spec, misses, own):
     """How the locked loop's misses bear on a model row's status, or None."""
     if spec["name"] not in MODEL_LOOP_ROWS or not misses:
         return None
-    places = "; ".join(f"at {corner} on band {band}, code {code}" for corner, band, code in misses)
+    corners = {}
+    for corner, band, code in misses:
+        corners.setdefault(corner, []).append(f"band {band}, code {code}")
     if spec["name"] in MODEL_LOOP_ROWS[:2]:
+        places = "; ".join(f"at {corner} on {' and '.join(bands)}" for corner, bands in corners.items())
         return f"fails {places}, in the locked loop; the model's figure does not hold there"
-    return f"{own}; " + "; ".join(f"the {corner} figure is the model's, and the locked loop fails there on band "
-                                  f"{band}, code {code}" for corner, band, code in misses)
+    return f"{own}; " + "; ".join(f"the {corner} figure is the model's, and the locked loop fails there on "
+                                  f"{' and '.join(bands)}" for corner, bands in corners.items())
 
 
 def status(spec, config, data, pending, misses=()):
@@ -339,7 +344,7 @@ def loop_steps_table(loop_steps):
         if not entry:
             continue
         for band, values in sorted(entry["bands"].items(), key=lambda item: int(item[0])):
-            cells = [form.format(values[key]) for key, form in LOOP_STEP_COLUMNS]
+            cells = [form.format(values[key]) if key in values else "not read" for key, form in LOOP_STEP_COLUMNS]
             lines.append(f"| {corner} | {band} | " + " | ".join(cells) + f" | {entry['run']} |")
     return lines
 
@@ -402,7 +407,9 @@ def build(record_folder):
             "transistors with the drawn blocks extracted) is locked on every band that the search can end on at "
             "100 MHz, and the reference is stepped by 10 ps and back. The closed loop is read from fb's response, "
             "beside the linear model on the same band's block figures. The pump's charge per unit of phase error "
-            "is read at the step's first comparison, about the loop's own lock point.", ""]
+            "is read at the step's first comparison, about the loop's own lock point. A step whose response does "
+            "not come back to the lock point within its 60-cycle record is not read, and its band counts as "
+            "failed.", ""]
     out += loop_steps_table(loop_steps)
     out += ["", "## Whole loop on transistors", "",
             "make loop-full runs the whole loop on transistors, every drawn block extracted and the others as "

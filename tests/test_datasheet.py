@@ -168,6 +168,8 @@ def test_bench_log_figures_are_read(tmp_path):
 def test_a_band_without_its_model_figure_fails():
     figures = {f"band5_{name}": value for name, value in band_figures(3.0, 43.0).items()}
     assert datasheet.loop_step_bands(figures)[5]["up_bandwidth_mhz"] == 3.0
+    del figures["band5_up_bandwidth_mhz"]
+    assert "up_bandwidth_mhz" not in datasheet.loop_step_bands(figures)[5]
     del figures["band5_model_bandwidth_mhz"]
     with pytest.raises(datasheet.RecordError):
         datasheet.loop_step_bands(figures)
@@ -182,6 +184,10 @@ def test_loop_misses_name_the_corner_and_band_in_both_orders():
     assert datasheet.loop_misses(steps, LOOP_ROWS) == [("tt", 8, 5), ("ff_cold", 5, 4)]
     steps["corners"]["tt"]["bands"]["8"] = band_figures(5.0, 49.0, 5)
     assert datasheet.loop_misses(steps, LOOP_ROWS[::-1]) == [("tt", 8, 5), ("ff_cold", 5, 4)]
+    unread = band_figures(5.0, 55.0, 5)
+    del unread["down_bandwidth_mhz"], unread["down_phase_margin_deg"]
+    steps["corners"]["tt"]["bands"]["8"] = unread
+    assert datasheet.loop_misses(steps, LOOP_ROWS) == [("tt", 8, 5), ("ff_cold", 5, 4)]
     assert datasheet.loop_misses(None, LOOP_ROWS) == []
 
 

@@ -43,8 +43,8 @@ silent in transient. The tables are printed from the recorded runs by `scripts/d
 | lock from reset release, band search included, 75 MHz reference (model) | at most 5 | 4.473 us | tt | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | met |
 | lock from reset release, band search included, 100 MHz reference (model) | at most 5 | 3.605 us | tt | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | met |
 | relock after a 2% reference step, band code held (model) | at most 1.5 | 0.7956 us | tt | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | met |
-| closed-loop bandwidth at 100 MHz reference after pump trim (model) | at least 4, at most 7 | 4.496 MHz | ff_cold | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | met |
-| phase margin at 100 MHz reference after pump trim (model) | at least 50 | 56.01 deg | ff_cold | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | met |
+| closed-loop bandwidth at 100 MHz reference after pump trim (model) | at least 4, at most 7 | 4.496 MHz | ff_cold | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | fails at ff_cold on band 5, code 4 and band 6, code 4, in the locked loop; the model's figure does not hold there |
+| phase margin at 100 MHz reference after pump trim (model) | at least 50 | 56.01 deg | ff_cold | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | fails at ff_cold on band 5, code 4 and band 6, code 4, in the locked loop; the model's figure does not hold there |
 | integrated rms jitter, 10 kHz to 50 MHz, 100 MHz reference; estimate from ring .noise and ISF plus pump and filter noise (model) | at most 12 | 4.075 ps | ff_cold | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | met |
 | integrated rms jitter, stretch (model) | at most 8 | 4.075 ps | ff_cold | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | met (stretch) |
 | reference cycles held in lock at the end of the closed-loop run (transistors) | at least 32 | 51 cycles | tt | settling run of the loop bench: ring and divide-by-8 behavioural, fitted at the corner; cp_slice, nonoverlap, sc_filter, ugb extracted; bias, pfd schematic | met |
@@ -101,6 +101,7 @@ make .venv/bin/python netlist                           # Python environment and
 | `make test` | unit tests and C tests beside `signoff run` on every configuration (the IP and each drawn block), then the pending list |
 | `make model CORNER=tt` | the sign-off's model bench through `signoff sim`: block benches, model fit and the seeded cold starts with the RTL at one corner (`ss` is ss_hot, `ff` is ff_cold) |
 | `make loop CORNER=tt` | the sign-off's loop bench through `signoff sim`: the settling run, the two transistor lock checks and the model beside them |
+| `make loop-steps CORNER=tt` | the sign-off's locked-loop step bench: the settling run on every band the search can end on, stepped by +10 and -10 ps, with bandwidth and phase margin beside the linear model's; `make record-loop-steps CORNER=tt RUN="..."` keeps its figures in `doc/record/loop_steps.json` |
 | `make loop-full CORNER=tt` | the whole loop on transistors, every drawn block extracted, for 100 reference cycles from fb 1 ns late; about 15 CPU-minutes, outside CI |
 | `make record-loop-full CORNER=tt` | keeps that run's figures and commit in `doc/record/` |
 | `make gds` | draws the ring, pump slice, dump buffer, filter and clock generator in Magic (`build/ring/`, `build/gds/`) |

@@ -16,8 +16,8 @@ Every figure below is from CI's sign-off run on commit af4b574 (sign-off verdict
 | lock from reset release, band search included, 75 MHz reference (model) | at most 5 | us | 4.473 | 4.407 | 4.1 | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | met |
 | lock from reset release, band search included, 100 MHz reference (model) | at most 5 | us | 3.605 | 3.295 | 3.425 | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | met |
 | relock after a 2% reference step, band code held (model) | at most 1.5 | us | 0.7956 | 0.7344 | 0.765 | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | met |
-| closed-loop bandwidth at 100 MHz reference after pump trim (model) | at least 4, at most 7 | MHz | 5.276 | 5.327 | 4.496 | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | met |
-| phase margin at 100 MHz reference after pump trim (model) | at least 50 | deg | 59.87 | 60.82 | 56.01 | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | met |
+| closed-loop bandwidth at 100 MHz reference after pump trim (model) | at least 4, at most 7 | MHz | 5.276 | 5.327 | 4.496 | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | fails at ff_cold on band 5, code 4 and band 6, code 4, in the locked loop; the model's figure does not hold there |
+| phase margin at 100 MHz reference after pump trim (model) | at least 50 | deg | 59.87 | 60.82 | 56.01 | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | fails at ff_cold on band 5, code 4 and band 6, code 4, in the locked loop; the model's figure does not hold there |
 | integrated rms jitter, 10 kHz to 50 MHz, 100 MHz reference; estimate from ring .noise and ISF plus pump and filter noise (model) | at most 12 | ps | 3.439 | 3.023 | 4.075 | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | met |
 | reference cycles held in lock at the end of the closed-loop run (transistors) | at least 32 | cycles | 51 |  |  | settling run of the loop bench: ring and divide-by-8 behavioural, fitted at the corner; cp_slice, nonoverlap, sc_filter, ugb extracted; bias, pfd schematic | met |
 | reference cycles held in lock at the end of the closed-loop run, every corner (transistors) | at least 32 | cycles | 51 | 51 | 53 | settling run of the loop bench: ring and divide-by-8 behavioural, fitted at the corner; cp_slice, nonoverlap, sc_filter, ugb extracted; bias, pfd schematic | met |
@@ -50,16 +50,19 @@ Stretch rows are printed and gate nothing.
 
 | Row | Limit | Unit | tt | ss_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|
-| closed-loop bandwidth at 100 MHz reference with a 40% high time, band and pump code of the worst seeded cold start (model) | at least 4, at most 7 | MHz | 4.843 | 4.882 | 4.179 | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | met |
-| phase margin at 100 MHz reference with a 40% high time, band and pump code of the worst seeded cold start (model) | at least 50 | deg | 54.24 | 55.72 | 49.68 | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | open, in the pending list |
-| closed-loop bandwidth at 100 MHz reference with a 60% high time, band and pump code of the worst seeded cold start (model) | at least 4, at most 7 | MHz | 5.764 | 5.824 | 4.858 | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | met |
-| phase margin at 100 MHz reference with a 60% high time, band and pump code of the worst seeded cold start (model) | at least 50 | deg | 64.03 | 64.55 | 61 | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | met |
-| lowest closed-loop bandwidth over every band the search can end on at the corner, with its trim code, 100 MHz reference (model) | at least 4 | MHz | 4.795 | 4.993 | 4.496 | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | met |
-| highest closed-loop bandwidth over every band the search can end on at the corner, with its trim code, 100 MHz reference (model) | at most 7 | MHz | 5.276 | 5.327 | 4.731 | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | met |
-| lowest phase margin over every band the search can end on at the corner, with its trim code, 100 MHz reference (model) | at least 50 | deg | 58.2 | 59.83 | 56.01 | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | met |
-| lowest closed-loop bandwidth over every reachable band with a 40% reference high time (model) | at least 4 | MHz | 4.435 | 4.599 | 4.179 | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | met |
-| lowest phase margin over every reachable band with a 40% reference high time (model) | at least 50 | deg | 52.32 | 54.54 | 49.68 | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | open, in the pending list |
-| highest closed-loop bandwidth over every reachable band with a 60% reference high time (model) | at most 7 | MHz | 5.764 | 5.824 | 5.132 | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | met |
+| lowest closed-loop bandwidth of the locked loop over every band the search can end on, 100 MHz reference, from fb's response to 10 ps reference steps of both signs (settling run) | at least 4 | MHz |  |  |  | loop_steps | not in the recorded run |
+| highest closed-loop bandwidth of the locked loop over every band the search can end on, 100 MHz reference, from fb's response to 10 ps reference steps of both signs (settling run) | at most 7 | MHz |  |  |  | loop_steps | not in the recorded run |
+| lowest phase margin of the locked loop over every band the search can end on, 100 MHz reference, from fb's response to 10 ps reference steps of both signs (settling run) | at least 50 | deg |  |  |  | loop_steps | not in the recorded run |
+| closed-loop bandwidth at 100 MHz reference with a 40% high time, band and pump code of the worst seeded cold start (model) | at least 4, at most 7 | MHz | 4.843 | 4.882 | 4.179 | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | met; the ff_cold figure is the model's, and the locked loop fails there on band 5, code 4 and band 6, code 4 |
+| phase margin at 100 MHz reference with a 40% high time, band and pump code of the worst seeded cold start (model) | at least 50 | deg | 54.24 | 55.72 | 49.68 | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | open, in the pending list; the ff_cold figure is the model's, and the locked loop fails there on band 5, code 4 and band 6, code 4 |
+| closed-loop bandwidth at 100 MHz reference with a 60% high time, band and pump code of the worst seeded cold start (model) | at least 4, at most 7 | MHz | 5.764 | 5.824 | 4.858 | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | met; the ff_cold figure is the model's, and the locked loop fails there on band 5, code 4 and band 6, code 4 |
+| phase margin at 100 MHz reference with a 60% high time, band and pump code of the worst seeded cold start (model) | at least 50 | deg | 64.03 | 64.55 | 61 | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | met; the ff_cold figure is the model's, and the locked loop fails there on band 5, code 4 and band 6, code 4 |
+| lowest closed-loop bandwidth over every band the search can end on at the corner, with its trim code, 100 MHz reference (model) | at least 4 | MHz | 4.795 | 4.993 | 4.496 | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | met; the ff_cold figure is the model's, and the locked loop fails there on band 5, code 4 and band 6, code 4 |
+| highest closed-loop bandwidth over every band the search can end on at the corner, with its trim code, 100 MHz reference (model) | at most 7 | MHz | 5.276 | 5.327 | 4.731 | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | met; the ff_cold figure is the model's, and the locked loop fails there on band 5, code 4 and band 6, code 4 |
+| lowest phase margin over every band the search can end on at the corner, with its trim code, 100 MHz reference (model) | at least 50 | deg | 58.2 | 59.83 | 56.01 | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | met; the ff_cold figure is the model's, and the locked loop fails there on band 5, code 4 and band 6, code 4 |
+| lowest closed-loop bandwidth over every reachable band with a 40% reference high time (model) | at least 4 | MHz | 4.435 | 4.599 | 4.179 | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | met; the ff_cold figure is the model's, and the locked loop fails there on band 5, code 4 and band 6, code 4 |
+| lowest phase margin over every reachable band with a 40% reference high time (model) | at least 50 | deg | 52.32 | 54.54 | 49.68 | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | open, in the pending list; the ff_cold figure is the model's, and the locked loop fails there on band 5, code 4 and band 6, code 4 |
+| highest closed-loop bandwidth over every reachable band with a 60% reference high time (model) | at most 7 | MHz | 5.764 | 5.824 | 5.132 | model, fitted to block benches with cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | met; the ff_cold figure is the model's, and the locked loop fails there on band 5, code 4 and band 6, code 4 |
 | vdump against vctrl through 5 ns one-sided pulses at pump code 7, worst of 0.6, 0.9 and 1.2 V (transistors) | at most 20 | mV | 35.71 | 35.45 | 39.64 | transistors, cp_slice, ugb extracted | open, in the pending list |
 | each pump code's up and down current against its number of unit slices, worst of codes 2 to 7, at 0.9 V (transistors) | at most 2 | % | 0.0006409 | 0.0199 | 0.0003098 | transistors, cp_slice, ugb extracted | met |
 | clk0 rising edges between successive fb rising edges in both lock checks, the one furthest from 8 (transistors) | exactly 8 | cycles | 8 | 8 | 8 | lock checks of the loop bench: whole loop on transistors, cp_slice, nonoverlap, ring, sc_filter, ugb extracted; bias, buffer, duty_mon, pfd, tspc_div2 schematic | met |
@@ -76,6 +79,15 @@ Stretch rows are printed and gate nothing.
 | duty monitor: supply current with en low, operating point (transistors) | at most 1000 | nA | 2.233 | 42.79 | 0.428 | transistors, duty_mon schematic | met |
 | duty monitor: load on each clock phase, charge over 50 ps each side of an edge against the step of the pin, worst pin and edge, a tenth of each phase's 21.8 fF of wiring at most (transistors) | at most 2.2 | fF | 1.14 | 1.314 | 1.019 | transistors, duty_mon schematic | met |
 | duty monitor: time from ref's rising edge to the slower comparator's set or reset pulse, over the counted decisions (transistors) | at most 2.5 | ns | 0.65 | 0.9139 | 0.435 | transistors, duty_mon schematic | met |
+
+## Locked loop against the model
+
+The settling run (ring and divide-by-8 behavioural, fitted at the corner, every other block on transistors with the drawn blocks extracted) is locked on every band that the search can end on at 100 MHz, and the reference is stepped by 10 ps and back. The closed loop is read from fb's response, beside the linear model on the same band's block figures. The pump's charge per unit of phase error is read at the step's first comparison, about the loop's own lock point. A step whose response does not come back to the lock point within its 60-cycle record is not read, and its band counts as failed.
+
+| Corner | Band | Pump code | Bandwidth, +10 ps step (MHz) | Bandwidth, -10 ps step (MHz) | Model's bandwidth (MHz) | Phase margin, +10 ps (deg) | Phase margin, -10 ps (deg) | Model's phase margin (deg) | Pump slope at the lock point (uA) | Model's pump slope (uA) | Run |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_cold | 5 | 4 | not read | not read | 4.47 | not read | not read | 55.9 | 31.9 | 48.4 | make loop-steps at ff_cold on commit 7e572a1 |
+| ff_cold | 6 | 4 | 5.17 | 5.36 | 5.20 | 47.3 | 62.9 | 58.7 | 60.1 | 55.6 | make loop-steps at ff_cold on commit 7e572a1 |
 
 ## Whole loop on transistors
 
@@ -188,7 +200,7 @@ The tuning curves come from the model bench's ring sweep (model/measured/), the 
 | tuning-schematic-ff-cold | the schematic ring's tuning at ff_cold is not recorded beside the extracted one: the model bench on the schematic (--schematic, commit dc23598) stopped on its own check, band 0's tuning fit leaving 0.52% rms against the 0.5% it accepts; tt and ss_hot are recorded in model/measured/schematic/ |
 | flow-cpu | the flow bench took 530 CPU-s and 424 s of wall time in CI's sign-off run on commit af4b574 (445 CPU-s and 373 s on commit 34bd1c1), against 300 CPU-s and 240 s aimed at; pin access is computed once where no cell without access points is added after the global route, and a later netlist that needs an antenna diode costs one more computation, about 95 CPU-s (doc/failures/flow-route-runtime.md) |
 | quad-cpu | a quadrature sample took 8.12, 7.39 and 8.54 CPU-s on average (10.48 at most) at tt, ss_hot and ff_cold in CI's sign-off run on commit af4b574, and 6.14, 5.94 and 7.72 on commit 34bd1c1, with the shorter schedule of the failure note on the quadrature bench's settling (section Schedule taken for CI), against about 8 aimed at |
-| sparrow:spec:agree_small_settle | the model settles 29.6% away from the settling run after the 100 ps steps at ff_cold, against 20% (8.5% at tt and 18.5% at ss_hot), with the level between pump events and the echo of the last event in the models (CI's sign-off run on commit af4b574); the settling run's own spread is about that large there, since a start 0.09 ps away moved the figure from 60.7 to 29.6% on the earlier model, and the slow wander of the run's lock point after the small steps at ff_cold is in neither model (doc/failures/loop-agreement-drawn-charge-path.md, doc/failures/loop-bench-runtime.md) |
+| sparrow:spec:agree_small_settle | the model settles 29.6% away from the settling run after the 100 ps steps at ff_cold, against 20% (8.5% at tt and 18.5% at ss_hot), with the level between pump events and the echo of the last event in the models (CI's sign-off run on commit af4b574); the model takes the pump's charge per unit of phase error as the chord between the 100 ps events about zero error, while the loop at ff_cold locks where the pump's charge per unit of error is lower (see loop_bandwidth_low), so the model settles faster after small steps (doc/failures/loop-agreement-drawn-charge-path.md) |
 | sparrow:spec:phase_margin_duty40 | the phase margin at 100 MHz with a 40% reference high time is 49.68 deg at ff_cold against 50 (54.24 at tt, 55.72 at ss_hot) at the worst seeded cold start, band 5 and code 4, since the linear model takes the measured echo of the last pump event (0.065 of its charge at ff_cold), which took 0.39 deg (CI's sign-off run on commit af4b574); the pump codes were fitted before the echo was measured (trim-refit), and timing phi2 from the reference's rising edge through a delay is the mend the review names for this case |
 | sparrow:spec:reachable_phase_margin_duty40 | the lowest phase margin over the reachable bands with a 40% reference high time is 49.68 deg at ff_cold against 50 (52.32 at tt, 54.54 at ss_hot), for the same cause and in the same run as phase_margin_duty40 |
 | trim-refit | the block figures in model/measured/ and the pump codes of rtl/trim_table.svh fitted from them predate the level between pump events and the echo that the pump-event chain now measures, which load as zero from those files; the model bench measures both at every corner, so its rows carry them, but the trim table was not refitted |

@@ -82,8 +82,8 @@ the ring, pump slice, dump buffer, filter and clock generator extracted.
 | cold start to lock, 100 MHz, worst of eight seeded starts (us) | 3.61 | 3.30 | 3.43 | at most 5 |
 | relock after a 2% reference step (us) | 0.80 | 0.73 | 0.77 | at most 1.5 |
 | band and pump code of the worst cold start | 7, code 5 | 11, code 5 | 5, code 4 | |
-| closed-loop bandwidth, hold included (MHz) | 5.28 | 5.33 | 4.50 | 4 to 7 |
-| phase margin (deg) | 59.9 | 60.8 | 56.0 | at least 50 |
+| closed-loop bandwidth, hold included (MHz) | 5.28 | 5.33 | 4.50, the model's figure for band 5, code 4; the locked loop fails there and the model's figure does not hold | 4 to 7 |
+| phase margin (deg) | 59.9 | 60.8 | 56.0, the model's figure for band 5, code 4; the locked loop fails there and the model's figure does not hold | at least 50 |
 | phase margin at a 40% reference high time (deg) | 54.2 | 55.7 | 49.7 | at least 50 (the project's own row) |
 | integrated jitter, 10 kHz to 50 MHz (ps rms) | 3.44 | 3.02 | 4.08 | at most 12 (stretch 8) |
 | of which ring, pump, filter (ps rms) | 3.37, 0.63, 0.27 | 2.96, 0.56, 0.24 | 3.97, 0.84, 0.36 | |
@@ -154,8 +154,9 @@ All figures below are from the loop bench in CI's sign-off run on commit af4b574
 
 The model's agreement rests on two effects that the pump-event chain measures and both models carry: `vctrl`
 sits a few millivolts below `vint` between pump events, and each event returns a small share of the last one's
-charge (`doc/failures/loop-agreement-drawn-charge-path.md`). The small-step settling at ff_cold misses, within the
-settling run's own spread there (`doc/failures/loop-bench-runtime.md`). `doc/plots/phase_steps_tt.png`
+charge (`doc/failures/loop-agreement-drawn-charge-path.md`). The small-step settling at ff_cold misses. The model takes
+the pump's charge per unit of phase error as the chord between the 100 ps events about zero error, while the loop
+at ff_cold locks where the pump's charge per unit of error is lower, so the model settles faster after small steps. `doc/plots/phase_steps_tt.png`
 (`scripts/plot_loop.py`) was made from the earlier whole-transistor run on commit 0427571 and is kept as the
 record of that run.
 
