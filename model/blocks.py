@@ -26,6 +26,8 @@ class Pump:
     charge_error_s: list = dataclasses.field(default_factory=list)   # phase errors (fb minus ref_d) of the pump events
     charge_ratio: list = dataclasses.field(default_factory=list)     # their net charge over the DC current times the error
     echo: float = 0.0      # share of an event's charge that the next event returns with the opposite sign
+    lock_error_s: float = 0.0       # phase error at which the loop's net charge a cycle is zero
+    lock_slope_ratio: float = 0.0   # charge per unit of phase error about that point over the DC current; 0 if unmeasured
 
 
 @dataclasses.dataclass
@@ -119,8 +121,11 @@ class Blocks:
         return math.copysign(charge, error_s)
 
     def pump_slope(self):
-        """Charge per unit of small phase error over the DC current: the chord between the measured events
-        nearest zero on either side, which a misplaced zero of the charge does not move."""
+        """Charge per unit of small phase error over the DC current: the slope about the loop's own lock point
+        where it was measured, else the chord between the measured events nearest zero on either side, which a
+        misplaced zero of the charge does not move."""
+        if self.pump.lock_slope_ratio > 0:
+            return self.pump.lock_slope_ratio
         if not self.pump.charge_error_s:
             return 1.0
         events = list(zip(self.pump.charge_error_s, self.pump.charge_ratio))
@@ -199,7 +204,10 @@ def from_dict(data):
             raise BlocksError(f"pump.{name}: expected three rows, one value a vctrl")
         for row in table:
             _finite(f"pump.{name}", row)
-    _finite("pump", [blocks.pump.fref_hz, blocks.pump.unit_ratio_75, blocks.pump.echo])
+    _finite("pump", [blocks.pump.fref_hz, blocks.pump.unit_ratio_75, blocks.pump.echo, blocks.pump.lock_error_s,
+                     blocks.pump.lock_slope_ratio])
+    if blocks.pump.lock_slope_ratio < 0:
+        raise BlocksError("pump.lock_slope_ratio: 0 where unmeasured, else positive")
     if not 0 <= blocks.pump.echo < 1:
         raise BlocksError("pump.echo: from 0 to below 1")
     _finite("pump.charge_error_s", blocks.pump.charge_error_s)

@@ -569,6 +569,8 @@ SMALL_CYCLES = (2, 4)      # the pump's slope near lock, each after a quiet cycl
 QUIET_CYCLES = (1, 3, 5)   # cycle 0 starts the flip-flops and the filter
 ECHO_CYCLE = 10            # quiet, after the 1000 ps early packet
 LEVEL_MARGIN_S = 0.25e-9   # end of the level's window before ref_d, ahead of a 100 ps early fb
+LOCK_STEP_PS = 10          # errors either side of the lock point for the pump's slope there
+LOCK_LIMIT_S = 300e-12     # the lock point's estimate is held inside this
 
 
 def core_wires(nets):
@@ -704,7 +706,7 @@ def ref_d_delay(folder, cells, state, vdd, vctrl_v):
     return float(np.mean(delays))
 
 
-def chain_deck(cells, state, errors_ps, pump_code, vctrl_v, ref_d_ns=REF_D_GUESS_NS):
+def chain_deck(cells, state, errors_ps, pump_code, vctrl_v, ref_d_ns=REF_D_GUESS_NS, data_name="chain.txt"):
     """nonoverlap, pfd, charge_pump and sc_filter as in the core, the pump's output through a meter, and fb stepped
     through the given errors."""
     logic = decks.logic_level("loop_en", 1) + decks.logic_level("hold", 0)
@@ -717,7 +719,7 @@ def chain_deck(cells, state, errors_ps, pump_code, vctrl_v, ref_d_ns=REF_D_GUESS
 .include cells.spice
 {decks.supply()}{held_bias(state)}{decks.reference_clock(FREF)}{fb_source(errors_ps, 5.0 + decks.EDGE_NS / 2 + ref_d_ns)}{logic}{decks.instance(cells, "xnoc", "nonoverlap")}{decks.instance(cells, "xpfd", "pfd", en="loop_en")}{decks.instance(cells, "xcp", "charge_pump", vctrl="vctrl_cp")}vmeter vctrl_cp vctrl 0
 {decks.instance(cells, "xfilter", "sc_filter")}{core_wires(nets)}{decks.mim("ring_input", "vctrl", RING_INPUT_UM)}{decks.mim("lock_input", "lock_ok", LOCK_LOAD_UM)}.ic v(vctrl)={vctrl_v:.4f} v(vint)={vctrl_v:.4f}
-""" + decks.control(f".option trtol=1\ntran 100p {stop_ns:.1f}n 0 100p", saved, "chain.txt")
+""" + decks.control(f".option trtol=1\ntran 100p {stop_ns:.1f}n 0 100p", saved, data_name)
 
 
 @dataclasses.dataclass
@@ -737,6 +739,8 @@ class ChainFigures:
     event_charge_c: list       # its charge through the meter, less the pump's own offset
     level_v: float = 0.0       # vctrl less vint from the end of phi2 to the next ref_d, near lock
     echo: float = 0.0          # share of a cycle's charge that comes back with the opposite sign at the next event
+    lock_error_s: float = 0.0  # where the net charge a cycle is zero, from the offset and the slope near zero
+    lock_slope_a: float = 0.0  # charge a cycle against phase error about that lock point
 
 
 def chain_figures(data, vdd, errors_ps, packets=PACKET_CYCLES, small=SMALL_CYCLES, quiet=QUIET_CYCLES,
@@ -851,6 +855,41 @@ def chain_figures(data, vdd, errors_ps, packets=PACKET_CYCLES, small=SMALL_CYCLE
                         [float(own[index]) for index in events], float(np.mean(levels)), float(echo))
 
 
+LOCK_ABOVE, LOCK_BELOW = 3, 5   # cycles of lock_errors_ps that step above and below the lock point
+
+
+def lock_errors_ps(lock_error_s):
+    """A start at zero, then the lock point with a quiet cycle before and after each step of LOCK_STEP_PS."""
+    centre = round(lock_error_s * 1e12)
+    return (0, centre, centre, centre + LOCK_STEP_PS, centre, centre - LOCK_STEP_PS, centre)
+
+
+def cycle_packets(data, vdd, count):
+    """Phase error and charge through the meter of each of the first count cycles, as chain_figures reads them."""
+    time = data["time"]
+    ref_d = measure.crossings(time, data["v(ref_d)"], vdd / 2)
+    fb = measure.crossings(time, data["v(fb)"], vdd / 2)
+    if ref_d.size < count or fb.size == 0:
+        raise MeasurementFailed(f"{ref_d.size} ref_d edges for {count} cycles")
+    ref_d, period = ref_d[:count], 1 / FREF
+    if ref_d[-1] + 0.85 * period > time[-1]:
+        raise MeasurementFailed("the run ends inside the last cycle's packet")
+    current = data["i(vmeter)"]
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+    error = np.array([fb[np.argmin(np.abs(fb - edge))] - edge for edge in ref_d])
+    packet = np.interp(ref_d + 0.85 * period, time, charge) - np.interp(ref_d - 0.15 * period, time, charge)
+    return error, packet
+
+
+def lock_slope(data, vdd, errors_ps):
+    """Charge a cycle against phase error about the lock point, from the steps either side of it."""
+    error, packet = cycle_packets(data, vdd, len(errors_ps))
+    above, below = LOCK_ABOVE, LOCK_BELOW
+    if not error[above] > error[below]:
+        raise MeasurementFailed("the steps about the lock point do not have their order")
+    return float((packet[above] - packet[below]) / (error[above] - error[below]))
+
+
 def pump_events(folder, cells, state, vdd, pump_code, vctrl_v, ref_d_s=None):
     # The errors sit about zero only where fb is placed on the clock generator's own delay, measured here unless
     # the caller has it.
@@ -858,7 +897,16 @@ def pump_events(folder, cells, state, vdd, pump_code, vctrl_v, ref_d_s=None):
         ref_d_s = ref_d_delay(folder, cells, state, vdd, vctrl_v)
     delay_ns = ref_d_s * 1e9
     data = run_deck(folder, "chain.sp", chain_deck(cells, state, CHAIN_ERRORS_PS, pump_code, vctrl_v, delay_ns))
-    return chain_figures(data, vdd, CHAIN_ERRORS_PS)
+    figures = chain_figures(data, vdd, CHAIN_ERRORS_PS)
+
+    # LOCK POINT
+    # The loop settles where the net charge a cycle is zero, which the offset and the slope near zero place; the
+    # pump's slope is read again there, since its charge need not be a straight line in the error.
+    lock = float(np.clip(-figures.offset_charge_c / figures.small_slope_a, -LOCK_LIMIT_S, LOCK_LIMIT_S))
+    errors = lock_errors_ps(lock)
+    data = run_deck(folder, "chain_lock.sp", chain_deck(cells, state, errors, pump_code, vctrl_v, delay_ns,
+                                                        "chain_lock.txt"))
+    return dataclasses.replace(figures, lock_error_s=lock, lock_slope_a=lock_slope(data, vdd, errors))
 
 
 def charge_ratios(events, pump_v, up, down, pump_code, vctrl_v):
@@ -945,7 +993,8 @@ def measure_blocks(folder, corner, vdd, temp):
     blocks = model_blocks.Blocks(
         corner=corner, vdd=vdd, temp=temp, n_div=N_DIV, window_v=list(window),
         bands=[model_blocks.Band(code, list(ring_v), rings.freq_hz[code]) for code in range(16)],
-        pump=model_blocks.Pump(FREF, pump_v, up, down, bias.unit_ratio_75, events.event_error_s, ratios, events.echo),
+        pump=model_blocks.Pump(FREF, pump_v, up, down, bias.unit_ratio_75, events.event_error_s, ratios, events.echo,
+                               events.lock_error_s, events.lock_slope_a / direct),
         settling=bias.settling,
         filter=model_blocks.Filter(events.prop_v_per_c, events.int_v_per_c, events.hold_s, capacitance["cint"],
                                    capacitance["cp"], 1 / events.difference_v_per_c - capacitance["cp"], bias.vmid_v,
@@ -957,6 +1006,7 @@ def measure_blocks(folder, corner, vdd, temp):
                "band15_at_vdd_hz": rings.freq_hz[15][-1],
                "offset_vctrl_v": vctrl, "pump_charge_c": events.pump_charge_c, "event_slope_a": events.slope_a,
                "event_small_slope_a": events.small_slope_a, "pump_dc_a": direct,
+               "lock_error_s": events.lock_error_s, "lock_slope_a": events.lock_slope_a,
                "difference_v_per_c": events.difference_v_per_c,
                "window_low_edge_s": early[1], "window_high_edge_s": late[1], "cpu_s": timer.parts}
     return blocks, details

@@ -836,11 +836,12 @@ def operating_blocks(corner, vdd, band, points, frequencies, pump_v, up, down, c
     """The model's block figures at the operating point alone: the band held, the pump and filter as measured
     here, and the bias settled before the run starts."""
     cp = capacitance["cp"]
-    _, ratios = blockmeas.charge_ratios(events, pump_v, up, down, code, vctrl)
+    direct, ratios = blockmeas.charge_ratios(events, pump_v, up, down, code, vctrl)
     return model_blocks.Blocks(
         corner=corner, vdd=vdd, temp=0.0, n_div=N, window_v=[points[0], points[-1]],
         bands=[model_blocks.Band(band, [float(v) for v in points], [float(f) for f in frequencies])],
-        pump=model_blocks.Pump(FREF, pump_v, up, down, 1.0, events.event_error_s, ratios, events.echo),
+        pump=model_blocks.Pump(FREF, pump_v, up, down, 1.0, events.event_error_s, ratios, events.echo,
+                               events.lock_error_s, events.lock_slope_a / direct),
         settling=[model_blocks.Settling(FREF, [0.0, 1e-6], [1.0, 1.0])],
         filter=model_blocks.Filter(events.prop_v_per_c, events.int_v_per_c, events.hold_s, capacitance["cint"], cp,
                                    1 / events.difference_v_per_c - cp, vmid, events.residual, events.phi2_s,

@@ -277,6 +277,41 @@ def chain_waves(prop=1.35e12, integral=8.2e10, hold=5.8e-9, current=50e-6, offse
             "v(fb)": square(ref_d + np.array(errors) * 1e-12), "i(vmeter)": meter, "v(vint)": vint, "v(vctrl)": vctrl}
 
 
+def lock_waves(errors_ps, ratio):
+    """The chain's ideal waveforms over the lock point's cycles, each packet current times error times ratio."""
+    period, vdd = 10e-9, 1.8
+    time = np.linspace(0, (len(errors_ps) + 1) * period, 200001)
+    ref_d = 5.27e-9 + period * np.arange(len(errors_ps))
+    square = lambda starts, width=5e-9: sum(((time >= s) & (time < s + width)) * vdd for s in starts)
+    meter = np.zeros_like(time)
+    for edge, error in zip(ref_d, errors_ps):
+        charge = 50e-6 * error * 1e-12 * ratio(error * 1e-12) + 1e-15
+        start, width = edge + min(error, 0) * 1e-12, 0.2e-9 + abs(error) * 1e-12
+        meter[(time >= start) & (time < start + width)] += charge / width
+    return {"time": time, "v(ref_d)": square(ref_d), "v(fb)": square(ref_d + np.array(errors_ps) * 1e-12),
+            "i(vmeter)": meter}
+
+
+def test_pump_slope_is_read_about_the_lock_point():
+    # 0.6 of the current below -50 ps and 1.4 above it: the slope about -80 ps is the lower one
+    ratio = lambda error: 0.6 + 0.8 / (1 + np.exp(-(error + 50e-12) / 5e-12))
+    errors = blockmeas.lock_errors_ps(-80.4e-12)
+    assert errors == (0, -80, -80, -70, -80, -90, -80)
+    charge = lambda error: 50e-6 * error * ratio(error)
+    expected = (charge(-70e-12) - charge(-90e-12)) / 20e-12
+    assert blockmeas.lock_slope(lock_waves(errors, ratio), 1.8, errors) == pytest.approx(expected, rel=5e-3)
+    assert expected < 0.8 * 50e-6
+
+
+def test_lock_slope_needs_its_steps_in_order():
+    errors = blockmeas.lock_errors_ps(0.0)
+    swapped = (0, 0, 0, -10, 0, 10, 0)
+    with pytest.raises(blockmeas.MeasurementFailed):
+        blockmeas.lock_slope(lock_waves(swapped, lambda error: 1.0), 1.8, errors)
+    with pytest.raises(blockmeas.MeasurementFailed):
+        blockmeas.lock_slope(lock_waves(errors[:4], lambda error: 1.0), 1.8, errors)
+
+
 def test_chain_figures_recover_steps_hold_and_offset():
     figures = blockmeas.chain_figures(chain_waves(), 1.8, blockmeas.CHAIN_ERRORS_PS)
     assert figures.ref_d_s == pytest.approx(0.22e-9, abs=2e-13)

@@ -478,10 +478,14 @@ def test_operating_blocks_carry_the_level_and_the_echo():
     import loop_bench
     events = types.SimpleNamespace(prop_v_per_c=1.2e12, int_v_per_c=8e10, hold_s=6e-9, difference_v_per_c=1.1e12,
                                    residual=0.2, phi2_s=0.9e-9, level_v=-5e-3, echo=0.06, ref_d_s=0.23e-9,
-                                   offset_charge_c=2e-15, event_error_s=[-1e-9, 1e-9], event_charge_c=[-45e-15, 45e-15])
+                                   offset_charge_c=2e-15, event_error_s=[-1e-9, 1e-9], event_charge_c=[-45e-15, 45e-15],
+                                   lock_error_s=-40e-12, lock_slope_a=15e-6)
     table = [[5e-6] * 3, [10e-6] * 3, [20e-6] * 3]
     blocks = loop_bench.operating_blocks("tt", 1.8, 8, [0.85, 0.9, 0.95], [7.6e8, 8e8, 8.4e8], [0.85, 0.9, 0.95],
                                          table, table, {"cint": 12e-12, "cp": 0.8e-12}, events, 0.9, 4, 0.9)
     assert blocks.filter.level_v == -5e-3
     assert blocks.pump.echo == 0.06
     assert blocks.pump.charge_ratio == pytest.approx([2.25, 2.25])
+    # code 4 is the 20 uA bit alone
+    assert blocks.pump.lock_error_s == -40e-12 and blocks.pump.lock_slope_ratio == pytest.approx(0.75)
+    assert blocks.pump_slope() == pytest.approx(0.75)

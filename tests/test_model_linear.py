@@ -241,6 +241,17 @@ def test_pump_slope_is_the_chord_between_the_nearest_events(synthetic):
     assert measured.pump_slope() == pytest.approx((167 * 0.75 + 34 * 1.05) / 201, rel=1e-12)
 
 
+def test_pump_takes_the_slope_about_the_lock_point_where_it_was_measured(synthetic):
+    measured = copy.deepcopy(synthetic)
+    measured.pump.charge_error_s = [-1e-10, 1e-10]
+    measured.pump.charge_ratio = [1.1, 1.1]
+    chord = linear.figures(measured, 8, 5, 100e6)
+    measured.pump.lock_slope_ratio = 0.66
+    at_lock = linear.figures(measured, 8, 5, 100e6)
+    assert at_lock["icp_a"] == pytest.approx(0.66 / 1.1 * chord["icp_a"], rel=1e-12)
+    assert at_lock["bandwidth_hz"] < chord["bandwidth_hz"]
+
+
 # ECHO OF THE LAST EVENT
 def test_echo_divides_the_gain_by_one_plus_echo_near_dc():
     base = sampled(100e6, 0.5)
