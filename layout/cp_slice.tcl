@@ -127,12 +127,15 @@ proc draw_cp_slice {} {
     set y_p1 24.2
     set y_logic_p 22.6
     set switch_a 12.0            ;# up pair, n and p on one axis so xp is one riser
-    set switch_b 15.6            ;# down pair, likewise for xn
-    set bus_y0 7.7
+    set switch_b 16.1            ;# down pair, likewise for xn
+    set bus_y0 7.05
     set bus_pitch 0.65
     # The steering gates stay below vctrl and vdump, so no gate riser crosses an output riser,
     # and vss lines shield the two outputs from the gates and the cascode drains.
-    set buses {vbn vbp gp up upb dn dnb vcn shield_low vctrl vdump shield_high xn xp vcp}
+    # The bias buses sit below a vss line, and another splits the up pair from the down pair.
+    # An edge on one pair's lines that reaches the other pair or a cascode gate moves the
+    # charge of a pulse with the time between the up and down edges.
+    set buses {vcn vbn vbp gp shield_bias up upb shield_pairs dn dnb shield_low vctrl vdump shield_high xn xp vcp}
     foreach net $buses {
         dict set bus $net [expr {$bus_y0 + $bus_pitch * [lsearch -exact $buses $net]}]
     }
@@ -272,20 +275,19 @@ proc draw_cp_slice {} {
     # so the two outputs see the same junctions and the same riser length to their buses.
     # The n pair takes its left gate from below and its right gate from above, and the
     # p pair takes both from above.
-    foreach {centre left_gate right_gate left_out right_out middle p_left p_right} {
-        12.0 up upb vctrl vdump xp upb up
-        15.6 dnb dn vdump vctrl xn dn dnb
-    } {
+    foreach {centre left_gate right_gate left_out right_out middle p_left p_right} [list \
+        $switch_a up upb vctrl vdump xp upb up \
+        $switch_b dnb dn vdump vctrl xn dn dnb] {
         set xl [expr {$centre - 0.48}]
         set xr [expr {$centre + 0.48}]
-        rect metal1 [expr {$centre - 1.03}] 5.11 [expr {$centre - 0.095}] 5.34
-        via1 [expr {$centre - 0.9}] 5.21 x y
-        riser [expr {$centre - 0.9}] 5.21 [dict get $bus $left_gate]
-        via2 [expr {$centre - 0.9}] [dict get $bus $left_gate]
-        rect metal1 [expr {$centre + 0.095}] 6.66 [expr {$centre + 1.03}] 6.89
-        via1 [expr {$centre + 0.9}] 6.79 x y
-        riser [expr {$centre + 0.9}] 6.79 [dict get $bus $right_gate]
-        via2 [expr {$centre + 0.9}] [dict get $bus $right_gate]
+        rect metal1 [expr {$centre - 1.13}] 5.11 [expr {$centre - 0.095}] 5.34
+        via1 [expr {$centre - 1.0}] 5.21 x y
+        riser [expr {$centre - 1.0}] 5.21 [dict get $bus $left_gate]
+        via2 [expr {$centre - 1.0}] [dict get $bus $left_gate]
+        rect metal1 [expr {$centre + 0.095}] 6.66 [expr {$centre + 1.13}] 6.89
+        via1 [expr {$centre + 1.0}] 6.79 x y
+        riser [expr {$centre + 1.0}] 6.79 [dict get $bus $right_gate]
+        via2 [expr {$centre + 1.0}] [dict get $bus $right_gate]
         foreach x [list $xl $centre $xr] {
             via1 $x $y_n2
         }
@@ -399,17 +401,26 @@ proc draw_cp_slice {} {
     }
     trunk [dict get $bus gp] 18.78 23.355
     trunk [dict get $bus vcn] 4.0 22.71
-    trunk [dict get $bus xn] 3.21 15.6
-    trunk [dict get $bus xp] 7.37 12.0
+    trunk [dict get $bus xn] 3.21 $switch_b
+    trunk [dict get $bus xp] 7.37 $switch_a
     trunk [dict get $bus vcp] 6.3 23.355
 
     # SHIELDS
-    foreach net {shield_low shield_high} {
+    set shields {shield_bias shield_pairs shield_low shield_high}
+    foreach net $shields {
         trunk [dict get $bus $net] 0.165 [expr {$width - 0.165}]
         via2 27.5 [dict get $bus $net]
     }
     via1 27.5 0.3
     riser 27.5 0.3 [dict get $bus shield_high]
+
+    # The up gate riser of the p pair on the left and the down gate riser of the one on the
+    # right run side by side up to the gate straps, so a vss riser goes between them.
+    set pair_shield [expr {($switch_a + 1.5 + $switch_b - 1.5) / 2}]
+    riser $pair_shield [dict get $bus shield_pairs] [expr {$y_p2 + 1.45}]
+    foreach net {shield_pairs shield_low shield_high} {
+        via2 $pair_shield [dict get $bus $net]
+    }
 
     # PORTS
     foreach net {vbn vbp up upb dn dnb vctrl vdump} {
