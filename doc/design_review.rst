@@ -367,3 +367,8 @@ below are what that reading found, the fix, and the test or run that covers each
        figures say that the ring and divide-by-8 are behavioural, the lock checks' that the loop is transistors,
        with the extracted and schematic blocks named.
      - ``tests/test_datasheet.py``. Exist.
+   * - E11
+     - Locked loop at ff_cold, band 5: 3.4 MHz, 47 deg; the model gave 4.5 MHz, 56 deg.
+     - serious
+     - Pump slice's buses shielded; the model takes the pump's slope at the lock point.
+     - ``make loop-steps``, rows ``loop_*``.

@@ -22,7 +22,9 @@ error 10 ps earlier than the lock point is 40 uA a second of error and for one 1
 
 ## Cause
 
-With `vctrl` held at 0.97 V, code 4 and the pfd driving the pump, the charge a cycle against fb - ref_d rises at
+Two scratch decks, not kept in the project, were run on the working tree of 2026-12-22. With `vctrl` held at
+0.97 V, code 4 and the pfd driving the pump (fb from a source through 200 ohm), the charge a cycle against
+fb - ref_d rises at
 28 to 35 uA from -140 to -70 ps, 87 to 107 uA from 0 to +40 ps and 44 uA at +80 ps (the DC current is 44 uA).
 The same curve with a 2 ps time step agreed within a few percent, so it is not the simulator's.
 
@@ -41,3 +43,35 @@ beside the down pair's, so every steering edge moved the other pair's bias for a
 The charge of a pulse then depends on the time between the up and down edges, which is the phase error. With the
 schematic slice and the committed pfd the same curve runs at 43.5 to 51 uA at ff_cold and 51 to 60 uA at ss_hot,
 so the pfd's short pulses at ff_cold are not the cause.
+
+## Attempts
+
+1. The pfd's output drivers doubled (16/8 um, with wider pre-drivers and TSPC pull-downs), so that its pulses
+   reach the rails at ff_cold. On the drawn slice the curve got worse: 28 to 35 uA below -50 ps, 88 uA at zero
+   and 6 to 16 uA from +40 to +80 ps. With the schematic slice the committed pfd already gives 43.5 to 51 uA at
+   ff_cold, and the doubled drivers took the zero-error pulse to 321 to 331 ps at ss_hot, over the pfd's 300.
+   Not kept.
+2. The pump slice's buses shielded (`doc/failures/cp_slice-steering-coupling.md`), and the linear model given
+   the pump's charge per unit of phase error about the loop's own lock point, which the pump-event chain now
+   measures 10 ps either side of it. With the old trim table the step bench read 4.9 to 5.2 MHz and 58 deg at
+   ss_hot, 4.0 to 8.2 MHz at tt, and at ff_cold 8.2 to 8.8 MHz on band 6 and 4.1 MHz on band 5, whose +10 ps
+   step was not read (the same bench on the working tree of commit 2cf03b6).
+3. The trim table refitted from the model bench's block figures of that tree (bands 0, 1, 5 and 9 to code 3,
+   bands 3, 7 and 11 to code 4). On commit 2d5e295:
+
+| Corner | Band, code | Bandwidth, +10 / -10 ps (MHz) | Phase margin (deg) | Model (MHz, deg) | Pump slope at lock, model's (uA) |
+|---|---|---|---|---|---|
+| tt | 7, 4 | 4.37 / 4.51 | 57.0 / 54.4 | 4.21, 56.7 | 62.5, 61.7 |
+| tt | 8, 4 | 4.78 / 4.04 | 55.3 / 53.7 | 6.07, 62.3 | 82.1, 88.8 |
+| tt | 9, 3 | 5.74 / 6.14 | 59.1 / 59.5 | 6.25, 62.5 | 85.2, 84.7 |
+| ss_hot | 11, 4 | 4.09 / 4.11 | 54.4 / 54.3 | 4.43, 58.9 | 84.4, 86.8 |
+| ss_hot | 12, 4 | 5.21 / 5.18 | 58.2 / 57.7 | 5.86, 62.2 | 98.8, 106.3 |
+| ff_cold | 5, 3 | not read / 4.05 | not read / 51.0 | 3.82, 52.3 | 37.3, 38.9 |
+| ff_cold | 6, 4 | 8.17 / 8.82 | 62.3 / 62.3 | 7.74, 63.9 | 82.4, 88.1 |
+
+The slope that the model takes now follows the loop's within 8% on every band, and tt and ss_hot meet 4 to 7 MHz
+and 50 deg. ff_cold does not: band 6 runs 14% faster than the model on the same block figures, so the trim fit
+keeps code 4 there, and band 5's lock point (-40 ps) sits where the charge a cycle still bends, so its +10 ps
+step does not come back within 1 ps in 60 cycles. On tt band 8 the loop is 21 to 33% slower than the model
+although the slopes agree within 8%, which the model does not explain yet. The locked-loop rows stay in the
+pending list with these figures.
