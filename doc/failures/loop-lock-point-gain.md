@@ -69,7 +69,7 @@ so the pfd's short pulses at ff_cold are not the cause.
 | ff_cold | 5, 3 | not read / 4.05 | not read / 51.0 | 3.82, 52.3 | 37.3, 38.9 |
 | ff_cold | 6, 4 | 8.17 / 8.82 | 62.3 / 62.3 | 7.74, 63.9 | 82.4, 88.1 |
 
-The slope that the model takes now follows the loop's within 8% on every band, and tt and ss_hot meet 4 to 7 MHz
+The slope that the model takes now follows the loop's within 9% on every band, and tt and ss_hot meet 4 to 7 MHz
 and 50 deg. ff_cold does not: band 6 runs 14% faster than the model on the same block figures, so the trim fit
 keeps code 4 there, and band 5's lock point (-40 ps) sits where the charge a cycle still bends, so its +10 ps
 step does not come back within 1 ps in 60 cycles. On tt band 8 the loop is 21 to 33% slower than the model
