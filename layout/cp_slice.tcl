@@ -132,9 +132,9 @@ proc draw_cp_slice {} {
     set bus_pitch 0.65
     # The steering gates stay below vctrl and vdump, so no gate riser crosses an output riser,
     # and vss lines shield the two outputs from the gates and the cascode drains.
-    # The bias buses sit below a vss line, and another splits the up pair from the down pair.
-    # An edge on one pair's lines that reaches the other pair or a cascode gate moves the
-    # charge of a pulse with the time between the up and down edges.
+    # A vss line parts the bias buses from the steering gates, and another parts the up pair
+    # from the down pair. An edge that reaches a cascode gate or the other pair makes the
+    # charge of a pulse depend on the time between the up and down edges.
     set buses {vcn vbn vbp gp shield_bias up upb shield_pairs dn dnb shield_low vctrl vdump shield_high xn xp vcp}
     foreach net $buses {
         dict set bus $net [expr {$bus_y0 + $bus_pitch * [lsearch -exact $buses $net]}]
@@ -274,20 +274,22 @@ proc draw_cp_slice {} {
     # Each pair has one vctrl and one vdump column, and the n and p pairs sit on one axis,
     # so the two outputs see the same junctions and the same riser length to their buses.
     # The n pair takes its left gate from below and its right gate from above, and the
-    # p pair takes both from above.
+    # p pair takes both from above. The n gate risers stand 0.52 um off the output risers,
+    # since at 0.42 um the down gates coupled unevenly into vctrl once their buses moved up.
+    set gate_riser 1.0
     foreach {centre left_gate right_gate left_out right_out middle p_left p_right} [list \
         $switch_a up upb vctrl vdump xp upb up \
         $switch_b dnb dn vdump vctrl xn dn dnb] {
         set xl [expr {$centre - 0.48}]
         set xr [expr {$centre + 0.48}]
-        rect metal1 [expr {$centre - 1.13}] 5.11 [expr {$centre - 0.095}] 5.34
-        via1 [expr {$centre - 1.0}] 5.21 x y
-        riser [expr {$centre - 1.0}] 5.21 [dict get $bus $left_gate]
-        via2 [expr {$centre - 1.0}] [dict get $bus $left_gate]
-        rect metal1 [expr {$centre + 0.095}] 6.66 [expr {$centre + 1.13}] 6.89
-        via1 [expr {$centre + 1.0}] 6.79 x y
-        riser [expr {$centre + 1.0}] 6.79 [dict get $bus $right_gate]
-        via2 [expr {$centre + 1.0}] [dict get $bus $right_gate]
+        rect metal1 [expr {$centre - $gate_riser - 0.13}] 5.11 [expr {$centre - 0.095}] 5.34
+        via1 [expr {$centre - $gate_riser}] 5.21 x y
+        riser [expr {$centre - $gate_riser}] 5.21 [dict get $bus $left_gate]
+        via2 [expr {$centre - $gate_riser}] [dict get $bus $left_gate]
+        rect metal1 [expr {$centre + 0.095}] 6.66 [expr {$centre + $gate_riser + 0.13}] 6.89
+        via1 [expr {$centre + $gate_riser}] 6.79 x y
+        riser [expr {$centre + $gate_riser}] 6.79 [dict get $bus $right_gate]
+        via2 [expr {$centre + $gate_riser}] [dict get $bus $right_gate]
         foreach x [list $xl $centre $xr] {
             via1 $x $y_n2
         }
@@ -406,8 +408,7 @@ proc draw_cp_slice {} {
     trunk [dict get $bus vcp] 6.3 23.355
 
     # SHIELDS
-    set shields {shield_bias shield_pairs shield_low shield_high}
-    foreach net $shields {
+    foreach net {shield_bias shield_pairs shield_low shield_high} {
         trunk [dict get $bus $net] 0.165 [expr {$width - 0.165}]
         via2 27.5 [dict get $bus $net]
     }

@@ -413,9 +413,10 @@ def build(record_folder):
     out += loop_steps_table(loop_steps)
     out += ["", "## Whole loop on transistors", "",
             "make loop-full runs the whole loop on transistors, every drawn block extracted and the others as "
-            "schematics, from the band and control voltage of the operating point with fb 1 ns late, for 60 "
+            "schematics, from the band and control voltage of the operating point with fb 1 ns late, for 100 "
             "reference cycles. It is too long for CI, so each run is recorded with its commit "
-            "(doc/record/loop_full_CORNER.json).", ""]
+            "(doc/record/loop_full_CORNER.json). Runs on commits before 2cf03b6 predate the pump slice's shielded "
+            "buses and the refitted trim table, and were not repeated on them.", ""]
     out += loop_full_table(record_folder)
     out += ["", "## Drawn blocks", ""]
     for name in DRAWN:

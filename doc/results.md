@@ -11,11 +11,12 @@ in Icarus. Each table names the run that made it, and tables of runs made before
 Each block is drawn by its own Magic script from the kit's device generators and judged on its own by
 `signoff run signoff/CELL.toml`: DRC in the kit's KLayout deck and Magic's rules, netgen's LVS, capacitance
 extraction and its locked row at the three corners on the extracted netlist. Figures from CI's sign-off run on
-commit 420792e, where every check of the four passed.
+commit 420792e, where every check of the four passed, but for the pump slice's, which are from CI's sign-off run on
+commit 6ae9900 after its buses were shielded (`doc/failures/cp_slice-switch-bus-coupling.md`).
 
 | Block | Area (um2) | Wiring (fF) | Locked row | tt | ss_hot | ff_cold | Limit | Bench CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| `cp_slice` | 780.5 | 140.5 | up and down mismatch over 0.6 to 1.2 V (%) | 0.49 | 0.97 | 0.53 | at most 2 | 0.2 to 3.5 |
+| `cp_slice` | 780.5 | 148 | up and down mismatch over 0.6 to 1.2 V (%) | 0.49 | 0.97 | 0.53 | at most 2 | 0.1 to 0.8 |
 | `ugb` | 9578 | 817.3 | vdump offset from vctrl over the window (mV) | 2.87 | 5.46 | 3.42 | at most 10 | 35 to 44 |
 | `sc_filter` | 9848 | 791.4 | proportional step left at the end of phi2 (%) | 1.66 | 1.30 | 2.01 | at most 5 | 41 to 43 |
 | `nonoverlap` | 523.7 | 95.8 | smallest gap between phi1 and phi2 (ps) | 368.9 | 469.6 | 296.0 | at least 150 | 46 to 59 |
@@ -39,6 +40,7 @@ after 30 to 35 cycles, the slow tail being the filter's zero near 1.4 MHz.
 | ff_cold | started on commit 104ae25, recorded as a1df5c9, whose circuits and scripts are the same | 6, 4 | 70 | -33.7 | -59.7 | 5.73 | 1379 |
 
 The records are `doc/record/loop_full_CORNER.json`, and the lock transient at tt is `doc/plots/loop_full_tt.png`.
+These runs predate the pump slice's shielded buses and the refitted trim table, and were not repeated on them.
 
 ## Ring layout
 
@@ -69,7 +71,7 @@ Python module).
 
 `make model CORNER=tt` (or `ss`, `ff`) measures the blocks at the corner, fits the phase-domain model and runs
 the cold start with the controller's RTL in Icarus through cocotb, with the fitted model as the analog side.
-All figures in this table are from the model bench at each corner in CI's sign-off run on commit af4b574, with
+All figures in this table are from the model bench at each corner in CI's sign-off run on commit 6ae9900, with
 the ring, pump slice, dump buffer, filter and clock generator extracted.
 
 | Row | tt | ss_hot | ff_cold | Limit |
@@ -78,22 +80,24 @@ the ring, pump slice, dump buffer, filter and clock generator extracted.
 | highest frequency in the control window (MHz) | 1128 | 955.7 | 1296 | at least 800 |
 | overlap of neighbouring bands (%) | 27.1 | 22.8 | 29.5 | at least 5 |
 | control window from the pump's compliance (V) | 0.24 to 1.53 | 0.29 to 1.38 | 0.20 to 1.65 | |
-| cold start to lock, 75 MHz, worst of eight seeded starts (us) | 4.47 | 4.41 | 4.10 | at most 5 |
-| cold start to lock, 100 MHz, worst of eight seeded starts (us) | 3.61 | 3.30 | 3.43 | at most 5 |
-| relock after a 2% reference step (us) | 0.80 | 0.73 | 0.77 | at most 1.5 |
-| band and pump code of the worst cold start | 7, code 5 | 11, code 5 | 5, code 4 | |
-| closed-loop bandwidth, hold included (MHz) | 5.28 | 5.33 | 4.50, the model's figure for band 5, code 4; the locked loop fails there and the model's figure does not hold | 4 to 7 |
-| phase margin (deg) | 59.9 | 60.8 | 56.0, the model's figure for band 5, code 4; the locked loop fails there and the model's figure does not hold | at least 50 |
-| phase margin at a 40% reference high time (deg) | 54.2 | 55.7 | 49.7 | at least 50 (the project's own row) |
-| integrated jitter, 10 kHz to 50 MHz (ps rms) | 3.44 | 3.02 | 4.08 | at most 12 (stretch 8) |
-| of which ring, pump, filter (ps rms) | 3.37, 0.63, 0.27 | 2.96, 0.56, 0.24 | 3.97, 0.84, 0.36 | |
-| CPU time of the bench (s) | 266 | 253 | 283 | 400 aimed at (a third of its 20-minute time-out) |
+| cold start to lock, 75 MHz, worst of eight seeded starts (us) | 4.38 | 4.30 | 4.13 | at most 5 |
+| cold start to lock, 100 MHz, worst of eight seeded starts (us) | 3.66 | 3.53 | 3.48 | at most 5 |
+| relock after a 2% reference step (us) | 0.80 | 0.83 | 0.77 | at most 1.5 |
+| band and pump code of the worst cold start | 7, code 4 | 11, code 4 | 5, code 3 | |
+| closed-loop bandwidth, hold included (MHz) | 5.61 | 5.06 | 4.58, the model's figure; the locked loop fails at ff_cold (section Locked-loop step bench) | 4 to 7 |
+| phase margin (deg) | 60.8 | 60.0 | 56.4, the model's figure; the locked loop fails at ff_cold | at least 50 |
+| phase margin at a 40% reference high time (deg) | 55.3 | 54.7 | 50.1 | at least 50 (the project's own row) |
+| integrated jitter, 10 kHz to 50 MHz (ps rms) | 3.28 | 3.12 | 3.98 | at most 12 (stretch 8) |
+| of which ring, pump, filter (ps rms) | 3.23, 0.49, 0.26 | 3.07, 0.52, 0.25 | 3.91, 0.62, 0.35 | |
+| CPU time of the bench (s) | 126 | 126 | 134 | 400 aimed at (a third of its 20-minute time-out) |
 
+The linear model takes the pump's charge per unit of phase error about the loop's own lock point, which the
+pump-event chain measures in a second short run with fb 10 ps either side of the lock point that the first run's
+offset and slope place.
 Both models carry two effects that the pump-event chain measures at each corner: the level of `vctrl` below
-`vint` between pump events (-4.9, -3.9 and -6.6 mV) and the share of an event's charge that the next event
-returns with the opposite sign (0.061, 0.019 and 0.065). The echo divides the linear loop's gain by
-1 + echo z^-1, which took the phase margin at a 40% high time from 50.07 to 49.68 deg at ff_cold; that row is in
-the pending list (`doc/failures/loop-agreement-drawn-charge-path.md`).
+`vint` between pump events and the share of an event's charge that the next event
+returns with the opposite sign. The echo divides the linear loop's gain by 1 + echo z^-1
+(`doc/failures/loop-agreement-drawn-charge-path.md`).
 
 The CPU times were read with the rest of the sign-off on the machine. The jitter takes
 the reference as clean: only the ring, the pump and the filter contribute. The ring's part comes from .noise at
@@ -108,8 +112,8 @@ left 0.52% rms against the 0.5% it accepts, so the schematic's tuning at ff_cold
 `model/measured/`) gives every band's tuning, extracted and schematic, with the control window shaded.
 
 The reset values of the trim table (`rtl/trim_table.svh`) are generated by `model/trim.py` from the block
-figures of the three corners in `model/measured/`, the model bench's `blocks.json` at each corner on commit
-dc23598, whose block figures the CI run repeated.
+figures of the three corners in `model/measured/`, the model bench's `blocks.json` at each corner (`make model`)
+on commit 2cf03b6, whose block figures the CI run repeated.
 
 ## Loop bench
 
@@ -130,35 +134,66 @@ extracted.
   spur from clk0's spectrum over its last eight locked cycles and the power. A run of the ring alone at the
   handed-over `vint` gives its frequency against 8 x fref.
 
-All figures below are from the loop bench in CI's sign-off run on commit af4b574.
+All figures below are from the loop bench in CI's sign-off run on commit 6ae9900.
 
 | Row | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | band and pump code | 8, code 4 | 12, code 4 | 6, code 4 | |
 | Kvco at the operating point (MHz/V), tuning pole (MHz) | 323, 109 | 263, 99 | 404, 117 | |
-| settling run: first error, 1 ns step, 100 ps steps (ps) | 1016, -1175, -76, +66 | 1006, -1131, -64, +101 | 1039, -1193, -123, +91 | |
-| settling run: cycles held in lock at the end | 51 | 51 | 53 | at least 32 |
+| settling run: first error, 1 ns step, 100 ps steps (ps) | 1015, -1144, -47, +79 | 1006, -1106, -32, +115 | 1039, -1164, -94, +112 | |
+| settling run: cycles held in lock at the end | 52 | 52 | 55 | at least 32 |
 | settling run: cycle slips | 0 | 0 | 0 | |
-| settling run: static phase offset at the end (ps) | -59.9 | -39.4 | -61.3 | |
-| settling run: model against the loop, peak, worse part (%) | 1.1 | 1.2 | 2.3 | at most 20 |
-| settling run: model against the loop, settling, worse part (%) | 9.8 | 3.9 | 6.9 | at most 20 |
-| settling run: the same after the 100 ps steps, peak and settling (%) | 3.1, 8.5 | 3.8, 18.5 | 3.7, 29.6 | at most 20 (the project's own rows) |
-| ring at the handed-over `vint` against 8 x fref (%) | +0.28 | +0.21 | +0.34 | within 0.5 (the project's own row) |
+| settling run: static phase offset at the end (ps) | -37.5 | -15.6 | -17.3 | |
+| settling run: model against the loop, peak, worse part (%) | 1.5 | 1.7 | 1.7 | at most 20 |
+| settling run: model against the loop, settling, worse part (%) | 9.3 | 4.3 | 4.5 | at most 20 |
+| settling run: the same after the 100 ps steps, peak and settling (%) | 1.1, 16.7 | 0.8, 18.9 | 1.2, 32.8 | at most 20 (the project's own rows) |
+| ring at the handed-over `vint` against 8 x fref (%) | +0.29 | +0.21 | +0.36 | within 0.5 (the project's own row) |
 | lock checks: clk0 edges between fb edges, furthest from 8 | 8 | 8 | 8 | exactly 8 (the project's own row) |
 | lock checks: correction of the right sign, both checks | yes | yes | yes | yes (the project's own row) |
-| lock checks: first error, late and early check (ps) | +98, -201 | +124, -177 | +103, -202 | |
-| lock check: reference spur of clk0 over eight locked cycles (dBc) | -59.5 | -59.2 | -64.7 | at most -35 (stretch -45) |
-| lock check: the 100 MHz tone of `vctrl` through Kvco (dBc) | -63.1 | -59.6 | -57.4 | |
+| lock checks: first error, late and early check (ps) | +123, -179 | +148, -151 | +142, -159 | |
+| lock check: reference spur of clk0 over eight locked cycles (dBc) | -59.6 | -59.5 | -63.2 | at most -35 (stretch -45) |
+| lock check: the 100 MHz tone of `vctrl` through Kvco (dBc) | -59.0 | -60.7 | -64.1 | |
 | lock check: power at 800 MHz (mW) | 5.34 | 5.46 | 5.72 | at most 10, at tt |
-| CPU time of the bench (s) | 523 | 472 | 692 | 480 aimed at |
+| CPU time of the bench (s) | 212 | 205 | 292 | 480 aimed at |
 
 The model's agreement rests on two effects that the pump-event chain measures and both models carry: `vctrl`
 sits a few millivolts below `vint` between pump events, and each event returns a small share of the last one's
-charge (`doc/failures/loop-agreement-drawn-charge-path.md`). The small-step settling at ff_cold misses. The model takes
-the pump's charge per unit of phase error as the chord between the 100 ps events about zero error, while the loop
-at ff_cold locks where the pump's charge per unit of error is lower, so the model settles faster after small steps. `doc/plots/phase_steps_tt.png`
+charge (`doc/failures/loop-agreement-drawn-charge-path.md`). The small-step settling at ff_cold misses. The pump's
+charge per unit of phase error still varies with the error in the locked loop, and neither model follows that
+across a 100 ps step; the miss stands in the pending list. `doc/plots/phase_steps_tt.png`
 (`scripts/plot_loop.py`) was made from the earlier whole-transistor run on commit 0427571 and is kept as the
 record of that run.
+
+## Locked-loop step bench
+
+`make loop-steps CORNER=tt` runs the sign-off's `loop_steps` bench. The bands that the search can end on at
+100 MHz come from the controller's own rules (`model/trim.py`) applied to each band's frequency at vmid, probed
+on the transistor ring only where the search asks for it. Each band then gets the settling run's split
+(behavioural ring and divide-by-8 fitted to that band's plateaus about its lock point, everything else on
+transistors with the drawn blocks extracted) at a 20 ps time step, with its own pump code from the trim table.
+The reference steps by +10 ps at cycle 70 and back at cycle 130. The closed loop is read from fb's response
+over each 60-cycle record against where fb sat over the five cycles before the step, and the open loop as
+L = H / (1 - H). A response that has not come back within 1 ps of the lock point by the end of its record is not
+read, and the bench then fails. The pump's charge per unit of phase error at the lock point comes from the
+meter on the pump's output at each step's first comparison. Its known-answer tests are in
+`tests/test_measure.py` and `tests/test_loop_steps.py`.
+
+Figures from the bench in CI's sign-off run on commit 6ae9900 (the same figures as `signoff run signoff/sparrow.toml` on commit 2d5e295):
+
+| Corner | Band, code | Lock point (ps) | Bandwidth, +10 / -10 ps (MHz) | Phase margin (deg) | Model (MHz, deg) | Pump slope at lock, model's (uA) |
+|---|---|---|---|---|---|---|
+| tt | 7, 4 | -43.1 | 4.37 / 4.51 | 57.0 / 54.4 | 4.21, 56.7 | 62.5, 61.7 |
+| tt | 8, 4 | -11.1 | 4.78 / 4.04 | 55.3 / 53.7 | 6.07, 62.3 | 82.1, 88.8 |
+| tt | 9, 3 | +12.4 | 5.74 / 6.14 | 59.1 / 59.5 | 6.25, 62.5 | 85.2, 84.7 |
+| ss_hot | 11, 4 | -32.0 | 4.09 / 4.11 | 54.4 / 54.3 | 4.43, 58.9 | 84.4, 86.8 |
+| ss_hot | 12, 4 | +0.5 | 5.21 / 5.18 | 58.2 / 57.7 | 5.86, 62.2 | 98.8, 106.3 |
+| ff_cold | 5, 3 | -40.1 | not read / 4.05 | not read / 51.0 | 3.82, 52.3 | 37.3, 38.9 |
+| ff_cold | 6, 4 | -2.9 | 8.17 / 8.82 | 62.3 / 62.3 | 7.74, 63.9 | 82.4, 88.1 |
+
+tt and ss_hot meet 4 to 7 MHz and 50 deg on every band. At ff_cold band 6 runs 14% faster than the model on the
+same block figures and over 7 MHz, and band 5's +10 ps step does not come back within 1 ps in its record; both
+stand in the pending list (`doc/failures/loop-lock-point-gain.md`). The bench took 1217, 799 and 851 CPU-s at
+tt, ss_hot and ff_cold in the CI run, two bands at a time.
 
 ## Quadrature
 
@@ -271,6 +306,12 @@ level and echo. The same work took up to 30% more CPU time on some runs of this 
 budget holds with little margin on a busy one. In the run on commit af4b574 the loop bench took 523, 472 and 692
 CPU-s at tt, ss_hot and ff_cold, the model bench 266, 253 and 283, the flow 530, the quadrature bench 721 for its
 90 samples and the duty monitor's bench 479 for its 13 runs.
+
+The locked-loop step bench took CI past its wall-time budget. On commit 6ae9900 `.ci/run` on a clean clone with
+an empty HOME exited 0 in 18.2 minutes of wall time and 85 CPU-minutes, of which the step bench took 48
+(1217, 799 and 851 CPU-s at tt, ss_hot and ff_cold); its tt run, three bands two at a time, is the longest
+chain. The machine was quieter in that run: the loop bench took 212, 205 and 292 CPU-s, the model bench 126 to
+134 and the flow 204. The budget row stays in the pending list.
 
 The runs for the findings of the design review are in `doc/review_runs.md`, the bring-up of the loop one
 block at a time in `doc/loop_bringup.md`, the noise model and its results in `doc/noise.md`, the crossings of

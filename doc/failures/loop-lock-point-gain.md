@@ -36,13 +36,13 @@ Driving the pump alone with ideal pulses (the down pulse 200 ps, the up pulse 20
 | schematic | 43.7 | 44.9 | 44.5 |
 | drawn, extracted | 17 to 22 | 60 to 66 | 34 to 41 |
 
-The schematic slice is linear and the drawn one is not. Inside an enabled drawn slice the sink cascode's gate
-`vcn` fell by about 120 mV when DN turned on and took about a nanosecond to come back, since only the quarter
-copy pulls it up. The slice's m3 buses ran at 0.65 um pitch with dnb beside vcn (2.0 fF) and the up pair's lines
-beside the down pair's, so every steering edge moved the other pair's bias for a time comparable to the pulses.
-The charge of a pulse then depends on the time between the up and down edges, which is the phase error. With the
-schematic slice and the committed pfd the same curve runs at 43.5 to 51 uA at ff_cold and 51 to 60 uA at ss_hot,
-so the pfd's short pulses at ff_cold are not the cause.
+The schematic slice is linear and the drawn one is not. The slice's m3 buses ran dnb beside vcn (2.0 fF) and
+the up pair's lines beside the down pair's, so every steering edge moved a cascode gate or the other pair for a
+time comparable to the pulses (`doc/failures/cp_slice-switch-bus-coupling.md`). A second, smaller part of the bend
+comes from the pfd's pulses at the load of seven slices' steering lines: about 70 fF on each output slows its
+rising edge from 45 to 135 ps, and the shortest DN pulse at ff_cold reaches only 1.57 V. With the shielded slice
+the pfd-and-pump chain at ff_cold still runs from 45 to 97 uA, against 43 to 49 uA with the lines' wiring
+removed.
 
 ## Attempts
 
@@ -51,7 +51,7 @@ so the pfd's short pulses at ff_cold are not the cause.
    and 6 to 16 uA from +40 to +80 ps. With the schematic slice the committed pfd already gives 43.5 to 51 uA at
    ff_cold, and the doubled drivers took the zero-error pulse to 321 to 331 ps at ss_hot, over the pfd's 300.
    Not kept.
-2. The pump slice's buses shielded (`doc/failures/cp_slice-steering-coupling.md`), and the linear model given
+2. The pump slice's buses shielded (`doc/failures/cp_slice-switch-bus-coupling.md`), and the linear model given
    the pump's charge per unit of phase error about the loop's own lock point, which the pump-event chain now
    measures 10 ps either side of it. With the old trim table the step bench read 4.9 to 5.2 MHz and 58 deg at
    ss_hot, 4.0 to 8.2 MHz at tt, and at ff_cold 8.2 to 8.8 MHz on band 6 and 4.1 MHz on band 5, whose +10 ps
@@ -73,5 +73,6 @@ The slope that the model takes now follows the loop's within 9% on every band, a
 and 50 deg. ff_cold does not: band 6 runs 14% faster than the model on the same block figures, so the trim fit
 keeps code 4 there, and band 5's lock point (-40 ps) sits where the charge a cycle still bends, so its +10 ps
 step does not come back within 1 ps in 60 cycles. On tt band 8 the loop is 21 to 33% slower than the model
-although the slopes agree within 8%, which the model does not explain yet. The locked-loop rows stay in the
-pending list with these figures.
+although the slopes agree within 9%, which the model does not explain yet. The remaining bend is the pfd's
+pulses at the steering lines' load, which its output stage would have to mend; that was not tried. The
+locked-loop rows stay in the pending list with these figures.
