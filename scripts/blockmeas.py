@@ -752,8 +752,6 @@ def chain_figures(data, vdd, errors_ps, packets=PACKET_CYCLES, small=SMALL_CYCLE
     if ref_d.size < len(errors_ps) or ref.size < len(errors_ps):
         raise MeasurementFailed(f"{ref_d.size} ref_d edges for {len(errors_ps)} cycles")
     ref, ref_d = ref[:len(errors_ps)], ref_d[:len(errors_ps)]
-    current = data["i(vmeter)"]
-    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
     vctrl = data["v(vctrl)"]
     difference = vctrl - data["v(vint)"]
     period = 1 / FREF
@@ -779,8 +777,7 @@ def chain_figures(data, vdd, errors_ps, packets=PACKET_CYCLES, small=SMALL_CYCLE
 
     # Each packet's window holds the whole of its own phi2, whose plate exchange moves charge through the meter
     # and back, up to a 60% reference duty at the slow corner, and none of the neighbouring packets.
-    error = np.array([fb[np.argmin(np.abs(fb - edge))] - edge for edge in ref_d])
-    packet = np.array([at(charge, edge + 0.85 * period) - at(charge, edge - 0.15 * period) for edge in ref_d])
+    error, packet = cycle_packets(data, vdd, len(errors_ps))
     before = [edge - 1e-9 for edge in ref_d]
     after = before[1:] + [ref_d[-1] + 0.9 * period]
     vint_step = np.array([at(data["v(vint)"], end) - at(data["v(vint)"], start) for start, end in zip(before, after)])
@@ -871,13 +868,12 @@ def cycle_packets(data, vdd, count):
     fb = measure.crossings(time, data["v(fb)"], vdd / 2)
     if ref_d.size < count or fb.size == 0:
         raise MeasurementFailed(f"{ref_d.size} ref_d edges for {count} cycles")
-    ref_d, period = ref_d[:count], 1 / FREF
-    if ref_d[-1] + 0.85 * period > time[-1]:
-        raise MeasurementFailed("the run ends inside the last cycle's packet")
-    current = data["i(vmeter)"]
-    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+    ref_d = ref_d[:count]
     error = np.array([fb[np.argmin(np.abs(fb - edge))] - edge for edge in ref_d])
-    packet = np.interp(ref_d + 0.85 * period, time, charge) - np.interp(ref_d - 0.15 * period, time, charge)
+    try:
+        packet = measure.period_charges(time, data["i(vmeter)"], ref_d, 1 / FREF)
+    except measure.MeasurementError as error_text:
+        raise MeasurementFailed(f"the run ends inside the last cycle's packet ({error_text})") from error_text
     return error, packet
 
 

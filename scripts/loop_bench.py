@@ -663,10 +663,11 @@ def part_finals(errors, bounds):
     return [large, large] + [final_error(errors[begin:stop]) for begin, stop in zip(bounds[2:-1], bounds[3:])]
 
 
-def locked_vctrl(data):
-    """Mean vctrl over the run's last FINAL_CYCLES reference periods."""
+def locked_vctrl(data, end_s=None, cycles=FINAL_CYCLES):
+    """Mean vctrl over the given number of reference periods up to end_s, by default the run's last ones."""
     t, v = data["time"], data["v(xcore.vctrl)"]
-    inside = t >= t[-1] - FINAL_CYCLES * PERIOD_NS * 1e-9
+    end_s = t[-1] if end_s is None else end_s
+    inside = (t >= end_s - cycles * PERIOD_NS * 1e-9) & (t <= end_s)
     return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
 

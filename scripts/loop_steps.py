@@ -35,7 +35,7 @@ CENTRE_SPAN_V = 0.2
 # 2 to 3 ps from cycle to cycle, and with 50 ps the response to the first step at ff_cold did not come back to the
 # lock point within its record, where it did with 20 ps.
 TIME_STEP_PS = 20
-START_LIMIT_NS = 0.15      # the start's phase error, from the pump-event run's estimate of the lock point
+START_LIMIT_NS = 0.15      # the start's phase error, from the pump-event chain's lock point
 
 
 # BANDS THE SEARCH CAN END ON
@@ -89,8 +89,7 @@ def prepare_band(folder, vdd, band, probed_hz, state, ref_d_s):
     (up, down, capacitance), events = loop_bench.together(
         (blockmeas.pump_currents, sub, cells, state, pump_v),
         (blockmeas.pump_events, sub, cells, state, vdd, code, ring.vctrl, ref_d_s))
-    first_error = float(np.clip(-events.offset_charge_c / events.small_slope_a, -START_LIMIT_NS * 1e-9,
-                                START_LIMIT_NS * 1e-9))
+    first_error = float(np.clip(events.lock_error_s, -START_LIMIT_NS * 1e-9, START_LIMIT_NS * 1e-9))
     start_ns = loop_bench.settling_start(loop_bench.REFERENCE_EDGE_S + ref_d_s, first_error * 1e9)
     parameters = loop_bench.vco_parameters(ring.points, ring.frequencies, ring.vctrl, ring.pole, ring.load,
                                            ring.fb_rise)
@@ -98,15 +97,6 @@ def prepare_band(folder, vdd, band, probed_hz, state, ref_d_s):
                                     start_ns, [], 0.0, RUN_CYCLES, STEPS, (loop_bench.PUMP_METER,), TIME_STEP_PS)
     return types.SimpleNamespace(folder=sub, band=band, code=code, ring=ring, pump_v=pump_v, up=up, down=down,
                                  capacitance=capacitance, events=events, start_ns=start_ns, deck=deck)
-
-
-def cycle_charges(time, current, edges):
-    """Charge through the pump's meter in each reference period, from 0.15 of a period before each edge."""
-    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
-    starts = np.asarray(edges) - 0.15 * PERIOD_S
-    if starts[0] < time[0] or starts[-1] + PERIOD_S > time[-1]:
-        raise measure.MeasurementError("a charge window lies outside the run")
-    return np.interp(starts + PERIOD_S, time, charge) - np.interp(starts, time, charge)
 
 
 def step_figures(data, vdd, start_ns):
@@ -128,7 +118,7 @@ def step_figures(data, vdd, start_ns):
     marks = [int(np.searchsorted(cycles, cycle)) for cycle, _ in STEPS]
     if marks[0] < 2 * BEFORE or marks[-1] + RECORD_CYCLES > errors.size:
         raise measure.MeasurementError("the steps do not fall inside the record with their cycles either side")
-    charges = cycle_charges(data["time"], data[loop_bench.PUMP_METER], ref_edges)
+    charges = measure.period_charges(data["time"], data[loop_bench.PUMP_METER], ref_edges, PERIOD_S)
     figures, failures = [], []
     for (cycle, step), mark, stop in zip(STEPS, marks, marks[1:] + [marks[-1] + RECORD_CYCLES]):
         before = slice(mark - BEFORE, mark)
@@ -155,14 +145,6 @@ def model_figures(corner, vdd, run, locked_v):
     blocks = loop_bench.operating_blocks(corner, vdd, run.band, curve_v, curve_hz, run.pump_v, run.up, run.down,
                                          run.capacitance, run.events, run.ring.state["vmid"], run.code, ring.vctrl)
     return linear.figures(blocks, run.band, run.code, FREF)
-
-
-def locked_vctrl(data, start_ns):
-    """Mean vctrl over the BEFORE periods ahead of the first step."""
-    t, v = data["time"], data["v(xcore.vctrl)"]
-    end = loop_bench.edge_ns(FIRST_STEP, STEPS, start_ns) * 1e-9
-    inside = (t >= end - BEFORE * PERIOD_S) & (t <= end)
-    return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
 
 def main(argv=None):
@@ -209,7 +191,8 @@ def main(argv=None):
         data = measure.read_wrdata(run.folder / "loop.txt")
         steps, missed, times, errors = step_figures(data, vdd, run.start_ns)
         np.savetxt(run.folder / "phase_error.txt", np.column_stack([times, errors]), header="time_s error_s")
-        model = model_figures(args.corner, vdd, run, locked_vctrl(data, run.start_ns))
+        first_step_s = loop_bench.edge_ns(FIRST_STEP, STEPS, run.start_ns) * 1e-9
+        model = model_figures(args.corner, vdd, run, loop_bench.locked_vctrl(data, first_step_s, BEFORE))
         prefix = f"band{run.band}"
         print(f"{prefix}_probe_mhz = {ring.frequencies[run.band] / 1e6:.2f}")
         print(f"{prefix}_pump_code = {run.code}")

@@ -202,6 +202,16 @@ def loop_from_step(ref_step, ref_base, fb_step, fb_base, start, stop, period, to
             "peaking_db": 20 * math.log10(magnitude[peak])}
 
 
+def period_charges(time, current, edges, period, lead=0.15):
+    """Charge of the current over one period from lead of a period before each edge, by the trapezoid rule."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    starts = np.asarray(edges, float) - lead * period
+    if starts.size == 0 or starts[0] < time[0] or starts[-1] + period > time[-1]:
+        raise MeasurementError("a charge window lies outside the run")
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+    return np.interp(starts + period, time, charge) - np.interp(starts, time, charge)
+
+
 def spur_dbc(edges, reference_hz):
     """Reference spur of a clock from its edge times: the phase sequence's tone at the reference frequency.
 

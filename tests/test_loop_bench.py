@@ -140,6 +140,14 @@ def test_locked_vctrl_is_the_mean_of_the_last_cycles():
     assert loop_bench.locked_vctrl({"time": t, "v(xcore.vctrl)": v}) == pytest.approx(0.8, abs=1e-5)
 
 
+def test_locked_vctrl_over_a_window_before_a_given_time():
+    import loop_bench
+    t = np.linspace(0, 200e-9, 20001)
+    v = np.where(t < 100e-9, 0.7, 0.9) + 0.01 * np.sin(2 * np.pi * 100e6 * t)
+    assert loop_bench.locked_vctrl({"time": t, "v(xcore.vctrl)": v}, 100e-9, 5) == pytest.approx(0.7, abs=1e-4)
+    assert loop_bench.locked_vctrl({"time": t, "v(xcore.vctrl)": v}) == pytest.approx(0.9, abs=1e-5)
+
+
 # LOCK CHECK
 def _edges(start_ns, period_ns, count):
     return (start_ns + period_ns * np.arange(count)) * 1e-9

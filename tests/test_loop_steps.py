@@ -8,7 +8,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT))
 import loop_steps  # noqa: E402
-import measure  # noqa: E402
 from model import blocks as model_blocks  # noqa: E402
 from model import trim  # noqa: E402
 
@@ -42,20 +41,3 @@ def test_plateaus_centre_on_the_lock_point_within_their_span():
     assert loop_steps.lock_centre(760e6, 0.9) == pytest.approx(0.9 + 40e6 / (0.47 * 760e6))
     assert loop_steps.lock_centre(600e6, 0.9) == pytest.approx(1.1)
     assert loop_steps.lock_centre(1000e6, 0.9) == pytest.approx(0.7)
-
-
-# CHARGE A PERIOD
-def test_charge_of_each_period_from_the_meter():
-    time = np.linspace(0, 50e-9, 50001)
-    current = np.where((time % 10e-9) < 1e-9, 30e-6, 0.0) + 1e-6
-    edges = np.arange(1, 4) * 10e-9
-    charges = loop_steps.cycle_charges(time, current, edges)
-    assert charges == pytest.approx(np.full(3, 30e-6 * 1e-9 + 1e-6 * 10e-9), rel=2e-3)
-
-
-def test_a_charge_window_outside_the_run_fails():
-    time = np.linspace(0, 20e-9, 2001)
-    with pytest.raises(measure.MeasurementError):
-        loop_steps.cycle_charges(time, np.zeros_like(time), np.array([1e-9]))
-    with pytest.raises(measure.MeasurementError):
-        loop_steps.cycle_charges(time, np.zeros_like(time), np.array([15e-9]))

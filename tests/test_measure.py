@@ -358,3 +358,20 @@ def test_garbled_wrdata_fails(tmp_path, text):
 def test_missing_wrdata_fails(tmp_path):
     with pytest.raises(measure.MeasurementError):
         measure.read_wrdata(tmp_path / "absent.txt")
+
+
+# CHARGE OF EACH PERIOD
+def test_charge_of_each_period_from_the_meter():
+    time = np.linspace(0, 50e-9, 50001)
+    current = np.where((time % 10e-9) < 1e-9, 30e-6, 0.0) + 1e-6
+    edges = np.arange(1, 4) * 10e-9
+    charges = measure.period_charges(time, current, edges, 10e-9)
+    assert charges == pytest.approx(np.full(3, 30e-6 * 1e-9 + 1e-6 * 10e-9), rel=2e-3)
+
+
+def test_a_charge_window_outside_the_run_fails():
+    time = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(measure.MeasurementError):
+        measure.period_charges(time, np.zeros_like(time), np.array([1e-9]), 10e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.period_charges(time, np.zeros_like(time), np.array([15e-9]), 10e-9)
