@@ -73,6 +73,55 @@ The slope that the model takes now follows the loop's within 9% on every band, a
 and 50 deg. ff_cold does not: band 6 runs 14% faster than the model on the same block figures, so the trim fit
 keeps code 4 there, and band 5's lock point (-40 ps) sits where the charge a cycle still bends, so its +10 ps
 step does not come back within 1 ps in 60 cycles. On tt band 8 the loop is 21 to 33% slower than the model
-although the slopes agree within 9%, which the model does not explain yet. The remaining bend is the pfd's
-pulses at the steering lines' load, which its output stage would have to mend; that was not tried. The
-locked-loop rows stay in the pending list with these figures.
+although the slopes agree within 9%; the dump buffer's part in that is below.
+
+4. The pfd's output stage, tried on the working tree of 2026-12-23 and not kept. With the committed pfd the
+   lines rise in 90 ps and fall in 60 ps (20 to 80%) at ff_cold, so the shortest pulses peak at 1.5 to 1.6 V
+   and upb falls 47 ps before up rises. Line drivers of 16/6 um (from 8/4), pre-drivers of 4/2 um (from 3/1.5)
+   and the reset driver's pull-up at 2.5 um (from 2) give 44 to 53 ps edges at the rails, and the reset delay
+   stays inside its row: 158.1, 214.8 and 292.2 ps at ff_cold, tt and ss_hot (the model bench's pfd deck),
+   against 156, 208 and 286. The pfd-and-pump chain at ff_cold (code 4, `vctrl` held at 0.97 V) then runs
+   from 47 to 71 uA a second of error between -100 and +60 ps, against 46 to 94, but its zero moves from
+   about -5 to about -45 ps, and the lock-point slope over the DC current that the model bench measures
+   falls from 1.85, 2.08 and 1.46 to 1.20, 1.29 and 0.83 (tt, ss_hot, ff_cold). The trim table refitted on
+   those block figures takes codes 5 to 7, and `make loop-steps` on that tree read:
+
+| Corner | Band, code | Bandwidth, +10 / -10 ps (MHz) | Phase margin (deg) | Model (MHz, deg) |
+|---|---|---|---|---|
+| tt | 7, 6 | 5.67 / 5.83 | 60.5 / 59.5 | 5.33, 60.9 |
+| tt | 8, 5 | 2.88 / 4.02 | 54.1 / 53.7 | 5.05, 59.6 |
+| tt | 9, 5 | 4.52 / 5.01 | 57.7 / 56.8 | 4.99, 59.0 |
+| ss_hot | 11, 7 | 5.12 / 5.20 | 59.8 / 59.8 | 5.77, 62.4 |
+| ss_hot | 12, 6 | 4.88 / 4.91 | 58.3 / 57.9 | 5.37, 60.7 |
+| ff_cold | 5, 6 | 4.15 / 4.34 | 54.8 / 62.2 | 5.42, 59.5 |
+| ff_cold | 6, 6 | not a figure / 6.47 | not a figure / 47.8 | 5.51, 59.9 |
+
+   ss_hot held and ff_cold band 5 came back within 1 ps after both steps, but tt band 8 fell to 2.88 MHz
+   after the +10 ps step, and ff_cold band 6 sat in a limit cycle at -33 ps: fb moved by about 1.5 ps with a
+   period of nine cycles, the pump delivering 0.44 fC every ninth cycle and almost nothing between, so the
+   +10 ps record read 34 MHz, which is no loop's figure. Not kept: tt lost its rows and ff_cold did not
+   gain them.
+
+## The dump buffer in the locked loop
+
+Scratch copies of the tree of commit 71e3d71, not kept in the project, replaced the dump buffer by an ideal
+follower (`vdump` equal to `vctrl`) and ran the step bench's own code on single bands with the committed pfd
+and trim table. The drawn buffer's column is CI's sign-off run on commit 6ae9900, the same design:
+
+| Corner | Band, code | With the drawn buffer (MHz, deg) | With an ideal follower (MHz, deg) |
+|---|---|---|---|
+| tt | 8, 4 | 4.78 / 4.04, 55.3 / 53.7 | 5.80 / 6.76, 62.2 / 65.4 |
+| ff_cold | 5, 3 | not read / 4.05, not read / 51.0 | 5.60 / 5.79, 57.1 / 58.6 |
+| ff_cold | 6, 4 | 8.17 / 8.82, 62.3 / 62.3 | 8.42 / 9.55, 62.2 / 63.8 |
+
+The buffer's tracking takes 25 to 40% of the loop's gain on tt band 8 and ff_cold band 5, and on band 5 it is
+what keeps the +10 ps record from coming back to its lock point; the linear model with the ideal follower gave
+6.86 MHz for tt band 8, within 1 to 15% of the loop. The buffer misses its own tracking row (35 to 40 mV
+against 20, in the pending list), and in the loop `vctrl` moves at every proportional step while `vdump`
+follows with a lag, so every steering edge shares charge between the two through the switched nodes. That
+path was inferred from these runs, not measured node by node. The same copies with four or two of the
+buffer's nine 21.55 um capacitors on `vdump` did not settle before the first step on either band at ff_cold
+or on tt band 8, so the buffer needs its load as drawn. ff_cold band 6 is over 7 MHz with the ideal follower
+too: it locks at +6 ps, where the pump's charge a cycle is steepest, and code 4 is the one the trim fit gives
+it. The locked-loop rows stay in the pending list; what they need is a dump buffer that meets its tracking
+row, and a pump code for ff_cold band 6 fitted on the slope at that band's own lock point.
