@@ -213,4 +213,4 @@ The tuning curves come from the model bench's ring sweep (model/measured/), the 
 | bias | the bias cell is not drawn: its locked row (bias_unit.unit_ua) has no configuration yet, and the IP simulates its schematic |
 | duty_mon | the duty-cycle monitor is not drawn: its locked row (duty_res.resolution_pct) has no configuration yet, and the IP simulates its schematic |
 | mim-extraction | Magic's extraction of a lone 10 x 10 um MIM adds 9.5 fF between its plates (m4 over m3 through the capacitor), 13.5 fF on Cp1 and 21.7 fF on Cp2 of the drawn filter; whether that is real or counted twice against the kit's capacitor model was not checked, and if it is counted twice the filter's residual on silicon sits about 1% more positive than its row reads |
-| ci-budget | CI on a clean clone with an empty HOME took 18.2 minutes of wall time and 85 CPU-minutes on commit 6ae9900, against 15 and 90; the locked-loop step bench (loop_steps) added 48 CPU-minutes (1217, 799 and 851 CPU-s at tt, ss_hot and ff_cold) and its tt run, three bands two at a time at a 20 ps time step, is now the longest chain; in that run the loop bench took 212 to 292 CPU-s, the flow 204 and a quadrature sample 3.1 to 3.7 on average, within the 480, 300 and about 8 aimed at, while earlier runs on a busier machine took up to 2.5 times longer (692, 530 and 8.5), so a machine 2.5 times slower with 2 cores would need about 105 minutes of the 120 that CI allows |
+| ci-budget | CI on a clean clone with an empty HOME took 15.9 minutes of wall time and 74.5 CPU-minutes on commit 99fb510 (18.2 and 85 on commit 6ae9900), against 15 and 90; the locked-loop step bench (loop_steps) added 48 CPU-minutes (1217, 799 and 851 CPU-s at tt, ss_hot and ff_cold) and its tt run, three bands two at a time at a 20 ps time step, is now the longest chain; in that run the loop bench took 212 to 292 CPU-s, the flow 204 and a quadrature sample 3.1 to 3.7 on average, within the 480, 300 and about 8 aimed at, while earlier runs on a busier machine took up to 2.5 times longer (692, 530 and 8.5), so a machine 2.5 times slower with 2 cores would need about 105 minutes of the 120 that CI allows |
