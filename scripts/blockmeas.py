@@ -748,7 +748,6 @@ def chain_figures(data, vdd, errors_ps, packets=PACKET_CYCLES, small=SMALL_CYCLE
     time = data["time"]
     ref = measure.crossings(time, data["v(ref)"], vdd / 2)
     ref_d = measure.crossings(time, data["v(ref_d)"], vdd / 2)
-    fb = measure.crossings(time, data["v(fb)"], vdd / 2)
     if ref_d.size < len(errors_ps) or ref.size < len(errors_ps):
         raise MeasurementFailed(f"{ref_d.size} ref_d edges for {len(errors_ps)} cycles")
     ref, ref_d = ref[:len(errors_ps)], ref_d[:len(errors_ps)]
