@@ -72,7 +72,7 @@ steps (`doc/datasheet.md`, section Locked loop against the model). Since the pum
 the model takes the pump's slope at the loop's own lock point, tt and ss_hot meet 4 to 7 MHz and 50 deg in the
 locked loop. ff_cold does not, and its rows stand in the pending list: band 5 is held back by the dump buffer's
 tracking, which misses its own row, and band 6 locks where the pump's charge a cycle is steepest and runs over
-7 MHz (`doc/failures/loop-lock-point-gain.md`).
+7 MHz in CI's sign-off run on commit 99fb510 (`doc/failures/loop-lock-point-gain.md`).
 
 The whole loop on transistors, the drawn blocks extracted and the others as schematics, run by `make loop-full`
 from fb 1 ns late for 100 reference cycles and recorded with its commit (too long for CI; "-dirty" marks

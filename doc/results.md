@@ -193,7 +193,7 @@ Figures from the bench in CI's sign-off run on commit 6ae9900 (the same figures 
 tt and ss_hot meet 4 to 7 MHz and 50 deg on every band. At ff_cold band 6 runs 14% faster than the model on the
 same block figures and over 7 MHz, and band 5's +10 ps step does not come back within 1 ps in its record; both
 stand in the pending list (`doc/failures/loop-lock-point-gain.md`). With an ideal follower in place of the dump
-buffer (scratch copies of the tree, not kept) band 5 reads 5.60 and 5.79 MHz and comes back after both steps, and
+buffer (scratch copies of the tree of commit 71e3d71, not kept) band 5 reads 5.60 and 5.79 MHz and comes back after both steps, and
 band 6 still reads 8.42 and 9.55 MHz. The bench took 1217, 799 and 851 CPU-s at
 tt, ss_hot and ff_cold in the CI run, two bands at a time.
 
