@@ -104,24 +104,50 @@ although the slopes agree within 9%; the dump buffer's part in that is below.
 
 ## The dump buffer in the locked loop
 
-Scratch copies of the tree of commit 71e3d71, not kept in the project, replaced the dump buffer by an ideal
-follower (`vdump` equal to `vctrl`) and ran the step bench's own code on single bands with the committed pfd
-and trim table. The drawn buffer's column is CI's sign-off run on commit 6ae9900, the same design:
+Scratch copies of the tree of commit 71e3d71 first replaced the dump buffer by an ideal follower (`vdump` equal
+to `vctrl`), and the loop gained 20 to 40% on tt band 8 and ff_cold band 5 (5.80 / 6.76 MHz against 4.78 / 4.04
+on tt band 8, and 5.60 / 5.79 MHz with both steps read on ff_cold band 5). That pointed at the buffer's tracking
+row, which the buffer misses (35 to 40 mV against 20). Copies of the tree of commit 62b32a3, not kept, then put
+single-pole followers in its place, a transconductance into the buffer's own 8.6 pF, and ran the step bench's
+code on ff_cold band 5 at code 3, saving `vdump`:
 
-| Corner | Band, code | With the drawn buffer (MHz, deg) | With an ideal follower (MHz, deg) |
+| Dump branch held by | Lock point (ps) | +10 ps step | -10 ps step (MHz, deg) |
 |---|---|---|---|
-| tt | 8, 4 | 4.78 / 4.04, 55.3 / 53.7 | 5.80 / 6.76, 62.2 / 65.4 |
-| ff_cold | 5, 3 | not read / 4.05, not read / 51.0 | 5.60 / 5.79, 57.1 / 58.6 |
-| ff_cold | 6, 4 | 8.17 / 8.82, 62.3 / 62.3 | 8.42 / 9.55, 62.2 / 63.8 |
+| the drawn buffer | -40.1 | not read | 4.05, 51.0 |
+| 2 mS into 8.6 pF | -32.2 | not read | 3.87, 56.1 |
+| 8 mS into 8.6 pF (84 uA within 10 mV) | -31.2 | not read | 3.69, 54.6 |
+| 30 mS into 8.6 pF | -29.6 | not read | 3.80, 57.3 |
+| 86 mS into 8.6 pF (100 ps) | -26.4 | not read | 4.50, 50.9 |
+| an ideal follower | -22.1 | 5.61, 57.1 | 5.79, 58.6 |
 
-The buffer's tracking takes 25 to 40% of the loop's gain on tt band 8 and ff_cold band 5, and on band 5 it is
-what keeps the +10 ps record from coming back to its lock point; the linear model with the ideal follower gave
-6.86 MHz for tt band 8, within 1 to 15% of the loop. The buffer misses its own tracking row (35 to 40 mV
-against 20, in the pending list), and in the loop `vctrl` moves at every proportional step while `vdump`
-follows with a lag, so every steering edge shares charge between the two through the switched nodes. That
-path was inferred from these runs, not measured node by node. The same copies with four or two of the
-buffer's nine 21.55 um capacitors on `vdump` did not settle before the first step on either band at ff_cold
-or on tt band 8, so the buffer needs its load as drawn. ff_cold band 6 is over 7 MHz with the ideal follower
-too: it locks at +6 ps, where the pump's charge a cycle is steepest, and code 4 is the one the trim fit gives
-it. The locked-loop rows stay in the pending list; what they need is a dump buffer that meets its tracking
-row, and a pump code for ff_cold band 6 fitted on the slope at that band's own lock point.
+A follower that meets the tracking row several times over gives the loop nothing. What the ideal follower does
+and no buffer can is follow `vctrl` through the pump event itself: the UP and DN pulses at lock are runts of
+about 200 ps that peak at 1.5 to 1.75 V, the pump's output current swings by +-200 uA within them, and `vctrl`,
+which carries about 0.7 pF, dips by 25 mV for about 150 ps. With the 30 mS follower `vdump` moves by only 6 mV in
+that time, so every half-on steering switch joins the two nodes through the slice's source and sink. The buffer
+is not what holds the loop back; the lock point is (below).
+
+## Lock point against vctrl and code
+
+The pump-event chain of the step bench (`vctrl` on the filter, the pfd and pump on transistors) places the lock
+point, where the net charge a cycle is zero. Run at each band's own `vctrl` for every code
+(`scripts/lock_slopes.py`, working tree of 2026-12-23 on commit 62b32a3), it reads at ff_cold:
+
+| Band (vctrl) | Code 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|
+| 5 (0.980 V), lock point (ps) | -102.7 | -59.1 | -43.2 | -34.7 | -30.2 | -27.0 | -24.2 |
+| 5, slope over the DC current | 0.49 | 0.77 | 1.17 | 1.36 | 1.46 | 1.46 | 1.53 |
+| 6 (0.884 V), lock point (ps) | -19.0 | -10.8 | -7.9 | -6.5 | -5.4 | -5.0 | -4.4 |
+| 6, slope over the DC current | 1.20 | 1.74 | 2.06 | 1.99 | 2.04 | 2.08 | 2.07 |
+
+The up and down currents agree within 0.3% at both control voltages, so the 35 ps between the two bands at one
+code (about 1.2 fC at code 3's DC current) is charge that the pump's switching leaves on `vctrl` and that
+changes with `vctrl`: the steering switches' own charge, and through the switched nodes the dump buffer's
+offset (with followers of no offset the lock point of band 5 at code 3 moved from -40 to -22 to -32 ps, table
+above). Neither part was measured alone at each `vctrl`. The code moves the lock point as that charge over the
+code's current. The slope follows the lock point along the pump's S-shaped charge
+curve, from 1.17 of the DC current at -43 ps to 2.06 at -8 ps. The model bench measures it once a corner, at
+code 5 on the band nearest vmid (1.46 at ff_cold), and the trim fit gave that one figure to every band and code:
+band 5 at code 3 then looked like 4.58 MHz and was 3.82 on its own slope, and band 6 at code 4 looked like 6.10
+and was 7.74.
+
