@@ -30,11 +30,7 @@ ROOT = spicerun.ROOT
 
 def band_ring(folder, vdd, band, probed_hz, state):
     """The band's ring about its lock point and the pump's DC currents there, in the band's own folder."""
-    sub = loop_steps.band_folder(folder, f"band{band}")
-    cells = (sub / "cells.spice").read_text()
-    ring = loop_bench.operating_ring(sub, vdd, band=band, centre=loop_steps.lock_centre(probed_hz, state["vmid"]),
-                                     state=state)
-    pump_v = [round(ring.vctrl + offset, 4) for offset in (-loop_bench.PUMP_SPAN_V, 0.0, loop_bench.PUMP_SPAN_V)]
+    sub, cells, ring, pump_v = loop_steps.band_point(folder, vdd, band, probed_hz, state)
     up, down, _ = blockmeas.pump_currents(sub, cells, state, pump_v)
     return ring, pump_v, up, down
 

@@ -179,7 +179,8 @@ record of that run.
 100 MHz come from the controller's own rules (`model/trim.py`) applied to each band's frequency at vmid, probed
 on the transistor ring only where the search asks for it. Each band then gets the settling run's split
 (behavioural ring and divide-by-8 fitted to that band's plateaus about its lock point, everything else on
-transistors with the drawn blocks extracted) at a 20 ps time step, with its own pump code from the trim table.
+transistors with the drawn blocks extracted) at a 20 ps time step and a relative tolerance of 1e-4, with its own
+pump code from the trim table.
 The reference steps by +10 ps at cycle 70 and back at cycle 130. The closed loop is read from fb's response
 over each 60-cycle record against where fb sat over the five cycles before the step, and the open loop as
 L = H / (1 - H). A response that has not come back within 1 ps of the lock point by the end of its record is not

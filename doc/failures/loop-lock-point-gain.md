@@ -151,3 +151,24 @@ code 5 on the band nearest vmid (1.46 at ff_cold), and the trim fit gave that on
 band 5 at code 3 then looked like 4.58 MHz and was 3.82 on its own slope, and band 6 at code 4 looked like 6.10
 and was 7.74.
 
+## Attempt 5: each band's code at its own lock point, and the bench's tolerance
+
+`scripts/lock_slopes.py` wrote the table above for every band the search can end on at the three corners, and
+`model/trim.py --lock-slopes` gives each band its own slope for each code at 100 MHz. The refit moved band 5 from
+code 3 to 4, band 6 from 4 to 3, band 7 from 4 to 5 and band 11 from 4 to 5 (commit 885439a).
+
+The step bench's own accuracy was checked on ff_cold band 5 at code 3 (scratch copies of commit 62b32a3): 4.05 MHz
+after the -10 ps step at the bench's 20 ps time step and default tolerances, 3.71 at a 10 ps time step, 3.74
+with trtol=1 and 3.81 with reltol 1e-4; the +10 ps record came back in none. With the new codes the same bench
+read, at the default tolerance and at reltol 1e-4 (copies of the working tree of 2026-12-23):
+
+| Corner, band, code | Default: +10 / -10 ps (MHz, deg) | reltol 1e-4: +10 / -10 ps (MHz, deg) |
+|---|---|---|
+| ff_cold, 5, 4 | not read / 4.11, 56.1 | 5.59 / 5.39, 55.8 / 58.3 |
+| ff_cold, 6, 3 | 6.83, 56.1 / not read | 6.20 / 6.20, 57.4 / 59.0 |
+| tt, 7, 5 | 5.22 / 4.91, 59.4 / 57.9 | not run |
+| ss_hot, 11, 5 | 4.92 / 4.99, 58.5 / 58.7 | not run |
+
+A 10 ps step changes the charge a cycle by about 0.4 fC among +-20 fC of switching charge, so the bench's
+settling deck now runs at reltol 1e-4. Whether every band at every corner meets the rows with both changes is
+for the sign-off run of that commit; the first clean-clone CI run of it had not finished when this was written.
