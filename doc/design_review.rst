@@ -370,5 +370,5 @@ below are what that reading found, the fix, and the test or run that covers each
    * - E11
      - Locked loop at ff_cold, band 5: 3.4 MHz, 47 deg; the model gave 4.5 MHz, 56 deg.
      - serious
-     - Pump slice's buses shielded; the model takes the pump's slope at the lock point. Open: the dump buffer's tracking.
+     - Pump slice's buses shielded; the model takes the pump's slope at the lock point. Open: lock point moves with vctrl and code.
      - ``make loop-steps``, rows ``loop_*``.

@@ -269,10 +269,10 @@ def metered_pump(line):
 
 
 def settling_deck(cells, code, vctrl, preset, parameters, start_ns, state_names, state_ns, cycles=RUN_CYCLES,
-                  steps=STEPS, saved_extra=(), time_step_ps=SETTLING_STEP_PS, reltol=None):
+                  steps=STEPS, saved_extra=(), time_step_ps=SETTLING_STEP_PS):
     """The loop with the behavioural ring and divider from a preset control voltage, with phase steps part way.
     The bias cell's nets and vint are read at state_ns for the lock check. Saving PUMP_METER puts a meter on the
-    pump's output; reltol, where given, tightens the simulator's relative tolerance."""
+    pump's output."""
     core, ports = settling_core(cells, parameters, pump_meter=PUMP_METER in saved_extra)
     stop = edge_ns(cycles, steps, start_ns)
     enable, _ = enable_input(ACQUIRE_CYCLE, start_ns)
@@ -286,7 +286,7 @@ def settling_deck(cells, code, vctrl, preset, parameters, start_ns, state_names,
 {core}{decks.supply()}{reference(cycles + 1, steps, start_ns)}{decks.pump_inputs(code)}{enable}{decks.logic_level("hold", 0)}{decks.logic_level("bias_en", 1)}xcore {" ".join(ports)} sparrow_core_settling
 {decks.mim("cload_lock", "lock_ok", 1.6)}.ic v(xcore.vctrl)={vctrl:.4f} v(xcore.vint)={vctrl:.4f}
 .ic {preset}
-.option method=trap klu{"" if reltol is None else f" reltol={reltol:g}"}
+.option method=trap klu
 .save {saved} {" ".join(probes)}
 .tran {time_step_ps}p {stop:.3f}n 0 {time_step_ps}p
 .control

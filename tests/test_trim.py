@@ -1,5 +1,4 @@
 import copy
-import json
 import math
 import pathlib
 import re
@@ -85,44 +84,3 @@ def test_no_usable_band_fails(synthetic):
         band.freq_hz = [1e6 for _ in band.freq_hz]
     with pytest.raises(linear.LinearError):
         trim.table([dead])
-
-
-def lock_slope_file(tmp_path, ratios, fref_hz=100e6, corner="tt", band=7):
-    codes = {str(code): {"lock_error_s": 0.0, "lock_slope_ratio": ratio} for code, ratio in ratios.items()}
-    record = {"corner": corner, "fref_hz": fref_hz, "source": "test case",
-              "bands": {str(band): {"vctrl_v": 0.9, "codes": codes}}}
-    path = tmp_path / f"lock_slopes_{corner}.json"
-    path.write_text(json.dumps(record))
-    return path
-
-
-def test_a_band_own_lock_slope_scales_its_code_figures(synthetic, tmp_path):
-    ratios = {code: 2.0 for code in trim.CODES}
-    slopes = trim.read_lock_slopes([lock_slope_file(tmp_path, ratios)])
-    plain = trim.band_figures([synthetic], 7)["tt", 100e6]
-    own = trim.band_figures([synthetic], 7, slopes)["tt", 100e6]
-    assert all(own[code]["icp_a"] == pytest.approx(2.0 / synthetic.pump_slope() * plain[code]["icp_a"])
-               for code in trim.CODES)
-
-
-def test_a_steeper_lock_slope_takes_a_lower_code(synthetic, tmp_path):
-    plain = trim.choose(trim.band_figures([synthetic], 7))
-    ratios = {code: 2.0 * synthetic.pump_slope() for code in trim.CODES}
-    steep = trim.choose(trim.band_figures([synthetic], 7, trim.read_lock_slopes([lock_slope_file(tmp_path, ratios)])))
-    assert steep < plain
-
-
-def test_lock_slopes_leave_other_bands_corners_and_the_75_mhz_reference(synthetic, tmp_path):
-    slopes = trim.read_lock_slopes([lock_slope_file(tmp_path, {code: 3.0 for code in trim.CODES})])
-    assert trim.band_figures([synthetic], 4, slopes) == trim.band_figures([synthetic], 4)
-    other = trim.read_lock_slopes([lock_slope_file(tmp_path, {code: 3.0 for code in trim.CODES}, corner="ss_hot")])
-    assert trim.band_figures([synthetic], 7, other) == trim.band_figures([synthetic], 7)
-
-
-def test_lock_slopes_need_every_code_and_the_100_mhz_reference(tmp_path):
-    with pytest.raises(ValueError, match="every code"):
-        trim.read_lock_slopes([lock_slope_file(tmp_path, {3: 1.5, 4: 1.5})])
-    with pytest.raises(ValueError, match="75 MHz"):
-        trim.read_lock_slopes([lock_slope_file(tmp_path, {code: 1.5 for code in trim.CODES}, fref_hz=75e6)])
-    with pytest.raises(ValueError, match="ratio"):
-        trim.read_lock_slopes([lock_slope_file(tmp_path, {code: -1.0 if code == 3 else 1.5 for code in trim.CODES})])

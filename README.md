@@ -70,8 +70,8 @@ The model's bandwidth and phase margin are checked against the locked loop by `m
 settling run on every band the search can end on and reads the closed loop from fb's response to 10 ps reference
 steps (`doc/datasheet.md`, section Locked loop against the model). Since the pump slice's buses were shielded and
 the model takes the pump's slope at the loop's own lock point, tt and ss_hot meet 4 to 7 MHz and 50 deg in the
-locked loop. ff_cold does not, and its rows stand in the pending list: band 5 is held back by the dump buffer's
-tracking, which misses its own row, and band 6 locks where the pump's charge a cycle is steepest and runs over
+locked loop. ff_cold does not, and its rows stand in the pending list: band 5 locks at -40 ps, where the pump's charge per
+unit of phase error is lower than the trim fit takes, and band 6 locks where the pump's charge a cycle is steepest and runs over
 7 MHz in CI's sign-off run on commit 99fb510 (`doc/failures/loop-lock-point-gain.md`).
 
 The whole loop on transistors, the drawn blocks extracted and the others as schematics, run by `make loop-full`

@@ -188,7 +188,7 @@ The tuning curves come from the model bench's ring sweep (model/measured/), the 
 
 | Item | Figure and reason |
 |---|---|
-| sparrow:spec:ugb_tracking | vdump stays within 35.7 mV of vctrl at tt, 35.4 at ss_hot and 39.6 at ff_cold through 5 ns one-sided pulses at code 7, against 20 mV, with the buffer and the slices drawn and extracted (ugb_track.sp through signoff sim, tree of commit 104ae25); the drawn wiring on the buffer's mirror and class-AB nodes (17 to 39 fF against the schematic's 3 fF estimates) took it from 28.6, 31.8 and 23.7 mV (doc/failures/ugb-layout-tracking.md); four class-AB designs are recorded in doc/failures/ugb-tracking-row.md and doc/failures/ugb-crossings.md, and the row's out_of_reach lists them; in the locked loop the buffer's tracking takes 25 to 40% of the gain on tt band 8 and ff_cold band 5 against an ideal follower (scratch copies of the tree of commit 71e3d71, not kept; doc/failures/loop-lock-point-gain.md) |
+| sparrow:spec:ugb_tracking | vdump stays within 35.7 mV of vctrl at tt, 35.4 at ss_hot and 39.6 at ff_cold through 5 ns one-sided pulses at code 7, against 20 mV, with the buffer and the slices drawn and extracted (ugb_track.sp through signoff sim, tree of commit 104ae25); the drawn wiring on the buffer's mirror and class-AB nodes (17 to 39 fF against the schematic's 3 fF estimates) took it from 28.6, 31.8 and 23.7 mV (doc/failures/ugb-layout-tracking.md); four class-AB designs are recorded in doc/failures/ugb-tracking-row.md and doc/failures/ugb-crossings.md, and the row's out_of_reach lists them; in the locked loop at ff_cold, band 5, single-pole followers of 2 to 86 mS into the buffer's 8.6 pF, which track within the row, read 3.7 to 4.5 MHz against the drawn buffer's 4.05, so the row does not hold the loop back (scratch copies of the tree of commit 62b32a3, not kept; doc/failures/loop-lock-point-gain.md) |
 | static-offset | the settling run of the loop bench (behavioural ring and divider, the pump, filter, clock generator and pfd on transistors, the first three drawn) ends at -37.5 ps at tt, -15.6 at ss_hot and -17.3 at ff_cold (signoff run signoff/sparrow.toml on commit 2d5e295), against a third of the first loop's -45, -119 and +5 ps; the whole transistor loop of make loop-full ended at -47.1, -32.5 and -33.7 ps before the pump slice's buses were shielded (doc/record/loop_full_*.json); about two thirds of the charge a cycle behind the offset is the steering switches' own charge from the UP and DN pulses (0.92 of 1.34 fC at tt with every slice disabled, before the slice was drawn), and two sizings of the switches did not cut it (doc/failures/cp-steering-charge.md) |
 | held-step-ss-hot | driven by its neighbour cells, the drawn filter holds the step of a -0.5 ns error for 6.38 ns at ss_hot, 14% over the 5.6 ns aimed at, and 6.10 ns (9%) at tt (r1_held_step.sp on the drawn clock generator and filter, tree of commit fa797de) |
 | duty-cycle-monitor | the monitor is placed in spice/sparrow_core.spice and in the quadrature bench, but it has no layout, was not run at the crossings of the ranges, and its worst mismatch sample (seed 7) resolves exactly 1% against the 1% of its row (doc/duty_monitor.md) |
@@ -204,8 +204,8 @@ The tuning curves come from the model bench's ring sweep (model/measured/), the 
 | notes-pfet-lvt-length | pfet_01v8_lvt has no model below L = 0.35 um, which the notes on the kit do not say (they give only the nfet's width limit) |
 | tuning-schematic-ff-cold | the schematic ring's tuning at ff_cold is not recorded beside the extracted one: the model bench on the schematic (--schematic, commit dc23598) stopped on its own check, band 0's tuning fit leaving 0.52% rms against the 0.5% it accepts; tt and ss_hot are recorded in model/measured/schematic/ |
 | sparrow:spec:agree_small_settle | the model settles 32.8% away from the settling run after the 100 ps steps at ff_cold, against 20% (16.7% at tt and 18.9% at ss_hot), with the level between pump events, the echo of the last event and the pump's slope about the lock point in the models (signoff run signoff/sparrow.toml on commit 2d5e295); the pump's charge per unit of phase error still varies with the error in the locked loop (the rows of the locked loop in this list), which neither model follows across a 100 ps step, and the miss is not yet explained further (doc/failures/loop-lock-point-gain.md) |
-| sparrow:spec:loop_bandwidth_low | at ff_cold the locked loop on band 5, code 3, does not come back within 1 ps of its lock point within the 60 cycles after the +10 ps step, so the bench reads no figure for that step and exits failed there; the -10 ps step reads 4.05 MHz and 51.0 deg, and tt and ss_hot read 4.04 and 4.09 MHz at least (signoff run signoff/sparrow.toml on commit 2d5e295); four attempts (stronger pfd drivers, the pump slice's shielded buses with the model's slope at the lock point, the trim table refitted, the pfd's line drivers balanced at their load) are in doc/failures/loop-lock-point-gain.md; with an ideal follower in place of the dump buffer (scratch copies of the tree of commit 71e3d71, not kept) the same band reads 5.60 and 5.79 MHz and comes back after both steps, so the buffer's tracking (its own row above) is what holds this band back |
-| sparrow:spec:loop_bandwidth_high | no figure at ff_cold, since the bench exits failed there; band 6, code 4, reads 8.17 and 8.82 MHz after the two steps against 7, where the linear model on the same block figures gives 7.74 MHz, so the trim table (fitted on the model at the corner's one lock point) keeps code 4 there; the band locks near +6 ps, where the pump's charge a cycle is steepest, and stays over 7 MHz with an ideal follower in place of the dump buffer (8.42 and 9.55 MHz, the same scratch copies); tt and ss_hot read 6.14 and 5.21 MHz at most (signoff run signoff/sparrow.toml on commit 2d5e295; doc/failures/loop-lock-point-gain.md) |
+| sparrow:spec:loop_bandwidth_low | at ff_cold the locked loop on band 5, code 3, does not come back within 1 ps of its lock point within the 60 cycles after the +10 ps step, so the bench reads no figure for that step and exits failed there; the -10 ps step reads 4.05 MHz and 51.0 deg, and tt and ss_hot read 4.04 and 4.09 MHz at least (signoff run signoff/sparrow.toml on commit 2d5e295); four attempts (stronger pfd drivers, the pump slice's shielded buses with the model's slope at the lock point, the trim table refitted, the pfd's line drivers balanced at their load) are in doc/failures/loop-lock-point-gain.md; the band locks at -40 ps, where the pump's charge a cycle is 1.17 of its DC current against the 1.46 that the trim fit takes at the corner's one lock point, and a fit on each band's own lock point with the bench at reltol 1e-4 met the three locked-loop rows in CI's run on commit 885439a but took the 60% duty bandwidth at tt to 7.6 MHz and CI to 67 minutes, so it was reverted (doc/failures/loop-lock-point-gain.md, attempt 5) |
+| sparrow:spec:loop_bandwidth_high | no figure at ff_cold, since the bench exits failed there; band 6, code 4, reads 8.17 and 8.82 MHz after the two steps against 7, where the linear model on the same block figures gives 7.74 MHz, so the trim table (fitted on the model at the corner's one lock point) keeps code 4 there; the band locks near +6 ps, where the pump's charge a cycle is steepest, and at code 3 reads 6.20 MHz in CI's run on commit 885439a (attempt 5, reverted); tt and ss_hot read 6.14 and 5.21 MHz at most (signoff run signoff/sparrow.toml on commit 2d5e295; doc/failures/loop-lock-point-gain.md) |
 | sparrow:spec:loop_phase_margin | no figure at ff_cold, since the bench exits failed there; the steps that are read give 51.0 deg at least at ff_cold (band 5, -10 ps), 53.7 at tt and 54.3 at ss_hot, against 50 (signoff run signoff/sparrow.toml on commit 2d5e295; doc/failures/loop-lock-point-gain.md) |
 | pfd | the phase-frequency detector is not drawn: its locked row (pfd_reset.delay_ps, signoff/pfd.limits.toml) has no configuration yet, and the IP simulates its schematic |
 | tspc_div2 | the divider stage is not drawn: its locked row (div2_speed.fmax_mhz) has no configuration yet, and the IP simulates its schematic |

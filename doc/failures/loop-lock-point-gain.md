@@ -130,8 +130,8 @@ is not what holds the loop back; the lock point is (below).
 ## Lock point against vctrl and code
 
 The pump-event chain of the step bench (`vctrl` on the filter, the pfd and pump on transistors) places the lock
-point, where the net charge a cycle is zero. Run at each band's own `vctrl` for every code
-(`scripts/lock_slopes.py`, working tree of 2026-12-23 on commit 62b32a3), it reads at ff_cold:
+point, where the net charge a cycle is zero. Run at each band's own `vctrl` for every code (a script on
+the working tree of 2026-12-23 on commit 62b32a3, not kept), it reads at ff_cold:
 
 | Band (vctrl) | Code 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|
@@ -153,22 +153,29 @@ and was 7.74.
 
 ## Attempt 5: each band's code at its own lock point, and the bench's tolerance
 
-`scripts/lock_slopes.py` wrote the table above for every band the search can end on at the three corners, and
-`model/trim.py --lock-slopes` gives each band its own slope for each code at 100 MHz. The refit moved band 5 from
-code 3 to 4, band 6 from 4 to 3, band 7 from 4 to 5 and band 11 from 4 to 5 (commit 885439a).
+Tried on commits 885439a and b4257cd and reverted. The script above ran for every band the search can end on
+at the three corners, and the trim fit took each band's own slope for each code at 100 MHz, which moved band 5
+from code 3 to 4, band 6 from 4 to 3, band 7 from 4 to 5 and band 11 from 4 to 5.
 
-The step bench's own accuracy was checked on ff_cold band 5 at code 3 (scratch copies of commit 62b32a3): 4.05 MHz
-after the -10 ps step at the bench's 20 ps time step and default tolerances, 3.71 at a 10 ps time step, 3.74
-with trtol=1 and 3.81 with reltol 1e-4; the +10 ps record came back in none. With the new codes the same bench
-read, at the default tolerance and at reltol 1e-4 (copies of the working tree of 2026-12-23):
+The step bench's own accuracy was checked on ff_cold band 5 at code 3 (scratch copies of commit 62b32a3):
+4.05 MHz after the -10 ps step at the bench's 20 ps time step and default tolerances, 3.71 at a 10 ps time step,
+3.74 with trtol=1 and 3.81 with reltol 1e-4. None of these runs brought the +10 ps record back. With the new
+codes, band 5 at code 4 read 4.11 MHz at the default tolerance with the +10 ps record not back, so the settling
+deck was given reltol 1e-4.
 
-| Corner, band, code | Default: +10 / -10 ps (MHz, deg) | reltol 1e-4: +10 / -10 ps (MHz, deg) |
-|---|---|---|
-| ff_cold, 5, 4 | not read / 4.11, 56.1 | 5.59 / 5.39, 55.8 / 58.3 |
-| ff_cold, 6, 3 | 6.83, 56.1 / not read | 6.20 / 6.20, 57.4 / 59.0 |
-| tt, 7, 5 | 5.22 / 4.91, 59.4 / 57.9 | not run |
-| ss_hot, 11, 5 | 4.92 / 4.99, 58.5 / 58.7 | not run |
+CI's run on a clean clone of commit 885439a then read every band at every corner inside 4 to 7 MHz and 50 deg:
+tt bands 7, 8 and 9 at 5.27 / 5.38, 5.60 / 5.80 and 5.85 / 5.93 MHz, ss_hot bands 11 and 12 at 5.01 / 4.97
+and 5.46 / 5.30, ff_cold bands 5 and 6 at 5.59 / 5.39 and 6.20 / 6.20, with 55.8 deg at least. It was not kept,
+for three reasons:
 
-A 10 ps step changes the charge a cycle by about 0.4 fC among +-20 fC of switching charge, so the bench's
-settling deck now runs at reltol 1e-4. Whether every band at every corner meets the rows with both changes is
-for the sign-off run of that commit; the first clean-clone CI run of it had not finished when this was written.
+- The model's bandwidth at a 60% reference high time rose to 7.6 MHz at tt, over 7, on band 7 at code 5. The
+  trim fit does not look at the duty rows.
+- The step bench took 5181, 3176 and 3697 CPU-s at tt, ss_hot and ff_cold, against 1076, 711 and 750.
+- CI took 67 minutes of wall time and 296 CPU-minutes against 15 and 90, so it would not finish on a
+  2-core machine 2.5 times slower.
+
+What the rows still need:
+
+- a trim fit that also holds the duty rows;
+- a step bench accurate enough at a cost CI can carry;
+- or a pump whose lock point does not move with `vctrl`.
