@@ -204,7 +204,7 @@ The tuning curves come from the model bench's ring sweep (model/measured/), the 
 | notes-pfet-lvt-length | pfet_01v8_lvt has no model below L = 0.35 um, which the notes on the kit do not say (they give only the nfet's width limit) |
 | tuning-schematic-ff-cold | the schematic ring's tuning at ff_cold is not recorded beside the extracted one: the model bench on the schematic (--schematic, commit dc23598) stopped on its own check, band 0's tuning fit leaving 0.52% rms against the 0.5% it accepts; tt and ss_hot are recorded in model/measured/schematic/ |
 | sparrow:spec:agree_small_settle | the model settles 32.8% away from the settling run after the 100 ps steps at ff_cold, against 20% (16.7% at tt and 18.9% at ss_hot), with the level between pump events, the echo of the last event and the pump's slope about the lock point in the models (signoff run signoff/sparrow.toml on commit 2d5e295); the pump's charge per unit of phase error still varies with the error in the locked loop (the rows of the locked loop in this list), which neither model follows across a 100 ps step, and the miss is not yet explained further (doc/failures/loop-lock-point-gain.md) |
-| sparrow:spec:loop_bandwidth_low | at ff_cold the locked loop on band 5, code 3, does not come back within 1 ps of its lock point within the 60 cycles after the +10 ps step, so the bench reads no figure for that step and exits failed there; the -10 ps step reads 4.05 MHz and 51.0 deg, and tt and ss_hot read 4.04 and 4.09 MHz at least (signoff run signoff/sparrow.toml on commit 2d5e295); four attempts (stronger pfd drivers, the pump slice's shielded buses with the model's slope at the lock point, the trim table refitted, the pfd's line drivers balanced at their load) are in doc/failures/loop-lock-point-gain.md; the band locks at -40 ps, where the pump's charge a cycle is 1.17 of its DC current against the 1.46 that the trim fit takes at the corner's one lock point, and a fit on each band's own lock point with the bench at reltol 1e-4 met the three locked-loop rows in CI's run on commit 885439a but took the 60% duty bandwidth at tt to 7.6 MHz and CI to 67 minutes, so it was reverted (doc/failures/loop-lock-point-gain.md, attempt 5) |
+| sparrow:spec:loop_bandwidth_low | at ff_cold the locked loop on band 5, code 3, does not come back within 1 ps of its lock point within the 60 cycles after the +10 ps step, so the bench reads no figure for that step and exits failed there; the -10 ps step reads 4.05 MHz and 51.0 deg, and tt and ss_hot read 4.04 and 4.09 MHz at least (signoff run signoff/sparrow.toml on commit 2d5e295); four attempts (stronger pfd drivers, the pump slice's shielded buses with the model's slope at the lock point, the trim table refitted, the pfd's line drivers balanced at their load) are in doc/failures/loop-lock-point-gain.md; the band locks at -40 ps, where the pump's charge a cycle is 1.17 of its DC current against the 1.46 that the trim fit takes at the corner's one lock point, and a fit on each band's own lock point with the bench at reltol 1e-4 met the three locked-loop rows in CI's run on commit 885439a but took the 60% duty bandwidth at tt to 7.6 MHz and the step bench to 1.2 to 1.4 times its CPU, so it was reverted (doc/failures/loop-lock-point-gain.md, attempt 5) |
 | sparrow:spec:loop_bandwidth_high | no figure at ff_cold, since the bench exits failed there; band 6, code 4, reads 8.17 and 8.82 MHz after the two steps against 7, where the linear model on the same block figures gives 7.74 MHz, so the trim table (fitted on the model at the corner's one lock point) keeps code 4 there; the band locks near +6 ps, where the pump's charge a cycle is steepest, and at code 3 reads 6.20 MHz in CI's run on commit 885439a (attempt 5, reverted); tt and ss_hot read 6.14 and 5.21 MHz at most (signoff run signoff/sparrow.toml on commit 2d5e295; doc/failures/loop-lock-point-gain.md) |
 | sparrow:spec:loop_phase_margin | no figure at ff_cold, since the bench exits failed there; the steps that are read give 51.0 deg at least at ff_cold (band 5, -10 ps), 53.7 at tt and 54.3 at ss_hot, against 50 (signoff run signoff/sparrow.toml on commit 2d5e295; doc/failures/loop-lock-point-gain.md) |
 | pfd | the phase-frequency detector is not drawn: its locked row (pfd_reset.delay_ps, signoff/pfd.limits.toml) has no configuration yet, and the IP simulates its schematic |
@@ -213,4 +213,4 @@ The tuning curves come from the model bench's ring sweep (model/measured/), the 
 | bias | the bias cell is not drawn: its locked row (bias_unit.unit_ua) has no configuration yet, and the IP simulates its schematic |
 | duty_mon | the duty-cycle monitor is not drawn: its locked row (duty_res.resolution_pct) has no configuration yet, and the IP simulates its schematic |
 | mim-extraction | Magic's extraction of a lone 10 x 10 um MIM adds 9.5 fF between its plates (m4 over m3 through the capacitor), 13.5 fF on Cp1 and 21.7 fF on Cp2 of the drawn filter; whether that is real or counted twice against the kit's capacitor model was not checked, and if it is counted twice the filter's residual on silicon sits about 1% more positive than its row reads |
-| ci-budget | CI on a clean clone with an empty HOME took 15.9 minutes of wall time and 74.5 CPU-minutes on commit 99fb510 (18.2 and 85 on commit 6ae9900), against 15 and 90; the locked-loop step bench (loop_steps) added 48 CPU-minutes (1217, 799 and 851 CPU-s at tt, ss_hot and ff_cold) and its tt run, three bands two at a time at a 20 ps time step, is now the longest chain; in that run the loop bench took 212 to 292 CPU-s, the flow 204 and a quadrature sample 3.1 to 3.7 on average, within the 480, 300 and about 8 aimed at, while earlier runs on a busier machine took up to 2.5 times longer (692, 530 and 8.5), so a machine 2.5 times slower with 2 cores would need about 105 minutes of the 120 that CI allows |
+| ci-budget | CI on a clean clone with an empty HOME took 15.9 minutes of wall time and 74.5 CPU-minutes on commit 99fb510, and 49.2 minutes and 236 CPU-minutes on commit a1a1c9c (the same code as 62b32a3, which took 15.8 and 75.3) on a day when every bench ran 2.5 to 4 times its usual CPU (the step bench 3709, 2576 and 2736 CPU-s at tt, ss_hot and ff_cold) (18.2 and 85 on commit 6ae9900), against 15 and 90; the locked-loop step bench (loop_steps) added 48 CPU-minutes (1217, 799 and 851 CPU-s at tt, ss_hot and ff_cold) and its tt run, three bands two at a time at a 20 ps time step, is now the longest chain; in that run the loop bench took 212 to 292 CPU-s, the flow 204 and a quadrature sample 3.1 to 3.7 on average, within the 480, 300 and about 8 aimed at, while earlier runs on a busier machine took up to 2.5 times longer (692, 530 and 8.5), so a machine 2.5 times slower with 2 cores would need about 105 minutes of the 120 that CI allows |

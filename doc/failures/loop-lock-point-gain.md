@@ -170,9 +170,12 @@ for three reasons:
 
 - The model's bandwidth at a 60% reference high time rose to 7.6 MHz at tt, over 7, on band 7 at code 5. The
   trim fit does not look at the duty rows.
-- The step bench took 5181, 3176 and 3697 CPU-s at tt, ss_hot and ff_cold, against 1076, 711 and 750.
-- CI took 67 minutes of wall time and 296 CPU-minutes against 15 and 90, so it would not finish on a
-  2-core machine 2.5 times slower.
+- The step bench took 5181, 3176 and 3697 CPU-s at tt, ss_hot and ff_cold, and CI took 67 minutes of wall
+  time and 296 CPU-minutes, against 15 and 90.
+- The host ran slow that day. The next clean-clone CI run, on commit a1a1c9c, whose code equals 62b32a3's, took
+  49 minutes and 236 CPU-minutes, with the step bench at 3709, 2576 and 2736 CPU-s. Against that run the tighter
+  tolerance cost the step bench 1.2 to 1.4 times its CPU. Even so, on the budget's 2-core machine, 2.5 times
+  slower, CI would not finish within its 120 minutes.
 
 What the rows still need:
 
