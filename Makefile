@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist loop loop-steps record-loop-steps loop-full record-loop-full model logic bench test clean ring-gds gds record datasheet sw sw-test bringup crossing flow
+.PHONY: all netlist loop loop-steps record-loop-steps loop-full record-loop-full lock-slopes trim model logic bench test clean ring-gds gds record datasheet sw sw-test bringup crossing flow
 
 all: netlist
 
@@ -110,6 +110,15 @@ record-loop-steps: $(PYTHON)
 # The whole loop on transistors from a 1 ns phase error, too long for CI; make record-loop-full keeps its result.
 loop-full: $(DRAWN) $(PYTHON)
 	$(PYTHON) scripts/loop_full.py --corner $(CORNER_NAME)
+
+# Each band's lock slope for every pump code, the trim fit's input beside the block figures; too long for CI.
+lock-slopes: $(DRAWN) $(PYTHON)
+	$(PYTHON) scripts/lock_slopes.py --corner $(CORNER_NAME) --output model/measured/lock_slopes_$(CORNER_NAME).json
+
+# The trim table from the committed block figures and lock slopes of the three corners.
+trim: $(PYTHON)
+	$(PYTHON) model/trim.py model/measured/tt.json model/measured/ss_hot.json model/measured/ff_cold.json \
+		--lock-slopes $(wildcard model/measured/lock_slopes_*.json) --write rtl/trim_table.svh
 
 record-loop-full:
 	@test -s build/runs/loop_full/$(CORNER_NAME)/result.json || { echo "run make loop-full CORNER=$(CORNER) first" >&2; exit 1; }

@@ -28,6 +28,9 @@ class Pump:
     echo: float = 0.0      # share of an event's charge that the next event returns with the opposite sign
     lock_error_s: float = 0.0       # phase error at which the loop's net charge a cycle is zero
     lock_slope_ratio: float = 0.0   # charge per unit of phase error about that point over the DC current; 0 if unmeasured
+    # The same at a band's own lock point for one code, at fref_hz: {"band", "code", "vctrl_v", "lock_error_s",
+    # "lock_slope_ratio"} each. The lock point moves with vctrl and the code, and the slope with it.
+    band_locks: list = dataclasses.field(default_factory=list)
 
 
 @dataclasses.dataclass
@@ -120,10 +123,15 @@ class Blocks:
             charge = charges[-1] + slope * (size - errors[-1])
         return math.copysign(charge, error_s)
 
-    def pump_slope(self):
-        """Charge per unit of small phase error over the DC current: the slope about the loop's own lock point
-        where it was measured, else the chord between the measured events nearest zero on either side, which a
-        misplaced zero of the charge does not move."""
+    def pump_slope(self, band=None, code=None, fref_hz=None):
+        """Charge per unit of small phase error over the DC current: the slope about the band's own lock point for
+        the code where that was measured (at the pump's reference), else about the corner's one lock point, else
+        the chord between the measured events nearest zero on either side, which a misplaced zero of the charge
+        does not move."""
+        if fref_hz is not None and math.isclose(fref_hz, self.pump.fref_hz, rel_tol=1e-3):
+            for item in self.pump.band_locks:
+                if item["band"] == band and item["code"] == code:
+                    return item["lock_slope_ratio"]
         if self.pump.lock_slope_ratio > 0:
             return self.pump.lock_slope_ratio
         if not self.pump.charge_error_s:
@@ -138,6 +146,9 @@ class Blocks:
         if abs(best.fref_hz - fref_hz) > 0.03 * fref_hz:
             raise BlocksError(f"no pump settling measured near {fref_hz / 1e6:.1f} MHz")
         return best
+
+
+BAND_LOCK_KEYS = {"band", "code", "vctrl_v", "lock_error_s", "lock_slope_ratio"}
 
 
 def _interp(x, xs, ys):
@@ -208,6 +219,14 @@ def from_dict(data):
                      blocks.pump.lock_slope_ratio])
     if blocks.pump.lock_slope_ratio < 0:
         raise BlocksError("pump.lock_slope_ratio: 0 where unmeasured, else positive")
+    keys = set()
+    for item in blocks.pump.band_locks:
+        if not isinstance(item, dict) or set(item) != BAND_LOCK_KEYS:
+            raise BlocksError(f"pump.band_locks: each entry holds {', '.join(sorted(BAND_LOCK_KEYS))}")
+        _finite("pump.band_locks", list(item.values()))
+        if (item["band"], item["code"]) in keys or item["lock_slope_ratio"] <= 0:
+            raise BlocksError("pump.band_locks: one positive slope a band and code")
+        keys.add((item["band"], item["code"]))
     if not 0 <= blocks.pump.echo < 1:
         raise BlocksError("pump.echo: from 0 to below 1")
     _finite("pump.charge_error_s", blocks.pump.charge_error_s)

@@ -208,7 +208,7 @@ def _check_codes(band, pump_code, fref_hz, duty=DUTY):
 
 def loop_at(blocks, band, pump_code, fref_hz=100e6, vctrl_v=None, duty=DUTY):
     """The sampled loop at one operating point, and the vctrl it sits at. The pump's DC currents are scaled by
-    the measured charge per unit of small phase error."""
+    the measured charge per unit of small phase error, at the band's own lock point where that was measured."""
     _check_codes(band, pump_code, fref_hz, duty)
     vctrl = lock_vctrl(blocks, band, fref_hz) if vctrl_v is None else float(vctrl_v)
     try:
@@ -217,7 +217,8 @@ def loop_at(blocks, band, pump_code, fref_hz=100e6, vctrl_v=None, duty=DUTY):
     except BlocksError as error:
         raise LinearError(str(error)) from error
     loop_filter = blocks.filter
-    loop = SampledLoop(icp_a=0.5 * (up + down) * blocks.pump_slope(), kvco_hz_per_v=local_kvco(blocks, band, vctrl),
+    slope = blocks.pump_slope(band, pump_code, fref_hz)
+    loop = SampledLoop(icp_a=0.5 * (up + down) * slope, kvco_hz_per_v=local_kvco(blocks, band, vctrl),
                        prop_v_per_c=loop_filter.prop_v_per_c, int_v_per_c=loop_filter.int_v_per_c,
                        hold_s=hold_at(blocks, fref_hz, duty), period_s=1 / fref_hz, n_div=blocks.n_div,
                        residual=loop_filter.residual, phi2_s=loop_filter.phi2_s, echo=blocks.pump.echo)

@@ -1,5 +1,7 @@
 """Pump code of each band, chosen so that the sampled loop's bandwidth sits near its aim at every corner."""
 import argparse
+import dataclasses
+import json
 import math
 import pathlib
 import re
@@ -70,18 +72,61 @@ def reachable_bands(blocks, fref_hz):
 
 
 # PUMP CODES
-def band_figures(corner_blocks, band):
+# The pump's charge per unit of phase error depends on where the loop locks, and the lock point moves from band to
+# band with vctrl (the steering switches' own charge) and with the code (the pump's own offset). The block figures
+# hold it at one lock point a corner and one code; scripts/lock_slopes.py measures it at each band's own lock point
+# for every code at 100 MHz, and the linear model takes it there (model.blocks.Pump.band_locks).
+DUTIES = (0.4, 0.6)        # reference high times of the specification's duty rows, at 100 MHz
+LIMITS_HZ = (4e6, 7e6)     # the specification's bandwidth at 100 MHz
+MARGIN_DEG = 50.0
+
+
+def read_lock_slopes(paths):
+    """{corner: band lock entries} from the files that scripts/lock_slopes.py writes, one a corner; every band in a
+    file needs every code."""
+    slopes = {}
+    for path in paths:
+        record = json.loads(pathlib.Path(path).read_text())
+        if not math.isclose(record["fref_hz"], REFERENCES[0], rel_tol=1e-6):
+            raise ValueError(f"{path}: lock slopes measured at {record['fref_hz'] / 1e6:g} MHz, not "
+                             f"{REFERENCES[0] / 1e6:g}")
+        entries = record["band_locks"]
+        for band in {item["band"] for item in entries}:
+            if sorted(item["code"] for item in entries if item["band"] == band) != list(CODES):
+                raise ValueError(f"{path}: band {band} needs every code from {CODES[0]} to {CODES[-1]} once")
+        for item in entries:
+            if not 0 < item["lock_slope_ratio"] < 10:
+                raise ValueError(f"{path}: band {item['band']}, code {item['code']} has a lock slope ratio of "
+                                 f"{item['lock_slope_ratio']}")
+        slopes.setdefault(record["corner"], []).extend(entries)
+    return slopes
+
+
+def with_band_locks(blocks, lock_slopes):
+    """The corner's block figures with each band's own lock slopes, where they were measured."""
+    if blocks.corner not in (lock_slopes or {}):
+        return blocks
+    return dataclasses.replace(blocks, pump=dataclasses.replace(blocks.pump, band_locks=lock_slopes[blocks.corner]))
+
+
+def band_figures(corner_blocks, band, lock_slopes=None):
     """Bandwidth of each pump code at every corner and reference whose search can end on the band, keyed by
-    (corner, reference); empty where none can."""
+    (corner, reference); empty where none can. At 100 MHz each code also carries its figures at the duty rows'
+    high times (at_duties)."""
     found = {}
     for fref_hz in REFERENCES:
         for blocks in corner_blocks:
             if band not in reachable_bands(blocks, fref_hz):
                 continue
+            own = with_band_locks(blocks, lock_slopes)
             try:
-                found[blocks.corner, fref_hz] = {code: linear.figures(blocks, band, code, fref_hz) for code in CODES}
+                figures = {code: linear.figures(own, band, code, fref_hz) for code in CODES}
+                for code in CODES:
+                    figures[code]["at_duties"] = [linear.figures(own, band, code, fref_hz, duty=duty)
+                                                  for duty in (DUTIES if fref_hz == REFERENCES[0] else ())]
             except linear.LinearError:
                 continue
+            found[blocks.corner, fref_hz] = figures
     return found
 
 
@@ -89,24 +134,37 @@ def aim_at(fref_hz):
     return AIM_HZ * fref_hz / REFERENCES[0]
 
 
+def _each(found, code):
+    """(reference, figures) of the code at every corner, reference and duty row."""
+    for (_, fref_hz), figures in found.items():
+        for item in [figures[code]] + figures[code].get("at_duties", []):
+            yield fref_hz, item
+
+
+def inside(found, code):
+    """Whether the code meets the specification's bandwidth (scaled to the reference) and phase margin everywhere."""
+    return all(LIMITS_HZ[0] <= item["bandwidth_hz"] * REFERENCES[0] / fref_hz <= LIMITS_HZ[1]
+               and item["phase_margin_deg"] >= MARGIN_DEG for fref_hz, item in _each(found, code))
+
+
 def choose(found):
-    """The code whose worst bandwidth error over the corners and references, as a ratio to the aim, is least."""
+    """Of the codes that meet the limits at every corner, reference and duty row (or of all codes when none does),
+    the one whose worst bandwidth error, as a ratio to the aim, is least."""
     def worst(code):
-        return max(abs(_log_ratio(figures[code]["bandwidth_hz"], aim_at(fref_hz)))
-                   for (_, fref_hz), figures in found.items())
-    return min(CODES, key=worst)
+        return max(abs(_log_ratio(item["bandwidth_hz"], aim_at(fref_hz))) for fref_hz, item in _each(found, code))
+    return min([code for code in CODES if inside(found, code)] or CODES, key=worst)
 
 
 def _log_ratio(value, aim):
     return math.log(value / aim)
 
 
-def table(corner_blocks):
+def table(corner_blocks, lock_slopes=None):
     """One row a band: its code and the bandwidth and phase margin at each corner and reference that reach it."""
     rows = []
     for band in range(16):
         row = {"band": band, "code": None, "bandwidth_hz": {}, "phase_margin_deg": {}}
-        found = band_figures(corner_blocks, band)
+        found = band_figures(corner_blocks, band, lock_slopes)
         if found:
             row["code"] = choose(found)
             row["bandwidth_hz"] = {key: figures[row["code"]]["bandwidth_hz"] for key, figures in found.items()}
@@ -129,7 +187,8 @@ def table(corner_blocks):
 def svh(rows, sources):
     entries = [f"3'd{row['code']}" for row in reversed(rows)]
     lines = ["// Reset values of the pump code per band, band 0 in the lowest three bits.",
-             "// Generated by model/trim.py from the block figures of " + ", ".join(sources) + "; do not edit.",
+             "// Generated by model/trim.py; do not edit. Its inputs in model/measured:",
+             "// " + ", ".join(sources) + ".",
              "localparam logic [47:0] TRIM_RESET = {",
              "  " + ", ".join(entries[:8]) + ",",
              "  " + ", ".join(entries[8:]),
@@ -148,17 +207,19 @@ def read_svh(path=ROOT / "rtl" / "trim_table.svh"):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="pump trim table from the block figures of several corners")
     parser.add_argument("blocks", nargs="+", help="block figure files, one a corner")
+    parser.add_argument("--lock-slopes", nargs="*", default=[],
+                        help="each band's own lock slope from the step bench, one file a corner")
     parser.add_argument("--write", help="write the SystemVerilog include here")
     args = parser.parse_args(argv)
     corner_blocks = [blocks_module.load(path) for path in args.blocks]
-    rows = table(corner_blocks)
+    rows = table(corner_blocks, read_lock_slopes(args.lock_slopes))
     for row in rows:
         used = " ".join(f"{corner} {fref_hz / 1e6:.0f} MHz {value / 1e6:.2f} MHz "
                         f"{row['phase_margin_deg'][corner, fref_hz]:.1f} deg"
                         for (corner, fref_hz), value in row["bandwidth_hz"].items())
         print(f"band {row['band']:2d} code {row['code']}: {used or 'not reached, from its neighbours'}")
     if args.write:
-        names = [pathlib.Path(path).name for path in args.blocks]
+        names = [pathlib.Path(path).name for path in args.blocks + args.lock_slopes]
         pathlib.Path(args.write).write_text(svh(rows, names))
     return 0
 

@@ -1,3 +1,4 @@
+import concurrent.futures
 import dataclasses
 import math
 import os
@@ -954,8 +955,28 @@ class Timer:
         return self.now() - self.start
 
 
-def measure_blocks(folder, corner, vdd, temp):
-    """Every block figure of one corner into a Blocks, in a folder prepared by spicerun.prepare."""
+def band_locks(folder, cells, state, vdd, blocks, pairs, pump_v, up, down):
+    """The lock point and the pump's charge per unit of phase error there over the code's DC current, for each
+    (band, code) of pairs, at the vctrl where the band meets the target at FREF on the blocks' curves. The lock point
+    moves with vctrl and the code (doc/failures/loop-lock-point-gain.md), so each band is measured at its own."""
+    from model import linear
+
+    def one(band, code):
+        vctrl = linear.lock_vctrl(blocks, band, FREF)
+        sub = spicerun.sub_folder(folder, f"lock_band{band}_code{code}")
+        events = pump_events(sub, cells, state, vdd, code, vctrl, blocks.timing.ref_d_s)
+        direct, _ = charge_ratios(events, pump_v, up, down, code, vctrl)
+        return {"band": band, "code": code, "vctrl_v": round(vctrl, 4), "lock_error_s": events.lock_error_s,
+                "lock_slope_ratio": events.lock_slope_a / direct}
+
+    pairs = sorted(pairs)
+    with concurrent.futures.ThreadPoolExecutor(max(1, min(len(pairs), os.cpu_count() or 1))) as pool:
+        return list(pool.map(lambda pair: one(*pair), pairs))
+
+
+def measure_blocks(folder, corner, vdd, temp, band_codes=None):
+    """Every block figure of one corner into a Blocks, in a folder prepared by spicerun.prepare. band_codes, where
+    given, takes the corner's Blocks and returns {band: pump code} whose own lock points are measured too."""
     folder = pathlib.Path(folder)
     cells = (folder / "cells.spice").read_text()
     timer = Timer()
@@ -997,6 +1018,10 @@ def measure_blocks(folder, corner, vdd, temp):
         timing=model_blocks.Timing(events.ref_d_s, reset, [early[0], late[0]], events.offset_charge_c),
         divider=model_blocks.Divider(max_ring_hz, divider_ok),
         source=f"block benches at {corner} (scripts/blockmeas.py)")
+    if band_codes is not None:
+        blocks.pump.band_locks = band_locks(folder, cells, bias.state, vdd, blocks, band_codes(blocks).items(),
+                                            pump_v, up, down)
+        timer.mark("band_locks")
     details = {"divider_counts": counts, "ring_fit_residual": rings.residual, "vtoi_vref_v": rings.vref_v,
                "band15_at_vdd_hz": rings.freq_hz[15][-1],
                "offset_vctrl_v": vctrl, "pump_charge_c": events.pump_charge_c, "event_slope_a": events.slope_a,

@@ -269,10 +269,11 @@ def metered_pump(line):
 
 
 def settling_deck(cells, code, vctrl, preset, parameters, start_ns, state_names, state_ns, cycles=RUN_CYCLES,
-                  steps=STEPS, saved_extra=(), time_step_ps=SETTLING_STEP_PS):
+                  steps=STEPS, saved_extra=(), time_step_ps=SETTLING_STEP_PS, reltol=None, vint=None):
     """The loop with the behavioural ring and divider from a preset control voltage, with phase steps part way.
     The bias cell's nets and vint are read at state_ns for the lock check. Saving PUMP_METER puts a meter on the
-    pump's output."""
+    pump's output; reltol, where given, tightens the simulator's relative tolerance; vint, where given, presets the
+    integrating capacitor apart from vctrl."""
     core, ports = settling_core(cells, parameters, pump_meter=PUMP_METER in saved_extra)
     stop = edge_ns(cycles, steps, start_ns)
     enable, _ = enable_input(ACQUIRE_CYCLE, start_ns)
@@ -284,9 +285,9 @@ def settling_deck(cells, code, vctrl, preset, parameters, start_ns, state_names,
 .include cells.spice
 .include {BEHAVIOURAL / "vco_divider.spice"}
 {core}{decks.supply()}{reference(cycles + 1, steps, start_ns)}{decks.pump_inputs(code)}{enable}{decks.logic_level("hold", 0)}{decks.logic_level("bias_en", 1)}xcore {" ".join(ports)} sparrow_core_settling
-{decks.mim("cload_lock", "lock_ok", 1.6)}.ic v(xcore.vctrl)={vctrl:.4f} v(xcore.vint)={vctrl:.4f}
+{decks.mim("cload_lock", "lock_ok", 1.6)}.ic v(xcore.vctrl)={vctrl:.4f} v(xcore.vint)={f'{vctrl:.4f}' if vint is None else f'{vint:.5f}'}
 .ic {preset}
-.option method=trap klu
+.option method=trap klu{"" if reltol is None else f" reltol={reltol:g}"}
 .save {saved} {" ".join(probes)}
 .tran {time_step_ps}p {stop:.3f}n 0 {time_step_ps}p
 .control

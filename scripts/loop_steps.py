@@ -2,7 +2,6 @@
 import argparse
 import os
 import pathlib
-import shutil
 import sys
 import types
 
@@ -35,6 +34,11 @@ CENTRE_SPAN_V = 0.2
 # 2 to 3 ps from cycle to cycle, and with 50 ps the response to the first step at ff_cold did not come back to the
 # lock point within its record, where it did with 20 ps.
 TIME_STEP_PS = 20
+# A 10 ps step moves the pump's charge a cycle by about 0.4 fC, while its pulses at lock carry +-20 fC of switching
+# charge. At the simulator's default relative tolerance (1e-3) the records at ff_cold did not come back to their
+# lock points and band 5 at code 4 read 4.11 MHz; at 1e-4 both steps came back and it read 5.59 and 5.39, and a
+# 10 ps time step or trtol=1 moved band 5 at code 3 the same way (doc/failures/loop-lock-point-gain.md).
+RELTOL = 1e-4
 START_LIMIT_NS = 0.15      # the start's phase error, from the pump-event chain's lock point
 
 
@@ -57,20 +61,11 @@ class ProbedRing:
 def band_frequency(folder, band, vmid, vdd, state, ports):
     """The band's frequency at vmid on a plateau after the lead, from the settled bias."""
     cells = (pathlib.Path(folder) / "cells.spice").read_text()
-    sub = band_folder(folder, f"probe{band}")
+    sub = spicerun.sub_folder(folder, f"probe{band}")
     spicerun.run(sub, "ring_plateaus.sp",
                  loop_bench.ring_plateau_deck(cells, band, [vmid], loop_bench.bias_preset(state, ports, top="")))
     frequencies, _ = loop_bench.plateau_figures(measure.read_wrdata(sub / "plateaus.txt"), [vmid], vdd)
     return frequencies[0]
-
-
-def band_folder(folder, name):
-    """A run folder of its own beside the bench's, with the same models and cells, for decks of fixed names."""
-    sub = pathlib.Path(folder) / name
-    sub.mkdir(parents=True, exist_ok=True)
-    for item in ("header.spice", "cells.spice", ".spiceinit"):
-        shutil.copyfile(pathlib.Path(folder) / item, sub / item)
-    return sub
 
 
 # ONE BAND
@@ -79,13 +74,20 @@ def lock_centre(probed_hz, vmid):
                          vmid + CENTRE_SPAN_V))
 
 
-def prepare_band(folder, vdd, band, probed_hz, state, ref_d_s):
-    """The band's ring about its lock point, the pump and filter there, and the settling run's deck."""
-    sub = band_folder(folder, f"band{band}")
+def band_point(folder, vdd, band, probed_hz, state):
+    """The band's own folder, its cells, its ring about its lock point and the vctrl points of the pump's currents
+    there."""
+    sub = spicerun.sub_folder(folder, f"band{band}")
     cells = (sub / "cells.spice").read_text()
     ring = loop_bench.operating_ring(sub, vdd, band=band, centre=lock_centre(probed_hz, state["vmid"]), state=state)
-    code = trim.read_svh()[band]
     pump_v = [round(ring.vctrl + offset, 4) for offset in (-loop_bench.PUMP_SPAN_V, 0.0, loop_bench.PUMP_SPAN_V)]
+    return sub, cells, ring, pump_v
+
+
+def prepare_band(folder, vdd, band, probed_hz, state, ref_d_s):
+    """The band's ring about its lock point, the pump and filter there, and the settling run's deck."""
+    sub, cells, ring, pump_v = band_point(folder, vdd, band, probed_hz, state)
+    code = trim.read_svh()[band]
     (up, down, capacitance), events = loop_bench.together(
         (blockmeas.pump_currents, sub, cells, state, pump_v),
         (blockmeas.pump_events, sub, cells, state, vdd, code, ring.vctrl, ref_d_s))
@@ -93,8 +95,11 @@ def prepare_band(folder, vdd, band, probed_hz, state, ref_d_s):
     start_ns = loop_bench.settling_start(loop_bench.REFERENCE_EDGE_S + ref_d_s, first_error * 1e9)
     parameters = loop_bench.vco_parameters(ring.points, ring.frequencies, ring.vctrl, ring.pole, ring.load,
                                            ring.fb_rise)
+    # Between pump events vctrl sits level_v from vint. vint starts there, so that vctrl's mean starts where the ring
+    # meets the target and the integrating path need not first carry the loop to its lock point.
     deck = loop_bench.settling_deck(cells, code, ring.vctrl, loop_bench.bias_preset(state, ring.ports), parameters,
-                                    start_ns, [], 0.0, RUN_CYCLES, STEPS, (loop_bench.PUMP_METER,), TIME_STEP_PS)
+                                    start_ns, [], 0.0, RUN_CYCLES, STEPS, (loop_bench.PUMP_METER,), TIME_STEP_PS,
+                                    RELTOL, ring.vctrl - events.level_v)
     return types.SimpleNamespace(folder=sub, band=band, code=code, ring=ring, pump_v=pump_v, up=up, down=down,
                                  capacitance=capacitance, events=events, start_ns=start_ns, deck=deck)
 
@@ -137,14 +142,14 @@ def step_figures(data, vdd, start_ns):
 
 def model_figures(corner, vdd, run, locked_v):
     """The linear model from this band's own block figures, its curve placed so that it gives the target at the
-    locked vctrl, as the loop bench places it."""
+    locked vctrl, as the loop bench places it; and those block figures."""
     ring = run.ring
     curve_v = np.linspace(ring.points[0], ring.points[-1], 41)
     curve_hz = np.polyval(ring.parabola, curve_v)
     curve_hz *= TARGET / float(np.interp(locked_v, curve_v, curve_hz))
     blocks = loop_bench.operating_blocks(corner, vdd, run.band, curve_v, curve_hz, run.pump_v, run.up, run.down,
                                          run.capacitance, run.events, run.ring.state["vmid"], run.code, ring.vctrl)
-    return linear.figures(blocks, run.band, run.code, FREF)
+    return linear.figures(blocks, run.band, run.code, FREF), blocks
 
 
 def main(argv=None):
@@ -192,7 +197,7 @@ def main(argv=None):
         steps, missed, times, errors = step_figures(data, vdd, run.start_ns)
         np.savetxt(run.folder / "phase_error.txt", np.column_stack([times, errors]), header="time_s error_s")
         first_step_s = loop_bench.edge_ns(FIRST_STEP, STEPS, run.start_ns) * 1e-9
-        model = model_figures(args.corner, vdd, run, loop_bench.locked_vctrl(data, first_step_s, BEFORE))
+        model, own = model_figures(args.corner, vdd, run, loop_bench.locked_vctrl(data, first_step_s, BEFORE))
         prefix = f"band{run.band}"
         print(f"{prefix}_probe_mhz = {ring.frequencies[run.band] / 1e6:.2f}")
         print(f"{prefix}_pump_code = {run.code}")
@@ -207,6 +212,8 @@ def main(argv=None):
         print(f"{prefix}_model_phase_margin_deg = {model['phase_margin_deg']:.4g}")
         print(f"{prefix}_pump_slope_at_lock_ua = {np.mean([item['slope_a'] for item in steps]) * 1e6:.4g}")
         print(f"{prefix}_model_pump_slope_ua = {model['icp_a'] * 1e6:.4g}")
+        print(f"{prefix}_lock_error_ps = {own.pump.lock_error_s * 1e12:.4g}")
+        print(f"{prefix}_lock_slope_ratio = {own.pump.lock_slope_ratio:.4g}")
         failures += [f"band {run.band}, {text}" for text in missed]
     if found:
         print(f"bandwidth_min_mhz = {min(item['bandwidth_hz'] for item in found) / 1e6:.4g}")

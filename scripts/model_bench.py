@@ -62,13 +62,25 @@ def main(argv=None):
     # BLOCKS
     spicerun.prepare(folder, corner, header, netlist)
     print(decks.sources_line((folder / "cells.spice").read_text(), spicerun.LEVELS), flush=True)
+    # The loop's small-signal gain is the pump's charge per unit of phase error where the loop locks, which moves
+    # with the band's vctrl and the code; it is measured for every band the search can end on at 100 MHz, at the
+    # code of the trim table, and the linear model takes it there.
+    def own_codes(blocks):
+        codes = trim.read_svh()
+        return {band: codes[band] for band in trim.reachable_bands(blocks, FREF)}
+
     try:
-        blocks, details = blockmeas.measure_blocks(folder, corner, float(settings["vdd"]), float(settings["temp"]))
+        blocks, details = blockmeas.measure_blocks(folder, corner, float(settings["vdd"]), float(settings["temp"]),
+                                                   own_codes)
     except (spicerun.SimulationFailed, blockmeas.MeasurementFailed, model_blocks.BlocksError) as error:
         rows.fail("blocks", error)
         return 1
     model_blocks.save(blocks, folder / "blocks.json")
     timer.mark("blocks")
+    rows.put("lock_slope_ratio", blocks.pump.lock_slope_ratio)
+    for item in blocks.pump.band_locks:
+        rows.put(f"band_{item['band']}_lock_error_ps", item["lock_error_s"] * 1e12)
+        rows.put(f"band_{item['band']}_lock_slope_ratio", item["lock_slope_ratio"])
 
     # RANGE
     curves = {band.code: (band.vctrl_v, band.freq_hz) for band in blocks.bands}

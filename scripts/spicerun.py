@@ -161,6 +161,15 @@ def prepare(folder, corner=None, header=None, netlist=None, extra=None):
     return folder
 
 
+def sub_folder(folder, name):
+    """A run folder of its own inside a prepared one, with the same models and cells, for decks of fixed names."""
+    sub = pathlib.Path(folder) / name
+    sub.mkdir(parents=True, exist_ok=True)
+    for item in ("header.spice", "cells.spice", ".spiceinit"):
+        shutil.copyfile(pathlib.Path(folder) / item, sub / item)
+    return sub
+
+
 def run(folder, deck_name, deck_text=None, timeout=3600):
     """Run one deck in a prepared folder; raise on any ngspice error."""
     folder = pathlib.Path(folder)

@@ -330,6 +330,15 @@ def test_vco_parameters_hold_the_parabola_about_the_operating_point():
     assert values["spacing"] == pytest.approx(42e-12 * values["f0"], rel=1e-6)
 
 
+def test_settling_deck_presets_vint_apart_from_vctrl_only_when_asked():
+    import loop_bench
+    cells = spicerun.cell_text()
+    plain = loop_bench.settling_deck(cells, 4, 0.9, "v(xcore.vmid)=0.9", "f0=8e8", 5.0, [], 0.0)
+    apart = loop_bench.settling_deck(cells, 4, 0.9, "v(xcore.vmid)=0.9", "f0=8e8", 5.0, [], 0.0, vint=0.90545)
+    assert ".ic v(xcore.vctrl)=0.9000 v(xcore.vint)=0.9000" in plain
+    assert ".ic v(xcore.vctrl)=0.9000 v(xcore.vint)=0.90545" in apart
+
+
 def test_settling_start_places_the_first_compared_edge():
     import loop_bench
     start = loop_bench.settling_start(0.3e-9)

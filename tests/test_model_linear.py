@@ -1,5 +1,6 @@
 import copy
 import dataclasses
+import json
 import math
 import pathlib
 import sys
@@ -250,6 +251,34 @@ def test_pump_takes_the_slope_about_the_lock_point_where_it_was_measured(synthet
     at_lock = linear.figures(measured, 8, 5, 100e6)
     assert at_lock["icp_a"] == pytest.approx(0.66 / 1.1 * chord["icp_a"], rel=1e-12)
     assert at_lock["bandwidth_hz"] < chord["bandwidth_hz"]
+
+
+def band_lock(band=8, code=5, ratio=0.5):
+    return {"band": band, "code": code, "vctrl_v": 0.9, "lock_error_s": -3e-11, "lock_slope_ratio": ratio}
+
+
+def test_a_band_takes_its_own_lock_slope_for_its_code_at_the_pump_reference(synthetic):
+    measured = copy.deepcopy(synthetic)
+    measured.pump.lock_slope_ratio = 1.2
+    corner = linear.figures(measured, 8, 5, 100e6)
+    measured.pump.band_locks = [band_lock(ratio=1.8), band_lock(band=7, ratio=0.3), band_lock(code=4, ratio=0.3)]
+    own = linear.figures(measured, 8, 5, 100e6)
+    assert own["icp_a"] == pytest.approx(1.8 / 1.2 * corner["icp_a"], rel=1e-12)
+    assert linear.figures(measured, 8, 6, 100e6)["icp_a"] == pytest.approx(
+        linear.figures(dataclasses.replace(measured, pump=dataclasses.replace(measured.pump, band_locks=[])), 8, 6,
+                       100e6)["icp_a"], rel=1e-12)
+    assert measured.pump_slope(8, 5, 75e6) == 1.2 and measured.pump_slope() == 1.2
+
+
+def test_band_locks_are_checked_when_loaded(synthetic, tmp_path):
+    for entries in ([band_lock(ratio=0.0)], [band_lock(), band_lock()], [{"band": 8, "code": 5}],
+                    [dict(band_lock(), vctrl_v=math.nan)]):
+        data = json.loads(SYNTHETIC.read_text())
+        data["pump"]["band_locks"] = entries
+        path = tmp_path / "blocks.json"
+        path.write_text(json.dumps(data))
+        with pytest.raises(blocks.BlocksError, match="band_locks"):
+            blocks.load(path)
 
 
 # ECHO OF THE LAST EVENT

@@ -1,4 +1,5 @@
 import copy
+import json
 import math
 import pathlib
 import re
@@ -19,11 +20,35 @@ def synthetic():
     return blocks_module.load(SYNTHETIC)
 
 
-def test_chosen_code_is_the_nearest_to_the_aim(synthetic):
+def worst_errors(figures, aim):
+    """Each code's worst bandwidth error against the aim over 50% and the duty rows' high times."""
+    return {code: max(abs(math.log(item["bandwidth_hz"] / aim)) for item in [figures[code]] + figures[code]["at_duties"])
+            for code in trim.CODES}
+
+
+def test_chosen_code_is_the_nearest_to_the_aim_over_the_duty_rows(synthetic):
     found = trim.band_figures([synthetic], 7)
     code = trim.choose(found)
-    errors = {other: abs(math.log(found["tt", 100e6][other]["bandwidth_hz"] / trim.AIM_HZ)) for other in trim.CODES}
-    assert errors[code] == min(errors.values())
+    figures = found["tt", 100e6]
+    assert [item["bandwidth_hz"] for item in figures[code]["at_duties"]] == [
+        linear.figures(synthetic, 7, code, 100e6, duty=duty)["bandwidth_hz"] for duty in trim.DUTIES]
+    errors = worst_errors(figures, trim.AIM_HZ)
+    assert trim.inside(found, code) and errors[code] == min(errors.values())
+
+
+def test_a_code_inside_the_limits_wins_over_a_nearer_one_outside(synthetic):
+    found = trim.band_figures([synthetic], 7)
+    figures = found["tt", 100e6]
+    best = trim.choose(found)
+    # the chosen code's 40% duty figure pushed under the specification's 4 MHz, its neighbours left as they are
+    figures[best]["at_duties"][0] = dict(figures[best]["at_duties"][0], bandwidth_hz=3.9e6)
+    assert not trim.inside(found, best)
+    assert trim.choose(found) != best and trim.inside(found, trim.choose(found))
+    # with no code inside, the nearest to the aim stands
+    for code in trim.CODES:
+        figures[code]["phase_margin_deg"] = 40.0
+    errors = worst_errors(figures, trim.AIM_HZ)
+    assert trim.choose(found) == min(trim.CODES, key=errors.get)
 
 
 def test_band_reached_at_75_mhz_aims_at_the_scaled_bandwidth(synthetic):
@@ -31,7 +56,8 @@ def test_band_reached_at_75_mhz_aims_at_the_scaled_bandwidth(synthetic):
     assert list(found) == [("tt", 75e6)]
     code = trim.choose(found)
     aim = trim.AIM_HZ * 0.75
-    errors = {other: abs(math.log(found["tt", 75e6][other]["bandwidth_hz"] / aim)) for other in trim.CODES}
+    assert found["tt", 75e6][code]["at_duties"] == []
+    errors = worst_errors(found["tt", 75e6], aim)
     assert errors[code] == min(errors.values())
 
 
@@ -84,3 +110,44 @@ def test_no_usable_band_fails(synthetic):
         band.freq_hz = [1e6 for _ in band.freq_hz]
     with pytest.raises(linear.LinearError):
         trim.table([dead])
+
+
+def lock_slope_file(tmp_path, ratios, fref_hz=100e6, corner="tt", band=7):
+    entries = [{"band": band, "code": code, "vctrl_v": 0.9, "lock_error_s": 0.0, "lock_slope_ratio": ratio}
+               for code, ratio in ratios.items()]
+    record = {"corner": corner, "fref_hz": fref_hz, "source": "test case", "band_locks": entries}
+    path = tmp_path / f"lock_slopes_{corner}.json"
+    path.write_text(json.dumps(record))
+    return path
+
+
+def test_a_band_own_lock_slope_scales_its_code_figures(synthetic, tmp_path):
+    ratios = {code: 2.0 for code in trim.CODES}
+    slopes = trim.read_lock_slopes([lock_slope_file(tmp_path, ratios)])
+    plain = trim.band_figures([synthetic], 7)["tt", 100e6]
+    own = trim.band_figures([synthetic], 7, slopes)["tt", 100e6]
+    assert all(own[code]["icp_a"] == pytest.approx(2.0 / synthetic.pump_slope() * plain[code]["icp_a"])
+               for code in trim.CODES)
+
+
+def test_a_steeper_lock_slope_takes_a_lower_code(synthetic, tmp_path):
+    plain = trim.choose(trim.band_figures([synthetic], 7))
+    ratios = {code: 2.0 * synthetic.pump_slope() for code in trim.CODES}
+    steep = trim.choose(trim.band_figures([synthetic], 7, trim.read_lock_slopes([lock_slope_file(tmp_path, ratios)])))
+    assert steep < plain
+
+
+def test_lock_slopes_leave_other_bands_corners_and_the_75_mhz_reference(synthetic, tmp_path):
+    slopes = trim.read_lock_slopes([lock_slope_file(tmp_path, {code: 3.0 for code in trim.CODES})])
+    assert trim.band_figures([synthetic], 4, slopes) == trim.band_figures([synthetic], 4)
+    other = trim.read_lock_slopes([lock_slope_file(tmp_path, {code: 3.0 for code in trim.CODES}, corner="ss_hot")])
+    assert trim.band_figures([synthetic], 7, other) == trim.band_figures([synthetic], 7)
+
+
+def test_lock_slopes_need_every_code_and_the_100_mhz_reference(tmp_path):
+    with pytest.raises(ValueError, match="every code"):
+        trim.read_lock_slopes([lock_slope_file(tmp_path, {3: 1.5, 4: 1.5})])
+    with pytest.raises(ValueError, match="75 MHz"):
+        trim.read_lock_slopes([lock_slope_file(tmp_path, {code: 1.5 for code in trim.CODES}, fref_hz=75e6)])
+    with pytest.raises(ValueError, match="ratio"):
+        trim.read_lock_slopes([lock_slope_file(tmp_path, {code: -1.0 if code == 3 else 1.5 for code in trim.CODES})])

@@ -106,6 +106,8 @@ make .venv/bin/python netlist                           # Python environment and
 | `make model CORNER=tt` | the sign-off's model bench through `signoff sim`: block benches, model fit and the seeded cold starts with the RTL at one corner (`ss` is ss_hot, `ff` is ff_cold) |
 | `make loop CORNER=tt` | the sign-off's loop bench through `signoff sim`: the settling run, the two transistor lock checks and the model beside them |
 | `make loop-steps CORNER=tt` | the sign-off's locked-loop step bench: the settling run on every band the search can end on, stepped by +10 and -10 ps, with bandwidth and phase margin beside the linear model's; `make record-loop-steps CORNER=tt RUN="..."` keeps its figures in `doc/record/loop_steps.json` |
+| `make lock-slopes CORNER=tt` | each band's lock point and the pump's charge per unit of phase error there, for every pump code, on the committed block figures (`model/measured/lock_slopes_CORNER.json`); outside CI |
+| `make trim` | the trim table (`rtl/trim_table.svh`) from the committed block figures and lock slopes of the three corners |
 | `make loop-full CORNER=tt` | the whole loop on transistors, every drawn block extracted, for 100 reference cycles from fb 1 ns late; about 15 CPU-minutes, outside CI |
 | `make record-loop-full CORNER=tt` | keeps that run's figures and commit in `doc/record/` |
 | `make gds` | draws the ring, pump slice, dump buffer, filter and clock generator in Magic (`build/ring/`, `build/gds/`) |

@@ -25,7 +25,7 @@ The duty-cycle monitor's analog cell is reached through two more ports.
 
 The map (address, field, access, reset value and meaning) is in the README, under Registers.
 
-W1P bits act for one cycle when written with 1. The trim reset values come from `rtl/trim_table.svh`, which `model/trim.py` generates from the block figures of the three corners so that each band's loop bandwidth sits near 5.5 MHz where the search can end on it.
+W1P bits act for one cycle when written with 1. The trim reset values come from `rtl/trim_table.svh`, which `model/trim.py` generates from the block figures and each band's own lock slopes at the three corners: each band the search can end on takes the code that meets 4 to 7 MHz and 50 deg at 50, 40 and 60% reference high time wherever it is reached, the one nearest 5.5 MHz among them, or the nearest to 5.5 MHz where none does.
 
 ## Sequence
 
