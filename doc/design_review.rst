@@ -370,5 +370,5 @@ below are what that reading found, the fix, and the test or run that covers each
    * - E11
      - Locked loop at ff_cold, band 5: 3.4 MHz, 47 deg; the model gave 4.5 MHz, 56 deg.
      - serious
-     - Pump slice's buses shielded; the model takes the pump's slope at the lock point. Open: lock point moves with vctrl and code.
+     - Pump slice's buses shielded; model and trim take each band's own lock-point slope; the locked loop meets 4 to 7 MHz, 50 deg everywhere. Open: no code holds ff_cold band 6 at 60% duty (7.02 MHz).
      - ``make loop-steps``, rows ``loop_*``.

@@ -71,7 +71,7 @@ Python module).
 
 `make model CORNER=tt` (or `ss`, `ff`) measures the blocks at the corner, fits the phase-domain model and runs
 the cold start with the controller's RTL in Icarus through cocotb, with the fitted model as the analog side.
-All figures in this table are from the model bench at each corner in CI's sign-off run on commit 6ae9900, with
+All figures in this table are from the model bench at each corner in CI's sign-off run on commit 05e173d, with
 the ring, pump slice, dump buffer, filter and clock generator extracted.
 
 | Row | tt | ss_hot | ff_cold | Limit |
@@ -81,19 +81,24 @@ the ring, pump slice, dump buffer, filter and clock generator extracted.
 | overlap of neighbouring bands (%) | 27.1 | 22.8 | 29.5 | at least 5 |
 | control window from the pump's compliance (V) | 0.24 to 1.53 | 0.29 to 1.38 | 0.20 to 1.65 | |
 | cold start to lock, 75 MHz, worst of eight seeded starts (us) | 4.38 | 4.30 | 4.13 | at most 5 |
-| cold start to lock, 100 MHz, worst of eight seeded starts (us) | 3.66 | 3.53 | 3.48 | at most 5 |
-| relock after a 2% reference step (us) | 0.80 | 0.83 | 0.77 | at most 1.5 |
-| band and pump code of the worst cold start | 7, code 4 | 11, code 4 | 5, code 3 | |
-| closed-loop bandwidth, hold included (MHz) | 5.61 | 5.06 | 4.58, the model's figure; the locked loop fails at ff_cold (section Locked-loop step bench) | 4 to 7 |
-| phase margin (deg) | 60.8 | 60.0 | 56.4, the model's figure; the locked loop fails at ff_cold | at least 50 |
-| phase margin at a 40% reference high time (deg) | 55.3 | 54.7 | 50.1 | at least 50 (the project's own row) |
-| integrated jitter, 10 kHz to 50 MHz (ps rms) | 3.28 | 3.12 | 3.98 | at most 12 (stretch 8) |
-| of which ring, pump, filter (ps rms) | 3.23, 0.49, 0.26 | 3.07, 0.52, 0.25 | 3.91, 0.62, 0.35 | |
-| CPU time of the bench (s) | 126 | 126 | 134 | 400 aimed at (a third of its 20-minute time-out) |
+| cold start to lock, 100 MHz, worst of eight seeded starts (us) | 3.57 | 3.30 | 3.33 | at most 5 |
+| relock after a 2% reference step (us) | 0.80 | 0.70 | 0.72 | at most 1.5 |
+| band and pump code of the worst cold start | 7, code 5 | 11, code 5 | 5, code 4 | |
+| closed-loop bandwidth, hold included (MHz) | 5.22 | 5.31 | 5.52 | 4 to 7 |
+| phase margin (deg) | 59.6 | 60.7 | 59.8 | at least 50 |
+| highest bandwidth over the bands the search can end on at a 60% reference high time (MHz) | 6.54 | 6.20 | 7.02, band 6 at code 3; in the pending list | at most 7 |
+| phase margin at a 40% reference high time (deg) | 54.0 | 55.6 | 54.0 | at least 50 (the project's own row) |
+| integrated jitter, 10 kHz to 50 MHz (ps rms) | 3.46 | 3.03 | 3.45 | at most 12 (stretch 8) |
+| of which ring, pump, filter (ps rms) | 3.40, 0.60, 0.27 | 2.97, 0.57, 0.24 | 3.38, 0.61, 0.30 | |
+| CPU time of the bench (s) | 218 | 176 | 188 | 400 aimed at (a third of its 20-minute time-out) |
 
 The linear model takes the pump's charge per unit of phase error about the loop's own lock point, which the
 pump-event chain measures in a second short run with fb 10 ps either side of the lock point that the first run's
-offset and slope place.
+offset and slope place. The lock point moves with `vctrl` and the code, so the bench runs the chain again for
+every band the search can end on at 100 MHz, at the `vctrl` where the band meets 800 MHz and at its trim code,
+and the model takes that band's own slope at 100 MHz (1.36, 1.78 and 2.33 times the DC current on bands 7, 8 and
+9 at tt, 1.76 and 2.04 on bands 11 and 12 at ss_hot, 1.39 and 2.03 on bands 5 and 6 at ff_cold); at 75 MHz it
+keeps the corner's one figure, measured at code 5 on the band nearest vmid.
 Both models carry two effects that the pump-event chain measures at each corner: the level of `vctrl` below
 `vint` between pump events and the share of an event's charge that the next event
 returns with the opposite sign. The echo divides the linear loop's gain by 1 + echo z^-1
@@ -146,27 +151,27 @@ extracted.
   spur from clk0's spectrum over its last eight locked cycles and the power. A run of the ring alone at the
   handed-over `vint` gives its frequency against 8 x fref.
 
-All figures below are from the loop bench in CI's sign-off run on commit 6ae9900.
+All figures below are from the loop bench in CI's sign-off run on commit 05e173d.
 
 | Row | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| band and pump code | 8, code 4 | 12, code 4 | 6, code 4 | |
+| band and pump code | 8, code 4 | 12, code 4 | 6, code 3 | |
 | Kvco at the operating point (MHz/V), tuning pole (MHz) | 323, 109 | 263, 99 | 404, 117 | |
-| settling run: first error, 1 ns step, 100 ps steps (ps) | 1015, -1144, -47, +79 | 1006, -1106, -32, +115 | 1039, -1164, -94, +112 | |
-| settling run: cycles held in lock at the end | 52 | 52 | 55 | at least 32 |
+| settling run: first error, 1 ns step, 100 ps steps (ps) | 1015, -1144, -47, +79 | 1006, -1106, -32, +115 | 1039, -1068, -69, +118 | |
+| settling run: cycles held in lock at the end | 52 | 52 | 52 | at least 32 |
 | settling run: cycle slips | 0 | 0 | 0 | |
-| settling run: static phase offset at the end (ps) | -37.5 | -15.6 | -17.3 | |
-| settling run: model against the loop, peak, worse part (%) | 1.5 | 1.7 | 1.7 | at most 20 |
-| settling run: model against the loop, settling, worse part (%) | 9.3 | 4.3 | 4.5 | at most 20 |
-| settling run: the same after the 100 ps steps, peak and settling (%) | 1.1, 16.7 | 0.8, 18.9 | 1.2, 32.8 | at most 20 (the project's own rows) |
+| settling run: static phase offset at the end (ps) | -37.5 | -15.6 | -18.3 | |
+| settling run: model against the loop, peak, worse part (%) | 1.5 | 1.7 | 1.8 | at most 20 |
+| settling run: model against the loop, settling, worse part (%) | 9.3 | 4.3 | 2.2 | at most 20 |
+| settling run: the same after the 100 ps steps, peak and settling (%) | 1.1, 16.7 | 0.8, 18.9 | 3.1, 37.2 | at most 20 (the project's own rows) |
 | ring at the handed-over `vint` against 8 x fref (%) | +0.29 | +0.21 | +0.36 | within 0.5 (the project's own row) |
 | lock checks: clk0 edges between fb edges, furthest from 8 | 8 | 8 | 8 | exactly 8 (the project's own row) |
 | lock checks: correction of the right sign, both checks | yes | yes | yes | yes (the project's own row) |
-| lock checks: first error, late and early check (ps) | +123, -179 | +148, -151 | +142, -159 | |
-| lock check: reference spur of clk0 over eight locked cycles (dBc) | -59.6 | -59.5 | -63.2 | at most -35 (stretch -45) |
-| lock check: the 100 MHz tone of `vctrl` through Kvco (dBc) | -59.0 | -60.7 | -64.1 | |
-| lock check: power at 800 MHz (mW) | 5.34 | 5.46 | 5.72 | at most 10, at tt |
-| CPU time of the bench (s) | 212 | 205 | 292 | 480 aimed at |
+| lock checks: first error, late and early check (ps) | +123, -179 | +148, -151 | +141, -160 | |
+| lock check: reference spur of clk0 over eight locked cycles (dBc) | -59.6 | -59.5 | -61.3 | at most -35 (stretch -45) |
+| lock check: the 100 MHz tone of `vctrl` through Kvco (dBc) | -59.0 | -60.7 | -65.1 | |
+| lock check: power at 800 MHz (mW) | 5.34 | 5.46 | 5.69 | at most 10, at tt |
+| CPU time of the bench (s) | 209 | 191 | 271 | 480 aimed at |
 
 The model's agreement rests on two effects that the pump-event chain measures and both models carry: `vctrl`
 sits a few millivolts below `vint` between pump events, and each event returns a small share of the last one's
@@ -182,32 +187,35 @@ record of that run.
 100 MHz come from the controller's own rules (`model/trim.py`) applied to each band's frequency at vmid, probed
 on the transistor ring only where the search asks for it. Each band then gets the settling run's split
 (behavioural ring and divide-by-8 fitted to that band's plateaus about its lock point, everything else on
-transistors with the drawn blocks extracted) at a 20 ps time step, with its own pump code from the trim table.
-The reference steps by +10 ps at cycle 70 and back at cycle 130. The closed loop is read from fb's response
+transistors with the drawn blocks extracted) at a 20 ps time step and a relative tolerance of 1e-4, with its own
+pump code from the trim table. `vint` starts at the level between pump events that the pump-event chain measures
+at the band's lock point, so that the loop starts near its locked state. The reference steps by +10 ps at cycle
+70 and back at cycle 130. The closed loop is read from fb's response
 over each 60-cycle record against where fb sat over the five cycles before the step, and the open loop as
 L = H / (1 - H). A response that has not come back within 1 ps of the lock point by the end of its record is not
 read, and the bench then fails. The pump's charge per unit of phase error at the lock point comes from the
 meter on the pump's output at each step's first comparison. Its known-answer tests are in
 `tests/test_measure.py` and `tests/test_loop_steps.py`.
 
-Figures from the bench in CI's sign-off run on commit 6ae9900 (the same figures as `signoff run signoff/sparrow.toml` on commit 2d5e295):
+Figures from the bench in CI's sign-off run on commit 05e173d:
 
 | Corner | Band, code | Lock point (ps) | Bandwidth, +10 / -10 ps (MHz) | Phase margin (deg) | Model (MHz, deg) | Pump slope at lock, model's (uA) |
 |---|---|---|---|---|---|---|
-| tt | 7, 4 | -43.1 | 4.37 / 4.51 | 57.0 / 54.4 | 4.21, 56.7 | 62.5, 61.7 |
-| tt | 8, 4 | -11.1 | 4.78 / 4.04 | 55.3 / 53.7 | 6.07, 62.3 | 82.1, 88.8 |
-| tt | 9, 3 | +12.4 | 5.74 / 6.14 | 59.1 / 59.5 | 6.25, 62.5 | 85.2, 84.7 |
-| ss_hot | 11, 4 | -32.0 | 4.09 / 4.11 | 54.4 / 54.3 | 4.43, 58.9 | 84.4, 86.8 |
-| ss_hot | 12, 4 | +0.5 | 5.21 / 5.18 | 58.2 / 57.7 | 5.86, 62.2 | 98.8, 106.3 |
-| ff_cold | 5, 3 | -40.1 | not read / 4.05 | not read / 51.0 | 3.82, 52.3 | 37.3, 38.9 |
-| ff_cold | 6, 4 | -2.9 | 8.17 / 8.82 | 62.3 / 62.3 | 7.74, 63.9 | 82.4, 88.1 |
+| tt | 7, 5 | -36.8 | 5.31 / 5.38 | 58.7 / 59.0 | 5.23, 60.6 | 80.1, 81.3 |
+| tt | 8, 4 | -11.0 | 5.42 / 5.80 | 59.7 / 60.7 | 6.07, 62.3 | 83.6, 88.8 |
+| tt | 9, 2 | +12.7 | 4.25 / 4.18 | 50.8 / 51.9 | 4.26, 53.6 | 54.6, 56.1 |
+| ss_hot | 11, 5 | -27.5 | 5.02 / 4.96 | 58.6 / 58.9 | 5.32, 61.7 | 106.2, 108.0 |
+| ss_hot | 12, 4 | +0.6 | 5.48 / 5.30 | 58.7 / 58.4 | 5.86, 62.2 | 101.1, 106.3 |
+| ff_cold | 5, 4 | -30.1 | 5.66 / 5.39 | 55.5 / 58.3 | 5.33, 59.2 | 60.0, 60.3 |
+| ff_cold | 6, 3 | -3.4 | 6.17 / 6.20 | 57.9 / 59.0 | 6.20, 61.3 | 63.4, 68.3 |
 
-tt and ss_hot meet 4 to 7 MHz and 50 deg on every band. At ff_cold band 6 runs 14% faster than the model on the
-same block figures and over 7 MHz, and band 5's +10 ps step does not come back within 1 ps in its record; both
-stand in the pending list (`doc/failures/loop-lock-point-gain.md`). The lock point moves with `vctrl` and the code, so the
-pump's charge per unit of phase error differs from band to band; a trim fit on each band's own lock point met
-these rows in CI's run on commit 885439a but was reverted (attempt 5 of the failure note). The bench took 1217, 799 and 851 CPU-s at
-tt, ss_hot and ff_cold in the CI run, two bands at a time.
+Every band at every corner meets 4 to 7 MHz and 50 deg in the locked loop; band 9 at tt keeps the least margin
+(4.18 MHz, 50.8 deg), at the code that the trim fit takes because code 3 would run over 7 MHz at a 60% high time
+in the model. The bench's model column (the linear model on that band's own block figures) lies within 9% of
+the mean of the loop's two figures on every band, 7 to 9% above it on tt band 8 and ss_hot bands 11 and 12. At ff_cold the model bench's 60% duty
+figure on band 6 at code 3 is 7.02 MHz, over 7, and no code holds that band (`doc/failures/loop-lock-point-gain.md`,
+attempt 6); that row stands in the pending list. The bench took 1390, 897 and 1054 CPU-s at tt, ss_hot and
+ff_cold in the CI run, two bands at a time.
 
 ## Quadrature
 
@@ -321,11 +329,12 @@ budget holds with little margin on a busy one. In the run on commit af4b574 the 
 CPU-s at tt, ss_hot and ff_cold, the model bench 266, 253 and 283, the flow 530, the quadrature bench 721 for its
 90 samples and the duty monitor's bench 479 for its 13 runs.
 
-The locked-loop step bench took CI past its wall-time budget. On commit 6ae9900 `.ci/run` on a clean clone with
-an empty HOME exited 0 in 18.2 minutes of wall time and 85 CPU-minutes, of which the step bench took 48
-(1217, 799 and 851 CPU-s at tt, ss_hot and ff_cold); its tt run, three bands two at a time, is the longest
-chain. The machine was quieter in that run: the loop bench took 212, 205 and 292 CPU-s, the model bench 126 to
-134 and the flow 204. The budget row stays in the pending list.
+The locked-loop step bench took CI past its budget. On commit 05e173d `.ci/run` on a clean clone with an empty
+HOME exited 0 in 19.5 minutes of wall time and 94.5 CPU-minutes, against 15 and 90, of which the step bench took
+56 (1390, 897 and 1054 CPU-s at tt, ss_hot and ff_cold, at the relative tolerance of 1e-4 that a 10 ps step
+needs); its tt run, three bands two at a time, is the longest chain. The loop bench took 209, 191 and 271 CPU-s
+and the model bench 218, 176 and 188 with each reachable band's own lock point. The budget row stays in the
+pending list.
 
 The runs for the findings of the design review are in `doc/review_runs.md`, the bring-up of the loop one
 block at a time in `doc/loop_bringup.md`, the noise model and its results in `doc/noise.md`, the crossings of

@@ -146,8 +146,9 @@ changes with `vctrl`: the steering switches' own charge, and through the switche
 offset (with followers of no offset the lock point of band 5 at code 3 moved from -40 to -22 to -32 ps, table
 above). Neither part was measured alone at each `vctrl`. The code moves the lock point as that charge over the
 code's current. The slope follows the lock point along the pump's S-shaped charge
-curve, from 1.17 of the DC current at -43 ps to 2.06 at -8 ps. The model bench measures it once a corner, at
-code 5 on the band nearest vmid (1.46 at ff_cold), and the trim fit gave that one figure to every band and code:
+curve, from 1.17 of the DC current at -43 ps to 2.06 at -8 ps. Until attempt 6 the model bench measured it once
+a corner, at code 5 on the band nearest vmid (1.46 at ff_cold), and the trim fit gave that one figure to every
+band and code:
 band 5 at code 3 then looked like 4.58 MHz and was 3.82 on its own slope, and band 6 at code 4 looked like 6.10
 and was 7.74.
 
@@ -182,3 +183,53 @@ What the rows still need:
 - a trim fit that also holds the duty rows;
 - a step bench accurate enough at a cost CI can carry;
 - or a pump whose lock point does not move with `vctrl`.
+
+## Attempt 6: the model and the trim fit at each band's own lock point, with the duty rows
+
+Commit 05e173d, kept. Three changes:
+
+- The model bench measures, for every band that the search can end on at 100 MHz, the lock point and the slope
+  there at the band's own `vctrl` and trim code (`blockmeas.band_locks`), and the linear model takes that slope
+  for that band and code (`Pump.band_locks`). `scripts/lock_slopes.py` (`make lock-slopes`) now runs the same
+  measurement for every code on the committed block figures, so the trim fit and the model bench read the same
+  slope at the same `vctrl`; attempt 5's script placed `vctrl` on the step bench's fitted ring and read band 8 at
+  tt 5% steeper (1.87 against 1.78 at code 4).
+- The trim fit takes, of the codes that meet 4 to 7 MHz and 50 deg at a 50, 40 and 60% reference high time at
+  every corner, the one nearest 5.5 MHz, and the nearest of all codes where none does. Band 5 moved from code 3 to
+  4, band 6 from 4 to 3, band 7 from 4 to 5, band 9 from 3 to 2 and band 11 from 4 to 5.
+- The step bench runs its settling deck at reltol 1e-4 and starts `vint` at the level between pump events that
+  the pump-event chain measures (`vctrl` less `vint`, about -5 mV), not at `vctrl`. Started at `vctrl`, the
+  integrating path had first to carry the loop to its lock point: tt band 9 at code 2 swung out to +130 ps and
+  was still 2.5 ps from its lock point at cycle 68, so its +10 ps record was not read (-10 ps: 4.18 MHz). With
+  the preset it swung to +15 ps and settled within 0.5 ps by cycle 52 (scratch runs on the working tree of
+  2026-12-23).
+
+A 50 ps time step in place of 20 at reltol 1e-4 read ff_cold band 5 at 4.98 / 5.40 MHz against 5.59 / 5.39 and
+took 408 CPU-s against 497 (scratch runs on the same tree, before the `vint` preset); the bench keeps 20 ps.
+
+CI's run on a clean clone of commit 05e173d read every band inside 4 to 7 MHz and 50 deg:
+
+| Corner | Band, code | Lock point (ps) | Bandwidth, +10 / -10 ps (MHz) | Phase margin (deg) | Model (MHz, deg) | Own slope over DC (model bench) |
+|---|---|---|---|---|---|---|
+| tt | 7, 5 | -36.8 | 5.31 / 5.38 | 58.7 / 59.0 | 5.23, 60.6 | 1.36 |
+| tt | 8, 4 | -11.0 | 5.42 / 5.80 | 59.7 / 60.7 | 6.07, 62.3 | 1.78 |
+| tt | 9, 2 | +12.7 | 4.25 / 4.18 | 50.8 / 51.9 | 4.26, 53.6 | 2.33 |
+| ss_hot | 11, 5 | -27.5 | 5.02 / 4.96 | 58.6 / 58.9 | 5.32, 61.7 | 1.76 |
+| ss_hot | 12, 4 | +0.6 | 5.48 / 5.30 | 58.7 / 58.4 | 5.86, 62.2 | 2.04 |
+| ff_cold | 5, 4 | -30.1 | 5.66 / 5.39 | 55.5 / 58.3 | 5.33, 59.2 | 1.39 |
+| ff_cold | 6, 3 | -3.4 | 6.17 / 6.20 | 57.9 / 59.0 | 6.20, 61.3 | 2.03 |
+
+The three locked-loop rows are met. Band 9 at tt keeps only 0.8 deg and 0.18 MHz of margin; code 3 would sit at
+5.9 MHz in the loop (attempt 5) but the model gives it 7.03 MHz at a 60% high time. What the model now shows and
+the corner's one slope hid is that band 6 at ff_cold has no code that holds every row: code 2 gives 3.94 MHz and
+48.3 deg at a 40% high time, code 3 7.02 MHz at 60%, over 7 by 0.3%, and that row stands in the pending list.
+With the corner's one slope the same row read 6.75 MHz on code 4, where the loop ran at 8.2 to 8.8 MHz at a 50%
+high time. The 60% duty row at tt fell from 7.6 MHz (attempt 5) to 6.54, since the model now reads band 7 at
+its own slope.
+
+The cost: the step bench took 1390, 897 and 1054 CPU-s at tt, ss_hot and ff_cold, and CI 19.5 minutes and 94.5
+CPU-minutes, against 15 and 90 (the pending list's CI row).
+
+What stays open: the model's 60% duty row on ff_cold band 6, which needs a pump whose charge per unit of phase
+error does not double between the lock points of two neighbouring bands, and the settling agreement at ff_cold
+(37.2% on band 6 at code 3).
