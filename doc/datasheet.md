@@ -211,4 +211,4 @@ The tuning curves come from the model bench's ring sweep (model/measured/), the 
 | bias | the bias cell is not drawn: its locked row (bias_unit.unit_ua) has no configuration yet, and the IP simulates its schematic |
 | duty_mon | the duty-cycle monitor is not drawn: its locked row (duty_res.resolution_pct) has no configuration yet, and the IP simulates its schematic |
 | mim-extraction | Magic's extraction of a lone 10 x 10 um MIM adds 9.5 fF between its plates (m4 over m3 through the capacitor), 13.5 fF on Cp1 and 21.7 fF on Cp2 of the drawn filter; whether that is real or counted twice against the kit's capacitor model was not checked, and if it is counted twice the filter's residual on silicon sits about 1% more positive than its row reads |
-| ci-budget | CI on a clean clone with an empty HOME took 19.5 minutes of wall time and 94.5 CPU-minutes on commit 05e173d, against 15 and 90 (15.9 and 74.5 on commit 99fb510); the locked-loop step bench (loop_steps) took 1390, 897 and 1054 CPU-s at tt, ss_hot and ff_cold, 59% of the whole, at reltol 1e-4, which it needs to read a 10 ps step (at the default tolerance band 5 at ff_cold read 4.11 MHz against 5.39 to 5.66, doc/failures/loop-lock-point-gain.md), and its tt run, three bands two at a time, is the longest chain; the model bench took 218, 176 and 188 CPU-s with each reachable band's own lock point, the loop bench 209, 191 and 271; a 50 ps time step in place of 20 cut the step bench's CPU by 18% on ff_cold band 5 but moved its +10 ps figure from 5.59 to 4.98 MHz (scratch runs on the working tree of 2026-12-23), and starting the first step earlier than cycle 70 would read tt band 9 before it has settled within 0.5 ps (cycle 52 in that run); on a machine 2.5 times slower with 2 cores the CPU alone comes to about 118 minutes a core against the 120 minutes that CI allows, so CI would most likely not finish there |
+| ci-budget | CI on a clean clone with an empty HOME took 19.5 minutes of wall time and 94.5 CPU-minutes on commit 05e173d and 20.2 and 97.3 on commit c3bb474 (documents only), against 15 and 90 (15.9 and 74.5 on commit 99fb510); the locked-loop step bench (loop_steps) took 1390, 897 and 1054 CPU-s at tt, ss_hot and ff_cold, 59% of the whole, at reltol 1e-4, which it needs to read a 10 ps step (at the default tolerance band 5 at ff_cold read 4.11 MHz against 5.39 to 5.66, doc/failures/loop-lock-point-gain.md), and its tt run, three bands two at a time, is the longest chain; the model bench took 218, 176 and 188 CPU-s with each reachable band's own lock point, the loop bench 209, 191 and 271; a 50 ps time step in place of 20 cut the step bench's CPU by 18% on ff_cold band 5 but moved its +10 ps figure from 5.59 to 4.98 MHz (scratch runs on the working tree of 2026-12-23), and starting the first step earlier than cycle 70 would read tt band 9 before it has settled within 0.5 ps (cycle 52 in that run); on a machine 2.5 times slower with 2 cores the CPU alone comes to about 118 minutes a core against the 120 minutes that CI allows, so CI would most likely not finish there |
