@@ -208,7 +208,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="pump trim table from the block figures of several corners")
     parser.add_argument("blocks", nargs="+", help="block figure files, one a corner")
     parser.add_argument("--lock-slopes", nargs="*", default=[],
-                        help="each band's own lock slope from the step bench, one file a corner")
+                        help="each band's own lock slopes from scripts/lock_slopes.py, one file a corner")
     parser.add_argument("--write", help="write the SystemVerilog include here")
     args = parser.parse_args(argv)
     corner_blocks = [blocks_module.load(path) for path in args.blocks]

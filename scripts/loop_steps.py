@@ -74,20 +74,13 @@ def lock_centre(probed_hz, vmid):
                          vmid + CENTRE_SPAN_V))
 
 
-def band_point(folder, vdd, band, probed_hz, state):
-    """The band's own folder, its cells, its ring about its lock point and the vctrl points of the pump's currents
-    there."""
+def prepare_band(folder, vdd, band, probed_hz, state, ref_d_s):
+    """The band's ring about its lock point, the pump and filter there, and the settling run's deck."""
     sub = spicerun.sub_folder(folder, f"band{band}")
     cells = (sub / "cells.spice").read_text()
     ring = loop_bench.operating_ring(sub, vdd, band=band, centre=lock_centre(probed_hz, state["vmid"]), state=state)
-    pump_v = [round(ring.vctrl + offset, 4) for offset in (-loop_bench.PUMP_SPAN_V, 0.0, loop_bench.PUMP_SPAN_V)]
-    return sub, cells, ring, pump_v
-
-
-def prepare_band(folder, vdd, band, probed_hz, state, ref_d_s):
-    """The band's ring about its lock point, the pump and filter there, and the settling run's deck."""
-    sub, cells, ring, pump_v = band_point(folder, vdd, band, probed_hz, state)
     code = trim.read_svh()[band]
+    pump_v = [round(ring.vctrl + offset, 4) for offset in (-loop_bench.PUMP_SPAN_V, 0.0, loop_bench.PUMP_SPAN_V)]
     (up, down, capacitance), events = loop_bench.together(
         (blockmeas.pump_currents, sub, cells, state, pump_v),
         (blockmeas.pump_events, sub, cells, state, vdd, code, ring.vctrl, ref_d_s))
